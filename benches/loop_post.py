@@ -1,0 +1,54 @@
+"""Figures of the loop bench from the waveforms that loop.sp writes."""
+import os
+
+import numpy as np
+
+from measure import PERIOD, MeasureError, boxcar_mean, crossings, least_gap, main, read_wrdata, report, settle_time, supplies_up, triangular_mean
+
+LOAD_OHM = 8.0
+WINDOW = 128
+
+
+def figures(path):
+    names = ["v(outp)", "v(outn)", "vload", "psupply", "v(vdd)", "v(vddh)", "v(xdut.strobe)",
+             "v(xdut.hsa)", "v(xdut.lsa)", "v(xdut.hsb)", "v(xdut.lsb)", "v(xdut.vgp)", "v(xdut.vgn)"]
+    d = read_wrdata(path, names)
+    t = d["time"]
+    stop = t[-1]
+    start = stop - WINDOW * PERIOD
+    bridge = d["v(outp)"] - d["v(outn)"]
+    vout = triangular_mean(t, bridge, stop, WINDOW)
+
+    load_power = boxcar_mean(t, d["vload"] ** 2 / LOAD_OHM, start, stop)
+    supply_power = boxcar_mean(t, d["psupply"], start, stop)
+    if supply_power <= 0:
+        raise MeasureError("the supplies deliver no power")
+
+    vdd, vddh = d["v(vdd)"], d["v(vddh)"]
+    up = supplies_up(t, (vdd, vddh))
+    settled = settle_time(t, bridge, vout, up, stop)
+
+    gaps = [least_gap(t, vddh - d[f"v(xdut.hs{leg})"], d[f"v(xdut.ls{leg})"]) for leg in "ab"]
+
+    strobes = crossings(t, d["v(xdut.strobe)"], vdd[-1] / 2, True)
+    strobes = strobes[(strobes > start) & (strobes < stop - PERIOD)]
+    edges = np.sort(np.concatenate([crossings(t, d[node], vddh[-1] / 2, rising)
+                                    for node in ("v(outp)", "v(outn)") for rising in (True, False)]))
+    delays = [edges[edges > s][0] - s for s in strobes if np.any((edges > s) & (edges < s + PERIOD / 2))]
+    if not delays:
+        raise MeasureError("no bridge edge follows a strobe within the window")
+
+    common = boxcar_mean(t, 0.5 * (d["v(xdut.vgp)"] + d["v(xdut.vgn)"]), start, stop)
+    return {
+        "vout_mean_v": vout,
+        "efficiency_pct": 100 * load_power / supply_power,
+        "load_mw": 1e3 * load_power,
+        "dead_min_ns": 1e9 * min(gaps),
+        "settle_us": 1e6 * (settled - up),
+        "edge_delay_max_ns": 1e9 * max(delays),
+        "ota1_cm_v": common,
+    }
+
+
+if __name__ == "__main__":
+    main(lambda: report(figures(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.txt"))))
