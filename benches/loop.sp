@@ -23,7 +23,7 @@ vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvddh vddh 0 pwl(0 0 {ramp} {vddh})
 
 * clock and bias from the bench, started once the supplies are up
-vclk clks 0 pulse(0 {vdd} {ramp} 1n 1n {period/2-1n} {period})
+vclk clks 0 pulse(0 {vdd} {13*period} 1n 1n {period/2-1n} {period})
 rclk clks clk 200
 iib 0 ibias pwl(0 0 {ramp} 10u)
 

@@ -1,0 +1,29 @@
+# bordrive: build, test and sign-off
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := $(shell python3 tools/config_names.py bench)
+CORNERS := $(shell python3 tools/config_names.py corner)
+PYTHON ?= python3
+
+.PHONY: all test unit signoff sim clean
+
+all:
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@echo "nothing to compile: cells and benches are plain SPICE"
+
+test: all unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# one bench at one corner while designing: make sim BENCH=loop CORNER=tt
+sim: all
+	@test -n "$(filter $(BENCH),$(BENCHES))" || { echo "unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2; }
+	@test -n "$(filter $(CORNER),$(CORNERS))" || { echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2; }
+	signoff sim signoff/bordrive.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+
+clean:
+	rm -rf build

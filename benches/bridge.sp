@@ -1,0 +1,35 @@
+bordrive bridge path resistance at full load current
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bridge_unit.spice
+.include ../cells/bridge_leg.spice
+.param vdd=1.8
+.param vddh=3.3
+
+* supply
+vsupply supply 0 {vddh}
+rsupply supply vddh 0.01
+
+* gates held as the gate driver leaves them in state +1
+vhigh gate_high 0 {vddh}
+rhs_a gate_high_a 0 100
+rls_a ls_a 0 100
+rhs_b gate_high hs_b 100
+rls_b gate_high ls_b 100
+xleg_a gate_high_a ls_a outp vddh 0 bridge_leg
+xleg_b hs_b ls_b outn vddh 0 bridge_leg
+
+* load, with the bench sink setting 280 mW in 8 ohm
+rload outp load_mid 8
+lload load_mid load_end 20u
+iforce load_end outn 187.5m
+
+.control
+op
+let ron = (v(vddh) - v(outp) + v(outn)) / 0.1875
+let rp = (v(vddh) - v(outp)) / 0.1875
+let rn = v(outn) / 0.1875
+echo "ron_ohm = $&ron"
+echo "rp_ohm = $&rp"
+echo "rn_ohm = $&rn"
+.endc
+.end

@@ -1,0 +1,131 @@
+* Level-shifting gate driver with break-before-make and VDD-absent hold
+
+.subckt gatedrive in hs_gate ls_gate out vdd vddh vss
+
+* out is kept as a port for a later node sense and is not used inside
+
+* input buffer on VDD
+* 1/0.15 first stage keeps the load on the latch output light
+xin_bn in_b in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin_bp in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_tn in_t in_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_tp in_t in_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* level shifter to VDDH
+* pull-downs 8 times the pfets, so the shifter flips with VDD at 1.62 V and -40 C
+xls_n1 shift_b in_t vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xls_n2 shift in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xls_p1 shift_b shift vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls_p2 shift shift_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VDD-absent hold
+* detect follows VDDH through the resistor until VDD is above about one nfet threshold.
+* We pull up with a resistor because it acts from zero volts. A pfet pull-up starts only near
+* VDDH = 1 V, and a shifter left in the wrong state can drive its leg high before that.
+* 4 x 0.35/200 res_high_po: about 0.8 Mohm, 4 uA from VDDH while VDD is present
+xdet_r1 vddh detect_1 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdet_r2 detect_1 detect_2 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdet_r3 detect_2 detect_3 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdet_r4 detect_3 detect vss sky130_fd_pr__res_high_po_0p35 l=200
+* 4/1 sinks the resistor current with VDD just above threshold, also at ss_cold
+xdet_n detect vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/0.5 holds shift low against a 2 um shifter pfet
+xls_hold shift detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* partner sense
+* ls_off rises only once ls_gate is below about one nfet threshold (strong n, weak p)
+xsense_ln ls_low ls_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsense_lp ls_low ls_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two slow stages add about 1.3 ns of dead time at tt
+xdelay_l1n ls_delay ls_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_l1p ls_delay ls_low vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay_l2n ls_off ls_delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_l2p ls_off ls_delay vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hs_on falls only once hs_gate is within about one pfet threshold of VDDH (strong p, weak n)
+xsense_hn hs_on hs_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsense_hp hs_on hs_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdelay_h1n hs_delay hs_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_h1p hs_delay hs_on vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay_h2n hs_delay_b hs_delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_h2p hs_delay_b hs_delay vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_on hs_off hs_delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_op hs_off hs_delay_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* high side: hs_gate falls when shift is high and ls_gate is off
+* 6/4 NAND: light load on the shifter nodes
+xhs_na hs_0 shift hs_x vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhs_nb hs_x ls_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhs_pa hs_0 shift vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhs_pb hs_0 ls_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* taper of about 4 into the leg's pfet gates, 13 pF at a fixed drain and more with Miller charge
+* final 300/600: hs_gate edges under 1 ns (10 to 90%) at tt
+xhs_1n hs_1 hs_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhs_1p hs_1 hs_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xhs_2n hs_2 hs_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
+xhs_2p hs_2 hs_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=2
++ ad=6.96 as=13.92 pd=48.58 ps=97.16
+xhs_3n hs_3 hs_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=4
++ ad=11.6 as=17.4 pd=81.16 ps=121.74
+xhs_3p hs_3 hs_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8
++ ad=23.2 as=29 pd=162.32 ps=202.9
+xhs_4n hs_gate hs_3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=12
++ ad=43.5 as=50.75 pd=303.48 ps=354.06
+xhs_4p hs_gate hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=24
++ ad=87 as=94.25 pd=606.96 ps=657.54
+
+* low side: ls_gate rises when shift_b is high and hs_gate is off
+xls_na ls_0 shift_b ls_x vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xls_nb ls_x hs_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xls_pa ls_0 shift_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xls_pb ls_0 hs_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* taper of about 5 into the leg's nfet gates, 8.5 pF at a fixed drain
+* final 200/400: ls_gate edges under 1 ns (10 to 90%) at tt
+xls_1n ls_1 ls_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xls_1p ls_1 ls_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xls_2n ls_2 ls_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5
++ ad=8.7 as=8.7 pd=60.58 ps=60.58
+xls_2p ls_2 ls_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3
++ ad=11.6 as=11.6 pd=81.16 ps=81.16
+xls_3n ls_gate ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8
++ ad=29 as=36.25 pd=202.32 ps=252.9
+xls_3p ls_gate ls_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=16
++ ad=58 as=65.25 pd=404.64 ps=455.22
+
+.ends gatedrive

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and worked concrete cases through it by hand
+and with small behavioural loop models. Each row gives the failing case, its severity (B blocks a
+row of the specification as planned, M costs margin, m is minor), the fix taken into the design,
+and the test or run that covers it now. Where that test is not built yet the row says so, and the
+item stands in signoff/pending.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Id
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - DR0
+     - A bare divider sampled once a period never sees the volt-seconds lost in dead time. The
+       behavioural loop gave 0.7% THD+N at 1 kHz and 100 mW with 5 ns of dead time.
+     - B
+     - A MIM filter at each divider tap (τ = 0.45 T), the bridge edge within 30 ns of the
+       strobe, and the tap sampled at least 160 ns after the edge.
+     - divider.tau_ns; loop.edge_delay_max_ns; thd_n on the model (not built yet, pending)
+   * - DR1
+     - Cfb is emptied every p2, so it loads the tap like 195 kΩ against 5.6 kΩ and the tap reads
+       2.8% low. With a 3 : 4 capacitor ratio alone the gain lands at 1.55 to 1.57 V at ss_hot.
+     - B
+     - The divider is 26 : 9 units (k = 0.257), which gives k_eff = 0.250 with the loading.
+     - loop.vout_mean_v (vout_vddh at tt, vout_dc at every corner); divider.k_ratio
+   * - DR2
+     - A plain 128-period mean of the bridge voltage errs by up to 3% depending on where the
+       window falls, which alone can fail vout_dc.
+     - B
+     - Triangular weights (two 64-period boxcars in series) in the loop bench.
+     - unit tests of the window in tests/test_measure.py; loop.vout_mean_v
+   * - DR3
+     - At zero input any offset or noise starts isolated ±1 pulses, each leaving up to 64 mA in
+       the 20 µH load. The bridge then draws about 1.4 mA, and a noise-free transient may never
+       build the pattern and so reads low.
+     - B
+     - Idle current budgeted at 1.4 mA for the pulses. The idle bench injects seeded input noise
+       sized from the noise bench and starts from four states spread over a feedback step.
+     - idle.supply_ma, idle.switch_pct
+   * - DR4
+     - Phase margin checked only in p2 (β ≈ 0.45) misses p1, where β ≈ 0.88 and the load is
+       smaller, so the crossover rises and an OTA with 60° in p2 has 23 to 43° in p1.
+     - B
+     - The OTA benches hold each phase in turn and print the lower margin.
+     - ota1.pm_deg, ota2.pm_deg
+   * - DR5
+     - A pfet trim DAC only sources current, and with both plate pairs shorted in p2 the summing
+       nodes have almost no common-mode return, so the OTA1 input common mode walks by 1 V.
+     - B
+     - Cin's left plates return to Vcm_in in p2, about 4 µS a node. Only the Cfb pair is shorted.
+     - loop.ota1_cm_v; trim_dac common mode at the end codes
+   * - DR6
+     - At ss_cold a VDD transmission gate passes nothing between about 0.8 V and 1.1 V, which
+       holds the 0.9 V common mode, cal and most of the signal.
+     - B
+     - Left-plate switches are nfet_g5v0d10v5 on VDDH-level phases, and two references are used
+       (Vcm_ota near 0.3 V for the PMOS input pairs, Vcm_in near 0.9 V).
+     - int1.cte_max_pct at ss_cold (project row); loop at ss_cold
+   * - DR7
+     - A threshold made from a fixed current through a resistor does not track the feedback step,
+       which scales with VDDH (+41% at ss_hot, −23% at ff_cold in step units).
+     - M
+     - Vth is made as charge from a res_high_po ratio of VDDH in the summer.
+     - summer.vth_step_ratio at tt, ss_hot and ff_cold; idle_state at every corner
+   * - DR8
+     - With VDDH up and VDD absent each level shifter settles by mismatch, and one leg can sit
+       high with the other low, about 0.4 A through the speaker.
+     - B
+     - gatedrive holds its leg low from VDDH alone while VDD is absent.
+     - sequence.peak_load_ma (project row) and the planted fault that removes the hold
+   * - DR9
+     - Successive approximation on the sign of the filtered bitstream stops with the residue in
+       [0, 1 LSB), up to 5.4 mV at ff_cold.
+     - B
+     - A half-LSB offset current in trimdac.
+     - offset_trimmed on the model (not built yet, pending)
+   * - DR10
+     - Quantization noise at VDDH 3.6 V with a2 = 0.2 takes 0.078% of the 0.1% THD+N.
+     - M
+     - a1 and a2 chosen for THD+N, idle switching and idle current together.
+     - thd_n at ff_cold on the model (not built yet, pending)
+   * - DR11
+     - 250 periods cannot hold the ramp, 50 µs of settling and a 128-period window.
+     - M
+     - The loop bench runs 300 periods.
+     - measured run time in the README
+   * - DR12
+     - τ falls to 0.28 T at the low res and cap corner, below the 0.3 T the loop check covered.
+     - m
+     - Nominal τ = 0.45 T.
+     - divider.tau_ns at ff_cold; thd_n at ff_cold (pending)
+   * - DR13
+     - MIM ratio mismatch σ is 0.14% against 0.1% budgeted, and body-diode loss is 2 mW at 8 ns
+       of dead time against 1 mW.
+     - m
+     - Budget lines updated in the error budget.
+     - vout_dc with mismatch samples (make target); efficiency
+
+Second review of the plan
+-------------------------
+
+These cases came from a later reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Id
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - DR14
+     - A short idle transient starting from a balanced state never builds the idle pattern, so
+       the idle rows pass without showing the long-run current and switching.
+     - B
+     - The idle bench starts from four states spread over one feedback step, set by one-period
+       input pulses, and averages the figures after each has settled.
+     - idle.supply_ma, idle.switch_pct; comparison with a long model run is pending (no model yet)
+   * - DR15
+     - The trim logic has no reset source, and trim_en low can be read either as a reset or as
+       keeping the code.
+     - B
+     - A power-on reset sets cal to 0 and the code to mid-scale. A rise of trim_en starts one
+       search, and trim_en low keeps the code.
+     - trim logic not built yet (pending); its reset test must drive no reset the IP lacks
+   * - DR16
+     - The trim search runs on the model with even DAC steps, so a wide step at mid-code (5% high
+       MSB gives 2.6 LSB) passes both span rows but leaves 6.2 mV after trim.
+     - B
+     - The trim_dac bench prints the mid-code step, and each mismatch sample's model must take the
+       measured bit currents.
+     - trim_dac.dnl_mid_lsb; the model's use of it is pending
+   * - DR17
+     - No transistor run checks that the trim code moves the output the way the search expects,
+       so crossed DAC outputs would pass every row and trim to an end code in silicon.
+     - B
+     - A short transistor run of bordrive with cal asserted at codes 0 and 63 must move the
+       output with the sign and span the model uses.
+     - see signoff/pending (trim_direction)

@@ -1,0 +1,141 @@
+Error budget
+============
+
+This budget was written before any block was sized. Each term names the bench figure that holds it
+against transistors, and the measured column is filled in from sign-off runs as the benches come up.
+A blank measured entry means the bench has not produced that figure yet.
+
+Gain at 0.5 V DC input
+----------------------
+
+The specification allows 1.5 V ± 3% (1.455 V to 1.545 V) at every corner. The loop gain is
+G = Cin / (k_eff · Cfb) = 1.5 pF / (0.25 · 2.0 pF) = 3, so only ratios and residues enter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Mechanism
+     - Budget
+     - Held by
+     - Measured
+   * - Capacitor ratio
+     - Cin : Cfb is 3 : 4 units of cap_mim_m3_1, σ 0.14% for the ratio
+     - 0.15%
+     - loop.vout_mean_v with mismatch samples (make target)
+     -
+   * - Divider ratio
+     - res_high_po 26 : 9 identical units, systematic head resistance cancels
+     - 0.3%
+     - divider.k_ratio
+     -
+   * - Tap loading residual
+     - Cfb is emptied in p2, so in p1 it loads the tap like 1/(fs·Cfb) ≈ 195 kΩ against the
+       divider's 5.6 kΩ. The tap reads 2.8% low, which the 26 : 9 ratio (k = 0.257) makes good
+       at tt. What is left moves with the res and cap corners.
+     - 0.9%
+     - loop.vout_mean_v at ss and ff corners
+     -
+   * - Dead time
+     - Volt-seconds lost while both devices of a leg are off. The tap filter (τ = 0.45 T)
+       carries most of them into the sample, so the loop corrects them.
+     - 0.2%
+     - loop.dead_min_ns, gatedrive.dead_min_ns
+     -
+   * - OTA1 gain
+     - Finite gain leaves a small charge on the summing nodes. At 60 dB and a feedback factor
+       of 0.45 the integrator leaks about 0.2% a period, which the loop gain takes out in band.
+     - 0.1%
+     - ota1.gain_db ≥ 60 dB
+     -
+   * - Input charge transfer
+     - The input switches are thick nfets on VDDH-level phases. Their on-resistance and charge
+       injection change the charge that Cin delivers across the input range.
+     - 0.5%
+     - int1.cte_max_pct at ss_cold (project row, bound 0.5%)
+     -
+   * - Averaging
+     - The triangular window over 128 periods leaves ΔI1/N² of a step.
+     - 0.2%
+     - unit test of the window on a known sequence
+     -
+
+The sum is 2.35%, which leaves 0.65% against the specification's 3%.
+
+Efficiency at 0.5 V DC input
+----------------------------
+
+The specification asks for 75% at every corner as load power over total supply power. The load
+takes (1.5 V)² / 8 Ω = 281 mW. The losses are budgeted at the slow, hot corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Mechanism
+     - Budget at ss_hot
+     - Held by
+     - Measured
+   * - On-resistance
+     - 0.0352 A² through the pfet of one leg and the nfet of the other, R_path 1.6 Ω
+       (the specification's ceiling is 2.5 Ω)
+     - 56 mW
+     - bridge.ron_ohm at ss_hot
+     -
+   * - Gate charge
+     - two legs' gates swung to VDDH at up to fs
+     - 1 mW
+     - loop.efficiency_pct
+     -
+   * - Output capacitance and body diodes
+     - node capacitance charged through the devices, and body-diode conduction during dead time
+       (2 mW at 8 ns)
+     - 3 mW
+     - loop.efficiency_pct, loop.dead_min_ns
+     -
+   * - Divider
+     - 29 kΩ from each bridge node while the node is high
+     - 0.5 mW
+     - loop.efficiency_pct
+     -
+   * - VDD side
+     - OTAs, comparators, clocks, bias
+     - 2 mW
+     - idle.supply_ma
+     -
+
+Total loss is about 63 mW, so the efficiency is about 82% at ss_hot and higher at tt.
+
+Offset
+------
+
+The OTA1 input offset reaches the output multiplied by (Cin + Cfb) / (k · Cfb) = 7, so a 3σ offset
+of about 6 mV gives about 40 mV at the output. The trim DAC spans ±150 mV at the output by design
+(at least ±120 mV at every corner, trim_dac.span_pos_mv and trim_dac.span_neg_mv). After trim the
+specification allows ±5 mV. Half an LSB is 2.4 mV, and DAC non-linearity and the sinc² residue
+take another 1.5 mV. The comparator offsets are shaped by the loop and do not reach the output.
+
+Noise
+-----
+
+kT/C noise of the input and feedback capacitors is 4kT(Cin + Cfb) / (Cin² · OSR), about 20 µVrms at
+the input and 60 µVrms at the output. OTA1 thermal noise takes 15 µV and its 1/f noise at most
+50 µV, the divider 6 µV. The root sum is about 80 µVrms against the 100 µVrms stretch row, taken
+from noise.vout_uvrms, which is an estimate from .noise because ngspice has no periodic noise
+analysis.
+
+Idle current
+------------
+
+At zero input the loop idles in isolated ±1 pulses. Each pulse leaves up to 64 mA in the 20 µH load
+to decay in state 0, which costs about 1.4 mA from VDDH at the planned 14 to 20% switching. The
+rest is OTA1 0.15 mA, OTA2 0.04 mA, bias, references and the threshold divider 0.07 mA, clocks and
+comparators 0.05 mA, trim DAC 0.01 mA. The total is about 1.75 mA against 2 mA, held by
+idle.supply_ma.
+
+Start-up
+--------
+
+While one supply is up and the other is not, the load current must stay below 10 mA. This is a
+row of the project's own (sequence.peak_load_ma), because a level shifter without VDD settles by
+mismatch and could leave one leg high and the other low.
