@@ -90,17 +90,18 @@ def supplies_up(t, supplies, share=0.9):
 def least_gap(t, first_drive, second_drive, threshold=0.5):
     """Least time from one device's drive falling below threshold to the other's rising above it,
     over the whole run. Where both are above threshold at once the gap is negative: minus the time
-    for which they overlap. Returns inf when no device ever turns on after its partner."""
+    for which they overlap, until either falls below threshold. Returns inf when no device ever
+    turns on after its partner."""
     gap = math.inf
     drives = (first_drive, second_drive)
     for this, other in ((0, 1), (1, 0)):
         ons = crossings(t, drives[this], threshold, True)
+        own_offs = crossings(t, drives[this], threshold, False)
         offs = crossings(t, drives[other], threshold, False)
         for on in ons:
-            other_on = np.interp(on, t, drives[other]) > threshold
-            if other_on:
-                later = offs[offs >= on]
-                gap = min(gap, on - (later[0] if len(later) else t[-1]))
+            if np.interp(on, t, drives[other]) > threshold:
+                ends = np.concatenate((own_offs[own_offs > on], offs[offs > on], [t[-1]]))
+                gap = min(gap, on - ends.min())
             else:
                 earlier = offs[offs <= on]
                 if len(earlier):
@@ -117,9 +118,10 @@ def states(t, outp, outn, vddh, start, count, phase, period=PERIOD):
     return (np.interp(times, t, outp) > high).astype(int) - (np.interp(times, t, outn) > high).astype(int)
 
 
-def settle_time(t, v, final, start, stop, tolerance=0.03, half=16, period=PERIOD):
-    """First time after which a sliding triangular mean (two boxcars of `half` periods) of v stays
-    within tolerance of final. Each mean is placed at the middle of its window."""
+def settle_time(t, v, final, start, stop, tolerance=0.03, half=64, period=PERIOD):
+    """First time after which a sliding triangular mean (two boxcars of `half` periods, the shape of
+    the output window) of v stays within tolerance of final. Each mean is placed at the middle of
+    its window, so a clean step reads as settled 0.755 half-windows after it."""
     count = int(round((stop - start) / period))
     means = np.array([boxcar_mean(t, v, start + k * period, start + (k + 1) * period) for k in range(count)])
     weights = np.convolve(np.ones(half), np.ones(half))

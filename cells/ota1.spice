@@ -2,32 +2,33 @@
 .subckt ota1 inp inn outp outn p1 p2 p1dh p2dh ib vcm vdd vddh vss
 
 * bias
-* W/L 4/1 pfet unit, 10 uA from ib
-xmpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpbn nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L 16/4 pfet unit, 10 uA from ib. Every pfet on ib is L = 4 for low 1/f in the top sources.
+xmpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpbn nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * weak diode W/L 1/3 sets the NMOS cascode gates about 2 Vov above a Vgs
-xmpbc ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpbc ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak diode W/L 1/2 does the same for the PMOS cascodes
-xmnbc pcas nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnbc pcas nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail and input pair
 * 8 units, 80 uA
-xmtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* W/L 40/0.5: gm about 0.8 mS at 40 uA, large area for low 1/f, body on source
-xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
+* W/L 80/1 at 40 uA, 80 um2 for low 1/f, body on source
+xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * folding sinks, part fixed and part under CMFB
-* W/L 4.5/1, 22.5 uA. Set under the nominal 30 uA because the PMOS mirrors run at a
+* W/L 18/4, 22.5 uA. L = 4 because the sinks' 1/f dominated the input noise at L = 1.
+* Set under the nominal 30 uA because the PMOS mirrors run at a
 * lower Vsd than their diode, so cmc stays near nb and the output common mode near vcm.
-xmsinkp foldp nb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xmsinkn foldn nb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* W/L 6/1, 30 uA, under CMFB
-xmcmp foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmcmn foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsinkp foldp nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmsinkn foldn nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* W/L 24/4, 30 uA, under CMFB
+xmcmp foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmcmn foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * cascodes
 * W/L 4/0.5 at 20 uA
@@ -36,9 +37,9 @@ xmncn outn ncas foldn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * W/L 8/0.5 at 20 uA
 xmpcp outp pcas topp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpcn outn pcas topn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 2 units, 20 uA per branch
-xmtopp topp ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtopn topn ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2 units, 20 uA per branch, L = 4 for 1/f
+xmtopp topp ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmtopn topn ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * switched-capacitor CMFB
 * Cc holds the output common mode on cmc, Cs is refreshed to vcm - nb in p1 and

@@ -1,9 +1,9 @@
 * Passive charge-sharing summer with VDDH-tracking thresholds for the two comparators
 .subckt summer y1p y1n y2p y2n xp xn cpp cpn cnp cnn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh vdd vddh vss
 
-* Threshold tap at VDDH/12, about 3 uA. It is left undecoupled on purpose: two 125 fF plates
-* settle on it within 7 time constants in each phase, so the sampled charge is the
-* unloaded divider value and no switched-capacitor droop enters Vth.
+* Threshold tap at VDDH/12, 12 x 100 kohm, about 3 uA. It is left undecoupled on purpose:
+* the two threshold plates switched onto it settle to about 0.5% in each phase, so they
+* sample the unloaded divider value and no switched-capacitor droop enters Vth.
 xr0 vtap vss vss sky130_fd_pr__res_high_po_0p35 l=100
 xr1 vtap vr1 vss sky130_fd_pr__res_high_po_0p35 l=100
 xr2 vr1 vr2 vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -39,24 +39,26 @@ xma8 thb p1dh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xmb8 thb p2dh vtap vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator P inputs: cpp - cpn follows S - Vth
+* Unit 0.5 pF, Ca1 0.55, Ca2 0.6, Cx 0.25, all at l = 15.66. The threshold plates are Cx
+* made 2% wider to make up for what the tap and the plate switches lose.
 xc1 la1p cpp sky130_fd_pr__cap_mim_m3_1 w=8.55 l=15.66
 xc2 la2p cpp sky130_fd_pr__cap_mim_m3_1 w=9.34 l=15.66
 xc3 lxp cpp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=15.66
-xc4 tha cpp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=15.66
+xc4 tha cpp sky130_fd_pr__cap_mim_m3_1 w=3.88 l=15.66
 xc5 la1n cpn sky130_fd_pr__cap_mim_m3_1 w=8.55 l=15.66
 xc6 la2n cpn sky130_fd_pr__cap_mim_m3_1 w=9.34 l=15.66
 xc7 lxn cpn sky130_fd_pr__cap_mim_m3_1 w=3.8 l=15.66
-xc8 thb cpn sky130_fd_pr__cap_mim_m3_1 w=3.8 l=15.66
+xc8 thb cpn sky130_fd_pr__cap_mim_m3_1 w=3.88 l=15.66
 
 * comparator N inputs: cnp - cnn follows -(S + Vth)
 xc9 la1n cnp sky130_fd_pr__cap_mim_m3_1 w=8.55 l=15.66
 xc10 la2n cnp sky130_fd_pr__cap_mim_m3_1 w=9.34 l=15.66
 xc11 lxn cnp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=15.66
-xc12 tha cnp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=15.66
+xc12 tha cnp sky130_fd_pr__cap_mim_m3_1 w=3.88 l=15.66
 xc13 la1p cnn sky130_fd_pr__cap_mim_m3_1 w=8.55 l=15.66
 xc14 la2p cnn sky130_fd_pr__cap_mim_m3_1 w=9.34 l=15.66
 xc15 lxp cnn sky130_fd_pr__cap_mim_m3_1 w=3.8 l=15.66
-xc16 thb cnn sky130_fd_pr__cap_mim_m3_1 w=3.8 l=15.66
+xc16 thb cnn sky130_fd_pr__cap_mim_m3_1 w=3.88 l=15.66
 
 * right plates reset to vcm_ota in p1
 xmr1 cpp p1 vcm_ota vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens before the left plates

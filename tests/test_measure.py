@@ -14,7 +14,7 @@ from measure import PERIOD, MeasureError, boxcar_mean, crossings, least_gap, rea
 
 
 def pwm(periods, duty, high, step=1e-9):
-    t = np.arange(0, periods * PERIOD, step)
+    t = np.linspace(0, periods * PERIOD, int(round(periods * PERIOD / step)) + 1)
     v = np.where((t % PERIOD) < duty * PERIOD, high, 0.0)
     return t, v
 
@@ -46,10 +46,13 @@ def test_crossings_edge_and_direction():
 
 
 def ramps(events, t):
-    """A drive of 0 or 1.8 V, switching with 1 ns edges at the given (time, level) events."""
+    """A drive that moves at 1.8 V/ns from its value at each (time, level) event toward that level."""
     v = np.zeros_like(t)
     for time, level in events:
-        v = np.where(t >= time, np.clip(v + (level - v) * (t - time) / 1e-9, min(level, 0), max(level, 1.8)), v)
+        start = np.interp(time, t, v)
+        step = np.sign(level - start) * 1.8e9 * (t - time)
+        moved = np.clip(start + step, min(start, level), max(start, level))
+        v = np.where(t >= time, moved, v)
     return v
 
 
@@ -79,6 +82,16 @@ def test_least_gap_overlap_is_negative():
     assert least_gap(t, first, second) == pytest.approx(-4e-9 - EDGE, abs=0.05e-9)
 
 
+def test_least_gap_glitch_counts_only_its_own_length():
+    t = np.linspace(0, 200e-9, 20001)
+    second = ramps([(10e-9, 1.8), (150e-9, 0.0)], t)
+    first = ramps([(0, 1.8), (5e-9, 0.0), (40e-9, 1.8), (40.5e-9, 0.0)], t)
+    # a blip of the first device's drive to 0.9 V while the second is on, above 0.5 V for 0.444 ns
+    gap = least_gap(t, first, second)
+    assert gap == pytest.approx(-0.444e-9, abs=0.02e-9)
+    assert least_gap(t, second, first) == pytest.approx(gap, abs=1e-12)
+
+
 def test_states_sign():
     t = np.linspace(0, 3 * PERIOD, 3001)
     outp = np.where(t < PERIOD, 3.3, 0.0)
@@ -90,9 +103,11 @@ def test_states_sign():
 def test_settle_time_of_a_step():
     t = np.linspace(0, 200 * PERIOD, 400001)
     v = np.where(t > 50 * PERIOD, 1.5, 0.0)
+    # the triangle is within 3% once sqrt(0.06) of its rising half lies before the step
+    settled = settle_time(t, v, 1.5, 0, 200 * PERIOD, half=16)
+    assert settled / PERIOD == pytest.approx(50 + 16 * (1 - 0.06 ** 0.5), abs=1.0)
     settled = settle_time(t, v, 1.5, 0, 200 * PERIOD)
-    # the 2 x 16 period triangle is within 3% once 3.9 periods of its rising half lie before the step
-    assert settled / PERIOD == pytest.approx(50 + 12.1, abs=1.0)
+    assert settled / PERIOD == pytest.approx(50 + 64 * (1 - 0.06 ** 0.5), abs=1.0)
 
 
 def test_settle_time_never():
@@ -168,3 +183,31 @@ def test_loop_post_fails_on_garbled_file(tmp_path):
     assert run_post("loop_post.py", tmp_path).returncode != 0
     (tmp_path / "loop.txt").unlink()
     assert run_post("loop_post.py", tmp_path).returncode != 0
+
+
+def synthetic_idle(folder, pulse_every=5, current=1.2e-3):
+    """A +1 pulse in one period out of pulse_every, else state 0: two changes every pulse_every periods."""
+    step = 1e-9
+    periods = 60 + 4 * 40
+    t = np.linspace(0, periods * PERIOD, int(round(periods * PERIOD / step)) + 1)
+    index = (t // PERIOD).astype(int)
+    phase = t % PERIOD
+    outp = np.where((index % pulse_every == 0) & (phase > 20e-9), 3.3, 0.0)
+    columns = [t, outp, 0 * t, 0 * t + 3.3, 0 * t + current]
+    write(folder / "idle.txt", ["time", "v(outp)", "v(outn)", "v(vddh)", "isupply"], np.array(columns).T.tolist())
+
+
+def test_idle_post_known_answer(tmp_path):
+    synthetic_idle(tmp_path)
+    done = run_post("idle_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
+    assert values["switch_pct"] == pytest.approx(40.0, abs=1.0)
+    assert values["supply_ma"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_idle_post_fails_on_short_run(tmp_path):
+    synthetic_idle(tmp_path)
+    lines = (tmp_path / "idle.txt").read_text().splitlines()
+    (tmp_path / "idle.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    assert run_post("idle_post.py", tmp_path).returncode != 0
