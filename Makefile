@@ -5,11 +5,15 @@ BENCHES := $(shell python3 tools/config_names.py bench)
 CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 
-.PHONY: all test unit signoff sim clean
+.PHONY: all deps test unit signoff sim clean
 
-all:
+all: deps
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@echo "nothing to compile: cells and benches are plain SPICE"
+
+deps: export PIP_ROOT_USER_ACTION = ignore
+deps:
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test: all unit signoff
 

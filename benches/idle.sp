@@ -35,7 +35,7 @@ iib 0 ibias pwl(0 0 {ramp} 10u)
 
 * zero input through 1 kohm on each side, with seeded noise and the three quarter-step pulses
 vinp ins 0 {vcm}
-vnoise ins insn trrandom(2 {period} 0 {noise_sigma} 0)
+vnoise ins insn trrandom(2 {period} {period/4} {noise_sigma} 0)
 vkick insn insk pwl(0 0 {(settle+segment)*period} 0 {(settle+segment)*period+1n} {kick}
 + {(settle+segment+1)*period} {kick} {(settle+segment+1)*period+1n} 0
 + {(settle+2*segment)*period} 0 {(settle+2*segment)*period+1n} {kick}
@@ -63,7 +63,8 @@ rspk spk outn 8
 cqp qp 0 20f
 cqn qn 0 20f
 
-.tran 1n {(settle+4*segment)*period} 0 4n
+.options klu
+.tran 1n {(settle+4*segment)*period} 0 10n
 .save v(outp) v(outn) v(vddh) i(vvdd) i(vvddh)
 
 .control

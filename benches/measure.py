@@ -40,8 +40,11 @@ def read_wrdata(path, columns):
 
 def _window(t, v, start, stop):
     """Samples within [start, stop], with the ends interpolated in."""
-    if start < t[0] or stop > t[-1] or stop <= start:
+    # ngspice may end a run a few femtoseconds short of its stop time
+    slack = 1e-12
+    if start < t[0] - slack or stop > t[-1] + slack or stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run {t[0]:g} to {t[-1]:g} s")
+    start, stop = max(start, t[0]), min(stop, t[-1])
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))

@@ -44,36 +44,27 @@ xls_hold shift detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 
 * partner sense
 * ls_off rises only once ls_gate is below about one nfet threshold (strong n, weak p)
-xsense_ln ls_low ls_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
+xsense_ln ls_off ls_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsense_lp ls_low ls_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+* 1/2 pull-up: ls_off rises slowly, about 1 ns of the dead time at ff_cold
+xsense_lp ls_off ls_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* two slow stages add about 1.3 ns of dead time at tt
-xdelay_l1n ls_delay ls_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdelay_l1p ls_delay ls_low vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdelay_l2n ls_off ls_delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdelay_l2p ls_off ls_delay vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hs_on falls only once hs_gate is within about one pfet threshold of VDDH (strong p, weak n)
 xsense_hn hs_on hs_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsense_hp hs_on hs_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdelay_h1n hs_delay hs_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
+xsense_on hs_off hs_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1/2 pull-up, as on ls_off
+xsense_op hs_off hs_on vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdelay_h1p hs_delay hs_on vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdelay_h2n hs_delay_b hs_delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdelay_h2p hs_delay_b hs_delay vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_on hs_off hs_delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_op hs_off hs_delay_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* slow turn-on edges
+* When one device switches a leg whose node sits on the other device's body diode, the node
+* swings 4.5 V and couples through Cgd into the gate that must stay off. The final turn-on
+* devices are weak, so the Miller plateau holds the node to about 5 V/ns at tt and the coupled
+* glitch near 0.2 V of drive. Turn-off and the hold of an off gate stay strong.
 
 * high side: hs_gate falls when shift is high and ls_gate is off
 * 6/4 NAND: light load on the shifter nodes
@@ -85,8 +76,7 @@ xhs_pa hs_0 shift vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhs_pb hs_0 ls_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* taper of about 4 into the leg's pfet gates, 13 pF at a fixed drain and more with Miller charge
-* final 300/600: hs_gate edges under 1 ns (10 to 90%) at tt
+* taper of about 4 into the 600 um pull-up
 xhs_1n hs_1 hs_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xhs_1p hs_1 hs_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
@@ -99,8 +89,10 @@ xhs_3n hs_3 hs_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=4
 + ad=11.6 as=17.4 pd=81.16 ps=121.74
 xhs_3p hs_3 hs_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8
 + ad=23.2 as=29 pd=162.32 ps=202.9
-xhs_4n hs_gate hs_3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=12
-+ ad=43.5 as=50.75 pd=303.48 ps=354.06
+* 60/0.5 turns the leg's pfets on slowly
+xhs_4n hs_gate hs_3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=2
++ ad=8.7 as=17.4 pd=60.58 ps=121.16
+* 600/0.5 turns them off fast and holds about 13 pF of gate against Cgd
 xhs_4p hs_gate hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=24
 + ad=87 as=94.25 pd=606.96 ps=657.54
 
@@ -113,8 +105,7 @@ xls_pa ls_0 shift_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls_pb ls_0 hs_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* taper of about 5 into the leg's nfet gates, 8.5 pF at a fixed drain
-* final 200/400: ls_gate edges under 1 ns (10 to 90%) at tt
+* taper of about 5 into the 200 um pull-down
 xls_1n ls_1 ls_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xls_1p ls_1 ls_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
@@ -123,9 +114,11 @@ xls_2n ls_2 ls_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5
 + ad=8.7 as=8.7 pd=60.58 ps=60.58
 xls_2p ls_2 ls_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3
 + ad=11.6 as=11.6 pd=81.16 ps=81.16
+* 200/0.5 turns the leg's nfets off fast and holds about 8.5 pF of gate against Cgd
 xls_3n ls_gate ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8
 + ad=29 as=36.25 pd=202.32 ps=252.9
-xls_3p ls_gate ls_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=16
-+ ad=58 as=65.25 pd=404.64 ps=455.22
+* 60/0.5 turns them on slowly
+xls_3p ls_gate ls_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=2
++ ad=8.7 as=17.4 pd=60.58 ps=121.16
 
 .ends gatedrive

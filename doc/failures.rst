@@ -3,3 +3,58 @@ Design failures
 
 Each entry is a design failure met while building bordrive, with its cause and its fix. The run
 that showed it is named, so the case can be repeated.
+
+Kit FET mult does not multiply the device
+-----------------------------------------
+
+The first trim DAC set its 1/320 current ratio with ``mult=41`` on a kit pfet_01v8 and gave 124 nA a
+unit against 3 nA (trim_dac bench at tt). The kit's FET subcircuits use ``mult`` only to scale the
+mismatch, and the device line never gets the multiplier. Every ratio in the project is now made of
+repeated instances or of ``nf`` fingers, which the models do count.
+
+Bridge widths of the plan miss the path resistance
+--------------------------------------------------
+
+The plan's 4 mm of nfet and 7 mm of pfet per leg gave about 2.3 Ω at ss_hot and 1.55 Ω at tt in the
+bridge bench, against 1.6 Ω and 1.0 Ω designed. The g5v0d10v5 devices have less drive at a gate
+swing of VDDH = 2.7 V than the plan assumed. Each leg now has 15 units, 6.0 mm of nfet and 11.25 mm
+of pfet, which gives 1.48 Ω at ss_hot and 0.98 Ω at tt.
+
+Fingers narrower than 20 µm leave the model bin
+-----------------------------------------------
+
+A 20 µm bridge device split into 5 µm fingers stopped ngspice with "Pclm negative". ngspice picks
+the g5v0d10v5 bin from the total width and then evaluates narrow fingers outside it. The bridge
+units use 25 µm fingers.
+
+Resistor pull-up for the VDD-absent hold
+----------------------------------------
+
+The first hold of the leg used a pfet pull-up and an inverter chain from VDDH. At ss_hot, with VDDH
+near 1.1 V on its way up, a leg went high for a moment and the load current peaked at 10.2 mA in the
+sequence bench. A res_high_po pull-up acts from 0 V, so the hold now starts with VDDH itself.
+
+OTA1 1/f noise
+--------------
+
+The first OTA1 gave an estimated 269 µVrms at the output (noise bench at tt), mostly 1/f noise of the
+folding sinks, the input pair and the top pfets. Longer sinks and bias pfets (L = 4 µm) and an input
+pair of 80/1 brought it to 117 µVrms, still above the 100 µVrms stretch row. kT/C alone is 60 µVrms
+and the folded thermal noise of the OTA about 66 µVrms, so the rest needs more input-pair gm or
+chopping.
+
+Miller glitch counted as an overlap
+-----------------------------------
+
+The first whole-loop run at tt (loop bench, 0.5 V input) gave a least gap of -0.21 ns. When a leg
+switched low while the load current held its node at 4.6 V on the pfet's body diode, the nfet pulled
+the node to 0 V in 0.2 ns, and the pfet's Cgd pulled its gate down by 0.7 V, a gate drive of 0.68 V
+while the nfet's was 1.5 V. The gate drivers' turn-on edges are now slew-limited, so the node moves at
+a few V/ns, while turn-off and the hold of the off gate stay strong.
+
+Idle deck stopped at the first clock edge
+-----------------------------------------
+
+The first idle run at tt stopped with "timestep too small" on p1dh at 5.078 µs, where the seeded
+noise source stepped at exactly the same instant as the first clock edge. The noise source now
+steps a quarter period after each clock edge.
