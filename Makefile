@@ -5,7 +5,7 @@ BENCHES := $(shell python3 tools/config_names.py bench)
 CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 
-.PHONY: all deps test unit signoff sim clean
+.PHONY: all deps test unit signoff sim plots clean
 
 all: deps
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -31,3 +31,8 @@ sim: all
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last loop run at tt (make sim BENCH=loop CORNER=tt first)
+plots: deps
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plot_loop.py build/sim/loop-tt/spec/loop/tt doc/loop_tt.png

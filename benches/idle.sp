@@ -63,7 +63,7 @@ rspk spk outn 8
 cqp qp 0 20f
 cqn qn 0 20f
 
-.options klu
+.options klu method=gear
 .tran 1n {(settle+4*segment)*period} 0 10n
 .save v(outp) v(outn) v(vddh) i(vvdd) i(vvddh)
 

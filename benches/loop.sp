@@ -50,8 +50,9 @@ rspk spk outn 8
 cqp qp 0 20f
 cqn qn 0 20f
 
-* KLU is about 1.4 times faster here than the default solver
-.options klu
+* KLU is about 1.4 times faster here than the default solver. Gear integration, because the
+* trapezoidal rule rings through the comparators' regeneration and scrambles their decisions.
+.options klu method=gear
 .tran 1n {300*period} 0 10n
 .save v(outp) v(outn) v(spk) v(vdd) v(vddh) i(vvdd) i(vvddh) v(xdut.strobe)
 + v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn)

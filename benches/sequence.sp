@@ -62,7 +62,7 @@ cqn qn 0 20f
 * that case.
 .ic v(xdut.xdrivea.shift)=0.3 v(xdut.xdrivea.shift_b)=0 v(xdut.xdriveb.shift)=0 v(xdut.xdriveb.shift_b)=0.3
 
-.options klu
+.options klu method=gear
 .tran 2n 26u 0 10n
 .save v(vdd) v(vddh) i(vload)
 

@@ -29,20 +29,41 @@ xclk clk strobe p1 p1d p2 p2d p1dh p2dh vdd vddh vss clockgen
 * decided at the next strobe:
 *   1 zero   2 y1 +0.5   3 y1 -0.5   4 y2 ideal   5 x ideal
 *   6 y1 +0.45   7 y1 +0.55   8 y1 -0.55   9 y1 -0.45
+* Settings 10 to 17 put y1 and y2 at +-1.5 V and x at +-1.2 V differential, as saturated
+* integrators and a full input would, in the signs (y1 y2 x) +++ --- +-+ +-- -++ -+- ++- --+.
+* S - Vth then takes the sign of S, and P must give 1 in the even settings, N in the odd ones.
 vy1p y1ps 0 pwl(0 0.9 981.2n 0.9 982.2n {0.9+0.25*vddh/12/0.55} 1371.8n {0.9+0.25*vddh/12/0.55}
 + 1372.8n {0.9-0.25*vddh/12/0.55} 1762.4n {0.9-0.25*vddh/12/0.55} 1763.4n 0.9 2543.6n 0.9
 + 2544.6n {0.9+0.225*vddh/12/0.55} 2934.2n {0.9+0.225*vddh/12/0.55} 2935.2n {0.9+0.275*vddh/12/0.55}
 + 3324.8n {0.9+0.275*vddh/12/0.55} 3325.8n {0.9-0.275*vddh/12/0.55} 3715.4n {0.9-0.275*vddh/12/0.55}
-+ 3716.4n {0.9-0.225*vddh/12/0.55})
++ 3716.4n {0.9-0.225*vddh/12/0.55}
++ 4106.0n {0.9-0.225*vddh/12/0.55} 4107.0n 1.65 4496.6n 1.65 4497.6n 0.15
++ 4887.2n 0.15 4888.2n 1.65 5277.8n 1.65 5278.8n 1.65 5668.4n 1.65 5669.4n 0.15
++ 6059.0n 0.15 6060.0n 0.15 6449.6n 0.15 6450.6n 1.65 6840.2n 1.65 6841.2n 0.15)
 vy1n y1ns 0 pwl(0 0.9 981.2n 0.9 982.2n {0.9-0.25*vddh/12/0.55} 1371.8n {0.9-0.25*vddh/12/0.55}
 + 1372.8n {0.9+0.25*vddh/12/0.55} 1762.4n {0.9+0.25*vddh/12/0.55} 1763.4n 0.9 2543.6n 0.9
 + 2544.6n {0.9-0.225*vddh/12/0.55} 2934.2n {0.9-0.225*vddh/12/0.55} 2935.2n {0.9-0.275*vddh/12/0.55}
 + 3324.8n {0.9-0.275*vddh/12/0.55} 3325.8n {0.9+0.275*vddh/12/0.55} 3715.4n {0.9+0.275*vddh/12/0.55}
-+ 3716.4n {0.9+0.225*vddh/12/0.55})
-vy2p y2ps 0 pwl(0 0.9 1762.4n 0.9 1763.4n {0.9+0.5*vddh/24/0.6} 2153.0n {0.9+0.5*vddh/24/0.6} 2154.0n 0.9)
-vy2n y2ns 0 pwl(0 0.9 1762.4n 0.9 1763.4n {0.9-0.5*vddh/24/0.6} 2153.0n {0.9-0.5*vddh/24/0.6} 2154.0n 0.9)
-vxp xps 0 pwl(0 0.9 2153.0n 0.9 2154.0n {0.9+0.5*vddh/24/0.25} 2543.6n {0.9+0.5*vddh/24/0.25} 2544.6n 0.9)
-vxn xns 0 pwl(0 0.9 2153.0n 0.9 2154.0n {0.9-0.5*vddh/24/0.25} 2543.6n {0.9-0.5*vddh/24/0.25} 2544.6n 0.9)
++ 3716.4n {0.9+0.225*vddh/12/0.55}
++ 4106.0n {0.9+0.225*vddh/12/0.55} 4107.0n 0.15 4496.6n 0.15 4497.6n 1.65
++ 4887.2n 1.65 4888.2n 0.15 5277.8n 0.15 5278.8n 0.15 5668.4n 0.15 5669.4n 1.65
++ 6059.0n 1.65 6060.0n 1.65 6449.6n 1.65 6450.6n 0.15 6840.2n 0.15 6841.2n 1.65)
+vy2p y2ps 0 pwl(0 0.9 1762.4n 0.9 1763.4n {0.9+0.5*vddh/24/0.6} 2153.0n {0.9+0.5*vddh/24/0.6} 2154.0n 0.9
++ 4106.0n 0.9 4107.0n 1.65 4496.6n 1.65 4497.6n 0.15 4887.2n 0.15 4888.2n 0.15
++ 5277.8n 0.15 5278.8n 0.15 5668.4n 0.15 5669.4n 1.65 6059.0n 1.65 6060.0n 1.65
++ 6449.6n 1.65 6450.6n 1.65 6840.2n 1.65 6841.2n 0.15)
+vy2n y2ns 0 pwl(0 0.9 1762.4n 0.9 1763.4n {0.9-0.5*vddh/24/0.6} 2153.0n {0.9-0.5*vddh/24/0.6} 2154.0n 0.9
++ 4106.0n 0.9 4107.0n 0.15 4496.6n 0.15 4497.6n 1.65 4887.2n 1.65 4888.2n 1.65
++ 5277.8n 1.65 5278.8n 1.65 5668.4n 1.65 5669.4n 0.15 6059.0n 0.15 6060.0n 0.15
++ 6449.6n 0.15 6450.6n 0.15 6840.2n 0.15 6841.2n 1.65)
+vxp xps 0 pwl(0 0.9 2153.0n 0.9 2154.0n {0.9+0.5*vddh/24/0.25} 2543.6n {0.9+0.5*vddh/24/0.25} 2544.6n 0.9
++ 4106.0n 0.9 4107.0n 1.5 4496.6n 1.5 4497.6n 0.3 4887.2n 0.3 4888.2n 1.5
++ 5277.8n 1.5 5278.8n 0.3 5668.4n 0.3 5669.4n 1.5 6059.0n 1.5 6060.0n 0.3
++ 6449.6n 0.3 6450.6n 0.3 6840.2n 0.3 6841.2n 1.5)
+vxn xns 0 pwl(0 0.9 2153.0n 0.9 2154.0n {0.9-0.5*vddh/24/0.25} 2543.6n {0.9-0.5*vddh/24/0.25} 2544.6n 0.9
++ 4106.0n 0.9 4107.0n 0.3 4496.6n 0.3 4497.6n 1.5 4887.2n 1.5 4888.2n 0.3
++ 5277.8n 0.3 5278.8n 1.5 5668.4n 1.5 5669.4n 0.3 6059.0n 0.3 6060.0n 1.5
++ 6449.6n 1.5 6450.6n 1.5 6840.2n 1.5 6841.2n 0.3)
 ry1p y1ps y1p 1k
 ry1n y1ns y1n 1k
 ry2p y2ps y2p 1k
@@ -59,7 +80,7 @@ xcmpn cnp cnn strobe qn qnb vdd vss strongarm
 .save v(qp) v(qn) v(cpp) v(cpn) v(cnp) v(cnn) v(strobe) v(vdd)
 * Tight reltol: the comparator inputs float and 1 mV matters.
 .option reltol=1e-4
-.tran 20p 4300n 0 50p
+.tran 20p 7300n 0 50p
 
 .control
 run
@@ -69,8 +90,13 @@ let vp = v(cpp) - v(cpn)
 let vn = v(cnp) - v(cnn)
 
 * comparator inputs just before each strobe, and the decisions after it
+let cmmin = 10
+let cmmax = -10
+let inmin = 10
+let inmax = -10
+let rangeok = 1
 let j = 1
-while j < 10
+while j < 18
   let tw = 100n + (j + 1)*390.6n - 2n
   meas tran ts when v(strobe)=$&th rise=1 td=$&tw
   let tsm = ts - 0.2n
@@ -83,6 +109,67 @@ while j < 10
   set vn$&j = $&vns
   set qp$&j = $&qps
   set qn$&j = $&qns
+  meas tran v1 find v(cpp) at=$&tsm
+  meas tran v2 find v(cpn) at=$&tsm
+  meas tran v3 find v(cnp) at=$&tsm
+  meas tran v4 find v(cnn) at=$&tsm
+  let cmp = (v1 + v2)/2
+  let cmn = (v3 + v4)/2
+  let cmlo = cmp
+  let cmhi = cmn
+  if cmn < cmp
+    let cmlo = cmn
+    let cmhi = cmp
+  end
+  if cmlo < cmmin
+    let cmmin = cmlo
+  end
+  if cmhi > cmmax
+    let cmmax = cmhi
+  end
+  let lo = v1
+  let hi = v1
+  if v2 < lo
+    let lo = v2
+  end
+  if v3 < lo
+    let lo = v3
+  end
+  if v4 < lo
+    let lo = v4
+  end
+  if v2 > hi
+    let hi = v2
+  end
+  if v3 > hi
+    let hi = v3
+  end
+  if v4 > hi
+    let hi = v4
+  end
+  if lo < inmin
+    let inmin = lo
+  end
+  if hi > inmax
+    let inmax = hi
+  end
+  if j > 9
+    let pwant = 1 - (j - 2*floor(j/2))
+    let pgot = 0
+    if qps > th
+      let pgot = 1
+    end
+    let ngot = 0
+    if qns > th
+      let ngot = 1
+    end
+    if abs(pgot - pwant) > 0.5
+      let rangeok = 0
+    end
+    if abs(ngot - pwant) < 0.5
+      let rangeok = 0
+    end
+  end
   let j = j + 1
 end
 
@@ -114,5 +201,10 @@ echo "weight_y2_ratio = $&wy2"
 echo "weight_x_ratio = $&wx"
 echo "vth_input_mv = $&vthmv"
 echo "flips_ok = $&flips"
+echo "range_ok = $&rangeok"
+echo "cm_min_v = $&cmmin"
+echo "cm_max_v = $&cmmax"
+echo "in_min_v = $&inmin"
+echo "in_max_v = $&inmax"
 .endc
 .end

@@ -57,7 +57,7 @@ rspk spk outn 8
 cqp qp 0 20f
 cqn qn 0 20f
 
-.options klu
+.options klu method=gear
 .tran 1n {180*period} 0 10n
 .save v(outp) v(outn)
 

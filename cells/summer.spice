@@ -66,6 +66,16 @@ xmr2 cpn p1 vcm_ota vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmr3 cnp p1 vcm_ota vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr4 cnn p1 vcm_ota vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Input loads to ground, 1.5 U each. Once p2dh falls, the plates and the comparator
+* inputs float together with almost nothing to ground, and the p2dh switch charge and the
+* comparator kickback would move their common mode by about 0.25 V. The loads also scale
+* S and Vth alike and keep each comparator input within about 0.35 V of vcm_ota with y1 and
+* y2 at 1.5 V and x at 1.2 V differential.
+xcg1 cpp vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcg2 cpn vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcg3 cnp vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcg4 cnn vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+
 * estimated wire loads on the comparator inputs
 cw1 cpp vss 10f
 cw2 cpn vss 10f

@@ -57,7 +57,8 @@ First review of the plan
        nodes have almost no common-mode return, so the OTA1 input common mode walks by 1 V.
      - B
      - Cin's left plates return to Vcm_in in p2, about 4 µS a node. Only the Cfb pair is shorted.
-     - loop.ota1_cm_v; trim_dac common mode at the end codes
+     - trim_dac.cm_dac_shift_mv (project row ota1_input_cm, 30 mV), from a clocked run of int1
+       and ota1 with the DAC on and off; loop.ota1_cm_v
    * - DR6
      - At ss_cold a VDD transmission gate passes nothing between about 0.8 V and 1.1 V, which
        holds the 0.9 V common mode, cal and most of the signal.
@@ -146,4 +147,5 @@ These cases came from a later reading of the plan and the specification.
      - B
      - A short transistor run of bordrive with cal asserted at codes 0 and 63 must move the
        output with the sign and span the model uses.
-     - see signoff/pending (trim_direction)
+     - trim_loop.vout_code63_mv and trim_loop.vout_code0_mv (project rows trim_direction_pos and
+       trim_direction_neg, at least +120 mV and at most -120 mV at tt)
