@@ -1,4 +1,4 @@
-bordrive power-up sequence: each supply 20 us late in turn, zero input
+bordrive power-up sequence: one supply 20 us late, zero input
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/clockgen.spice
 .include ../cells/bias.spice
@@ -17,7 +17,9 @@ bordrive power-up sequence: each supply 20 us late in turn, zero input
 
 .param vddh=3.3
 .param period=390.625n vcm=0.9
-.param vdd_delay=20u vddh_delay=0
+* vddh_first = 1 brings VDDH up 20 us before VDD, 0 the reverse
+.param vddh_first=1
+.param vdd_delay={20u*vddh_first} vddh_delay={20u*(1-vddh_first)}
 
 * supplies, 5 us ramps from zero
 vsupply_l supply_l 0 pwl(0 0 {vdd_delay} 0 {vdd_delay+5u} {vdd})
@@ -67,22 +69,10 @@ cqn qn 0 20f
 .save v(vdd) v(vddh) i(vload)
 
 .control
-* VDDH first
 run
 let load_abs = abs(i(vload))
-meas tran peak_vddh_first max load_abs from=0 to=24.5u
-let first_h = peak_vddh_first * 1000
-echo "peak_vddh_first_ma = $&first_h"
-* VDD first
-alterparam vdd_delay=0
-alterparam vddh_delay=20u
-reset
-run
-let load_abs = abs(i(vload))
-meas tran peak_vdd_first max load_abs from=0 to=24.5u
-let first_l = peak_vdd_first * 1000
-echo "peak_vdd_first_ma = $&first_l"
-let peak = max(tran1.first_h, first_l)
-echo "peak_load_ma = $&peak"
+meas tran peak max load_abs from=0 to=24.5u
+let peak_ma = peak * 1000
+echo "peak_load_ma = $&peak_ma"
 .endc
 .end

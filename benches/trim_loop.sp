@@ -1,4 +1,4 @@
-bordrive trim direction: cal asserted, trim codes 63 and 0, 180 periods each
+bordrive trim direction: cal asserted, trim code 63 or 0, 180 periods
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/clockgen.spice
 .include ../cells/bias.spice
@@ -17,7 +17,8 @@ bordrive trim direction: cal asserted, trim codes 63 and 0, 180 periods each
 
 .param vddh=3.3
 .param period=390.625n ramp=5u vcm=0.9
-.param b0=1 b1=1 b2=1 b3=1 b4=1 b5=1
+* code 63 with trim_high = 1, code 0 with trim_high = 0
+.param trim_high=1
 
 * supplies ramped from zero
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -36,12 +37,12 @@ vcal cals 0 pwl(0 0 {ramp} {vdd})
 rcal cals cal 1k
 
 * trim code from the bench, one bit a source
-vt0 t0s 0 pwl(0 0 {ramp} {b0*vdd})
-vt1 t1s 0 pwl(0 0 {ramp} {b1*vdd})
-vt2 t2s 0 pwl(0 0 {ramp} {b2*vdd})
-vt3 t3s 0 pwl(0 0 {ramp} {b3*vdd})
-vt4 t4s 0 pwl(0 0 {ramp} {b4*vdd})
-vt5 t5s 0 pwl(0 0 {ramp} {b5*vdd})
+vt0 t0s 0 pwl(0 0 {ramp} {trim_high*vdd})
+vt1 t1s 0 pwl(0 0 {ramp} {trim_high*vdd})
+vt2 t2s 0 pwl(0 0 {ramp} {trim_high*vdd})
+vt3 t3s 0 pwl(0 0 {ramp} {trim_high*vdd})
+vt4 t4s 0 pwl(0 0 {ramp} {trim_high*vdd})
+vt5 t5s 0 pwl(0 0 {ramp} {trim_high*vdd})
 rt0 t0s trim0 1k
 rt1 t1s trim1 1k
 rt2 t2s trim2 1k
@@ -65,15 +66,6 @@ cqn qn 0 20f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata trim63.txt v(outp) v(outn)
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=0
-alterparam b4=0
-alterparam b5=0
-reset
-run
-wrdata trim0.txt v(outp) v(outn)
+wrdata trim.txt v(outp) v(outn)
 .endc
 .end

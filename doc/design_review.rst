@@ -147,5 +147,5 @@ These cases came from a later reading of the plan and the specification.
      - B
      - A short transistor run of bordrive with cal asserted at codes 0 and 63 must move the
        output with the sign and span the model uses.
-     - trim_loop.vout_code63_mv and trim_loop.vout_code0_mv (project rows trim_direction_pos and
+     - trim_loop.vout_mv at code 63 and at code 0 (project rows trim_direction_pos and
        trim_direction_neg, at least +120 mV and at most -120 mV at tt)

@@ -214,17 +214,15 @@ def test_idle_post_fails_on_short_run(tmp_path):
 
 
 def test_trim_loop_post_known_answer(tmp_path):
-    # +1 for 5% of each period at code 63, -1 for 4% at code 0, VDDH 3.3 V
-    for name, outp_duty, outn_duty in (("trim63.txt", 0.05, 0.0), ("trim0.txt", 0.0, 0.04)):
+    # +1 for 5% of each period, then -1 for 4%, VDDH 3.3 V
+    for outp_duty, outn_duty, expected in ((0.05, 0.0, 165), (0.0, 0.04, -132)):
         t = np.linspace(0, 180 * PERIOD, 180 * 400 + 1)
         phase = t % PERIOD
         outp = np.where(phase < outp_duty * PERIOD, 3.3, 0.0)
         outn = np.where(phase < outn_duty * PERIOD, 3.3, 0.0)
-        write(tmp_path / name, ["time", "v(outp)", "v(outn)"], np.array([t, outp, outn]).T.tolist())
-    done = run_post("trim_loop_post.py", tmp_path)
-    assert done.returncode == 0, done.stderr
-    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
-    assert values["vout_code63_mv"] == pytest.approx(165, rel=0.02)
-    assert values["vout_code0_mv"] == pytest.approx(-132, rel=0.02)
-    (tmp_path / "trim0.txt").unlink()
+        write(tmp_path / "trim.txt", ["time", "v(outp)", "v(outn)"], np.array([t, outp, outn]).T.tolist())
+        done = run_post("trim_loop_post.py", tmp_path)
+        assert done.returncode == 0, done.stderr
+        assert float(done.stdout.split(" = ")[1]) == pytest.approx(expected, rel=0.02)
+    (tmp_path / "trim.txt").unlink()
     assert run_post("trim_loop_post.py", tmp_path).returncode != 0
