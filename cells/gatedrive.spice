@@ -35,8 +35,17 @@ xdet_r1 vddh detect_1 vss sky130_fd_pr__res_high_po_0p35 l=200
 xdet_r2 detect_1 detect_2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xdet_r3 detect_2 detect_3 vss sky130_fd_pr__res_high_po_0p35 l=200
 xdet_r4 detect_3 detect vss sky130_fd_pr__res_high_po_0p35 l=200
+* The detector sees VDD through 2 Mohm and 1.5 pF (3 us), so the hold lets go only once VDD has
+* been up for a few microseconds. Released at the threshold itself, the loop could fire a pulse
+* into the load while VDD was still on its way to 90%.
+xdly_r1 vdd vdd_1 vss sky130_fd_pr__res_high_po_0p35 l=400
+xdly_r2 vdd_1 vdd_2 vss sky130_fd_pr__res_high_po_0p35 l=400
+xdly_r3 vdd_2 vdd_3 vss sky130_fd_pr__res_high_po_0p35 l=400
+xdly_r4 vdd_3 vdd_4 vss sky130_fd_pr__res_high_po_0p35 l=400
+xdly_r5 vdd_4 vdd_late vss sky130_fd_pr__res_high_po_0p35 l=400
+xdly_c vdd_late vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * 4/1 sinks the resistor current with VDD just above threshold, also at ss_cold
-xdet_n detect vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+xdet_n detect vdd_late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 8/0.5 holds shift low against a 2 um shifter pfet
 xls_hold shift detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5

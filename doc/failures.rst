@@ -58,3 +58,29 @@ Idle deck stopped at the first clock edge
 The first idle run at tt stopped with "timestep too small" on p1dh at 5.078 µs, where the seeded
 noise source stepped at exactly the same instant as the first clock edge. The noise source now
 steps a quarter period after each clock edge.
+
+Comparator decisions scrambled by the trapezoidal rule
+------------------------------------------------------
+
+With the default trapezoidal integration and a 10 ns largest step, the whole-loop run at tt lost
+its second integrator to saturation, and the P comparator gave 0 in 55 of 60 strobes with its input
+0.6 V positive. During regeneration the latch has a growing eigenmode, and the trapezoidal rule with
+a step longer than twice its time constant flips the sign of the growing difference at every step.
+The loop, idle, trim and sequence decks now use Gear integration, which cost about 40% more run time.
+
+Summer and comparator inputs out of range
+-----------------------------------------
+
+In the same runs the comparator inputs fell about 0.25 V when p2dh opened, to a common mode near
+0 V, where the PMOS-input StrongARM does not regenerate. The summer's plates and the comparator
+inputs floated together with almost no capacitance to ground, so the switches' charge moved the
+whole network. Each comparator input now has 0.75 pF of MIM to ground, which also keeps saturated
+integrators inside the comparators' input range, and the StrongARM's input pair and tail are wider.
+
+Load pulse while VDD came up
+----------------------------
+
+The sequence bench at tt (VDDH first, full chip) gave a 34.9 mA peak in the load before VDD reached
+90%. The VDD-absent hold let go at about 1.0 V, and the loop then fired a pulse while VDD was still
+ramping. The hold's VDD detector now sees VDD through a 3 µs RC, so the bridge stays in state 0 until
+VDD has been up for a few microseconds.
