@@ -23,44 +23,46 @@ G = Cin / (k_eff · Cfb) = 1.5 pF / (0.25 · 2.0 pF) = 3, so only ratios and res
      - Cin : Cfb is 3 : 4 units of cap_mim_m3_1, σ 0.14% for the ratio
      - 0.15%
      - loop.vout_mean_v with mismatch samples (make target)
-     -
+     - not run yet: the mismatch sweep is not built
    * - Divider ratio
      - res_high_po 26 : 9 identical units, systematic head resistance cancels
      - 0.3%
      - divider.k_ratio
-     -
+     - k = 0.2571 at every corner (divider bench, schematic)
    * - Tap loading residual
      - Cfb is emptied in p2, so in p1 it loads the tap like 1/(fs·Cfb) ≈ 195 kΩ against the
        divider's 5.6 kΩ. The tap reads 2.8% low, which the 26 : 9 ratio (k = 0.257) makes good
        at tt. What is left moves with the res and cap corners.
      - 0.9%
      - loop.vout_mean_v at ss and ff corners
-     -
+     - vout +0.08% at tt, +1.3% at ss_hot, +1.0% at ss_cold (loop, schematic)
    * - Dead time
      - Volt-seconds lost while both devices of a leg are off. The tap filter (τ = 0.45 T)
        carries most of them into the sample, so the loop corrects them.
      - 0.2%
      - loop.dead_min_ns, gatedrive.dead_min_ns
-     -
+     - least gap 1.95 ns at tt in the loop, 1.2 to 3.3 ns in the gatedrive bench
    * - OTA1 gain
      - Finite gain leaves a small charge on the summing nodes. At 60 dB and a feedback factor
        of 0.45 the integrator leaks about 0.2% a period, which the loop gain takes out in band.
      - 0.1%
      - ota1.gain_db ≥ 60 dB
-     -
+     - 70.6 dB at ss_hot to 73.3 dB (ota1, schematic)
    * - Input charge transfer
      - The input switches are thick nfets on VDDH-level phases. Their on-resistance and charge
        injection change the charge that Cin delivers across the input range.
      - 0.5%
      - int1.cte_max_pct at ss_cold (project row, bound 0.5%)
-     -
+     - 0.37% at ss_cold (int1, schematic); 1.05% at ss_hot with the same ±0.68 V swing of y1
    * - Averaging
      - The triangular window over 128 periods leaves ΔI1/N² of a step.
      - 0.2%
      - unit test of the window on a known sequence
-     -
+     - unit tests in tests/test_measure.py pass
 
-The sum is 2.35%, which leaves 0.65% against the specification's 3%.
+The sum is 2.35%, which leaves 0.65% against the specification's 3%. The loop bench's worst
+figure so far is 1.5195 V at ss_hot, 1.3% high, which is the tap loading residual at the high res
+and cap corner.
 
 Efficiency at 0.5 V DC input
 ----------------------------
@@ -81,28 +83,28 @@ takes (1.5 V)² / 8 Ω = 281 mW. The losses are budgeted at the slow, hot corner
        (the specification's ceiling is 2.5 Ω)
      - 56 mW
      - bridge.ron_ohm at ss_hot
-     -
+     - 1.48 Ω at ss_hot, 0.98 Ω at tt (bridge, schematic)
    * - Gate charge
      - two legs' gates swung to VDDH at up to fs
      - 1 mW
      - loop.efficiency_pct
-     -
+     - efficiency 85.9% at ss_hot, 88.2% at tt (loop, schematic)
    * - Output capacitance and body diodes
      - node capacitance charged through the devices, and body-diode conduction during dead time
        (2 mW at 8 ns)
      - 3 mW
      - loop.efficiency_pct, loop.dead_min_ns
-     -
+     - within the efficiency above
    * - Divider
      - 29 kΩ from each bridge node while the node is high
      - 0.5 mW
      - loop.efficiency_pct
-     -
+     - within the efficiency above
    * - VDD side
      - OTAs, comparators, clocks, bias
      - 2 mW
      - idle.supply_ma
-     -
+     - idle current 1.41 mA at tt (idle, schematic)
 
 Total loss is about 63 mW, so the efficiency is about 82% at ss_hot and higher at tt.
 
@@ -114,6 +116,8 @@ of about 6 mV gives about 40 mV at the output. The trim DAC spans ±150 mV at th
 (at least ±120 mV at every corner, trim_dac.span_pos_mv and trim_dac.span_neg_mv). After trim the
 specification allows ±5 mV. Half an LSB is 2.4 mV, and DAC non-linearity and the sinc² residue
 take another 1.5 mV. The comparator offsets are shaped by the loop and do not reach the output.
+The whole loop with cal asserted gives +146 mV at code 63 and −138 mV at code 0 at tt (trim_loop,
+schematic), so the schematic's own offset with the half-LSB current is about +4 mV.
 
 Noise
 -----
@@ -122,7 +126,9 @@ kT/C noise of the input and feedback capacitors is 4kT(Cin + Cfb) / (Cin² · OS
 the input and 60 µVrms at the output. OTA1 thermal noise takes 15 µV and its 1/f noise at most
 50 µV, the divider 6 µV. The root sum is about 80 µVrms against the 100 µVrms stretch row, taken
 from noise.vout_uvrms, which is an estimate from .noise because ngspice has no periodic noise
-analysis.
+analysis. The noise bench gives 117.5 µVrms at tt and 127.0 µVrms at ss_hot (schematic). OTA1 has
+more folded thermal noise than budgeted, about 66 µVrms at the output at tt, so the stretch row is
+missed.
 
 Idle current
 ------------
@@ -131,7 +137,7 @@ At zero input the loop idles in isolated ±1 pulses. Each pulse leaves up to 64 
 to decay in state 0, which costs about 1.4 mA from VDDH at the planned 14 to 20% switching. The
 rest is OTA1 0.15 mA, OTA2 0.04 mA, bias, references and the threshold divider 0.07 mA, clocks and
 comparators 0.05 mA, trim DAC 0.01 mA. The total is about 1.75 mA against 2 mA, held by
-idle.supply_ma.
+idle.supply_ma. The idle bench gives 1.41 mA and 11.7% switching at tt (schematic).
 
 Start-up
 --------

@@ -22,12 +22,13 @@ clk ─[clockgen: strobe, p1, p1d, p2, p2d, p1dh, p2dh]     ibias ─[bias: mirr
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a transistor-level schematic simulation in ngspice, with junction
+areas and estimated wire loads, made by `signoff run signoff/bordrive.toml` in CI_RUN. None comes
+from an extracted layout yet, because the first integrator is not drawn, and the rows that judge the
+model, the trim logic and its flow have no figure yet. Every row that is not met stands in
+signoff/pending with its reason.
 
-Every figure above comes from a transistor-level schematic simulation in ngspice, with junction areas
-and estimated wire loads. None comes from an extracted layout yet, because the first integrator is
-not drawn. The model, the trim logic and its flow are not built yet either, so the rows that judge
-them are open in signoff/pending.
+RESULTS_TABLE
 
 ## Set-up and use
 
@@ -49,7 +50,22 @@ While rows stay open in signoff/pending the last line reads SIGNOFF OPEN.
 
 ## Bench run times
 
-RUN_TIMES
+Each ngspice run uses one thread. The times below are wall times of single runs, measured while
+eight runs shared the machine's eight cores, which is how CI runs them.
+
+| Bench | Periods or analysis | Time at tt | Slowest corner |
+|---|---|---|---|
+| loop | 300 periods, Gear | 29 min | more than 45 min at ff_cold |
+| idle | 220 periods, Gear | 17 min | 29 min at ff_cold |
+| trim_loop | 180 periods, one a code | 13 min | tt only |
+| sequence | 26 µs, one a supply order | 2 to 4.5 min | 9 min at ff_cold |
+| trim_dac | DC and 40 clocked periods | 1.5 min | 3.3 min at ff_cold |
+| int1 | input sweep | 17 s at ss_cold | ss_cold only |
+| ota1, ota2, noise, bridge | AC, noise, DC | a few seconds | |
+
+The loop and idle benches miss their budgets of 10 and 5 minutes by about three times. Gear
+integration, which the comparators need (see doc/failures.rst), costs about 40%, and the circuit has
+about 480 transistors. Whole CI took CI_TIME on eight cores, against an aim of 30 minutes.
 
 ## Layout of the repository
 

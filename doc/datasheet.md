@@ -37,4 +37,24 @@ shows the output offset. The trim code moves the output by about 4.8 mV a step.
 
 ## Results
 
-RESULTS
+The results table in the README lists every row of the specification with its figure, its corner
+and the run that made it. All figures so far come from the schematic.
+
+![loop bench at tt](loop_tt.png)
+
+The plot shows the loop bench at tt with 0.5 V DC input, from the schematic. The bridge sits in
+state +1 or 0 for whole periods, and the 128-period triangular mean holds 1.50 V from 25 µs on. The
+load current builds to about 190 mA within 10 µs of the first clock edge. It was drawn by
+tools/plot_loop.py (`make plots`) from the loop run at tt of the sign-off run named in the README.
+
+| Block | Figure | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| OTA1 | DC gain | 73.2 dB | 70.6 dB at ss_hot | ota1 |
+| OTA1 | phase margin, lower of p1 and p2 | 83.0° | 75.7° at ff_cold | ota1 |
+| OTA2 | DC gain | 64.2 dB | 61.9 dB at ss_hot | ota2 |
+| OTA2 | phase margin | 85.9° | 85.3° at ff_cold | ota2 |
+| bridge | path resistance at 187.5 mA | 0.98 Ω | 1.48 Ω at ss_hot | bridge |
+| trim DAC | span at code 63 / code 0 | +158.7 / −153.7 mV | +148.6 / −143.9 mV at ss_cold | trim_dac |
+| trim DAC | step from code 31 to 32 | −0.064 LSB from 1 | −0.073 LSB at ss_hot | trim_dac |
+| int1 | largest charge-transfer error | | 0.37% at ss_cold | int1 |
+| noise | in-band output noise (estimate) | 117.5 µVrms | 127.0 µVrms at ss_hot | noise |
