@@ -27,35 +27,34 @@ areas and estimated wire loads. None comes from an extracted layout yet, because
 integrator is not drawn, and the rows that judge the model, the trim logic and its flow have no
 figure yet. Every row that is not met stands in signoff/pending with its reason.
 
-| Row | Limit | tt | Worst corner | Status | Run |
-|---|---|---|---|---|---|
-| vout_dc, mean output at 0.5 V input | 1.455 to 1.545 V | 1.5012 V | 1.5195 V at ss_hot | met at tt, ss_hot, ss_cold; ff_cold not finished in A | A |
-| vout_vddh, VDDH 2.7 V and 3.6 V at tt | 1.455 to 1.545 V | 1.5009 V / 1.5012 V | | met | A |
-| efficiency | at least 75% | 88.2% | 85.9% at ss_hot | met at tt, ss_hot, ss_cold; ff_cold not finished in A | A |
-| no_overlap, least gap | at least 0.5 ns | 1.95 ns | 1.95 ns at tt | met at tt, ss_hot, ss_cold; ff_cold not finished in A | A |
-| startup, settling after 90% supplies | at most 50 µs | 25 µs | 25 µs | met at tt, ss_hot, ss_cold; ff_cold not finished in A | A |
-| idle_current | at most 2 mA | 1.41 mA | | met | A |
-| idle_state, switching share at zero input | at most 25% | 11.7% | 13.3% at ff_cold | met | A |
-| ota1_pm, lower of p1 and p2 | at least 60° | 83.0° | 75.7° at ff_cold | met on the schematic; the row asks for the extracted integrator, not drawn yet | A |
-| ota2_pm | at least 60° | 85.9° | 85.3° at ff_cold | met | A |
-| bridge_ron at 187.5 mA | at most 2.5 Ω | | 1.48 Ω at ss_hot | met | A |
-| trim_span_pos | at least 120 mV | 158.7 mV | 148.6 mV at ss_cold | met | A |
-| trim_span_neg | at most −120 mV | −153.7 mV | −143.9 mV at ss_cold | met | A |
-| noise (stretch, estimate) | at most 100 µVrms | 117.5 µVrms | 127.0 µVrms at ss_hot | missed, gates nothing | A |
-| thd_n, model_agreement, offset_trimmed, psrr | | | | no model yet | |
-| logic_bench, logic_reset, flow rows | | | | no trim logic yet | |
-| sequence_current (project) | at most 10 mA | 0.23 mA | | met at tt | B |
-| int1_transfer (project) | at most 0.5% | | 0.37% at ss_cold | met | A |
-| ota1_input_cm (project) | at most 30 mV | 34.5 mV | 40.0 mV at ff_cold | missed, open | A |
-| trim_direction_pos (project) | at least 120 mV | 146.0 mV | | met | B |
-| trim_direction_neg (project) | at most −120 mV | −138.3 mV | | met | B |
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| vout_dc, mean output at 0.5 V input | 1.455 to 1.545 V | 1.5014 V | 1.5191 V at ss_hot, 1.4869 V at ff_cold | met |
+| vout_vddh, VDDH 2.7 V and 3.6 V at tt | 1.455 to 1.545 V | 1.5010 V / 1.5004 V | | met |
+| efficiency | at least 75% | 89.7% | 84.7% at ss_hot | met |
+| no_overlap, least gap | at least 0.5 ns | 1.95 ns | 1.34 ns at ff_cold | met |
+| startup, settling after 90% supplies | at most 50 µs | 25 µs | 25 µs | met |
+| idle_current | at most 2 mA | 1.43 mA | | met |
+| idle_state, switching share at zero input | at most 25% | 11.7% | 13.3% at ff_cold | met |
+| ota1_pm, lower of p1 and p2 | at least 60° | 83.0° | 75.7° at ff_cold | met on the schematic; the row asks for the extracted integrator, not drawn yet |
+| ota2_pm | at least 60° | 85.9° | 85.3° at ff_cold | met |
+| bridge_ron at 187.5 mA | at most 2.5 Ω | | 1.48 Ω at ss_hot | met |
+| trim_span_pos | at least 120 mV | 158.7 mV | 148.6 mV at ss_cold | met |
+| trim_span_neg | at most −120 mV | −153.7 mV | −143.9 mV at ss_cold | met |
+| noise (stretch, estimate) | at most 100 µVrms | 117.5 µVrms | 127.0 µVrms at ss_hot | missed, gates nothing |
+| thd_n, model_agreement, offset_trimmed, psrr | | | | no model yet, open |
+| logic_bench, logic_reset, flow rows | | | | no trim logic yet, open |
+| sequence_current (project) | at most 10 mA | 0.23 mA | 0.23 mA at tt | met |
+| int1_transfer (project) | at most 0.5% | | 0.37% at ss_cold | met |
+| ota1_input_cm (project) | at most 30 mV | 34.5 mV | 40.0 mV at ff_cold | missed, open |
+| trim_direction_pos (project) | at least 120 mV | 148.3 mV | | met |
+| trim_direction_neg (project) | at most −120 mV | −138.3 mV | | met |
 
-Run A is `signoff run signoff/bordrive.toml` on commit 2e22929, in which the loop bench at ff_cold
-ran out of its 45-minute limit (the limit is now 90 minutes). Run B is `signoff sim` of the sequence
-and trim_loop benches at tt on commit 0a821e6, which added the hold delay in gatedrive. In run A the
-sequence row read 34.9 mA at tt, the failure that commit 0a821e6 mends (doc/failures.rst). The
-planted fault tests/faults/gatedrive_no_hold.patch raised the sequence figure to 281 to 410 mA at
-ss_hot, ss_cold and ff_cold in run A's fault check.
+All figures come from one run: `bash .ci/run` with an empty HOME in a fresh clone of commit 0a821e6,
+which ran `signoff run signoff/bordrive.toml` (spec check 53 minutes, verdict of the spec check
+OPEN, every miss on the pending list). The planted fault tests/faults/gatedrive_no_hold.patch raised
+the sequence figure to 281 to 410 mA at ss_hot, ss_cold and ff_cold in an earlier local run of the
+fault check on the same circuit.
 
 ## Set-up and use
 
@@ -77,23 +76,23 @@ While rows stay open in signoff/pending the last line reads SIGNOFF OPEN.
 
 ## Bench run times
 
-Each ngspice run uses one thread. The times below are wall times of single runs, measured while
-eight runs shared the machine's eight cores, which is how CI runs them.
+Each ngspice run uses one thread. The times below are wall times of single runs in the CI run
+named above, while eight runs shared the machine's eight cores, which is how CI runs them.
 
 | Bench | Periods or analysis | Time at tt | Slowest corner |
 |---|---|---|---|
-| loop | 300 periods, Gear | 29 min | more than 45 min at ff_cold |
-| idle | 220 periods, Gear | 17 min | 29 min at ff_cold |
-| trim_loop | 180 periods, one a code | 13 min | tt only |
-| sequence | 26 µs, one a supply order | 2 to 4.5 min | 9 min at ff_cold |
-| trim_dac | DC and 40 clocked periods | 1.5 min | 3.3 min at ff_cold |
+| loop | 300 periods, Gear | 33 min | 52 min at ff_cold |
+| idle | 220 periods, Gear | 21 min | 32 min at ff_cold |
+| trim_loop | 180 periods, one run a code | 11 min | tt only |
+| sequence | 26 µs, one run a supply order | 2 to 5 min | 8 min at ff_cold |
+| trim_dac | DC and 40 clocked periods | 1.5 min | 4 min at ff_cold |
 | int1 | input sweep | 17 s at ss_cold | ss_cold only |
 | ota1, ota2, noise, bridge | AC, noise, DC | a few seconds | |
 
-The loop and idle benches miss their budgets of 10 and 5 minutes by about three times. Gear
+The loop and idle benches miss their budgets of 10 and 5 minutes by three to four times. Gear
 integration, which the comparators need (see doc/failures.rst), costs about 40%, and the circuit has
-about 480 transistors. A whole CI run takes well over the
-30 minutes aimed at, because the loop bench at ff_cold alone runs for most of an hour.
+about 480 transistors. The spec check of CI took 53 minutes and the fault check adds about 20, well
+over the 30 minutes aimed at.
 
 ## Layout of the repository
 

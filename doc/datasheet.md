@@ -38,14 +38,17 @@ shows the output offset. The trim code moves the output by about 4.8 mV a step.
 ## Results
 
 The results table in the README lists every row of the specification with its figure, its corner
-and the run that made it. All figures so far come from the schematic.
+and the run that made it. All figures so far come from the schematic. The block figures below come
+from the same CI run.
 
 ![loop bench at tt](loop_tt.png)
 
 The plot shows the loop bench at tt with 0.5 V DC input, from the schematic. The bridge sits in
 state +1 or 0 for whole periods, and the 128-period triangular mean holds 1.50 V from 25 µs on. The
 load current builds to about 190 mA within 10 µs of the first clock edge. It was drawn by
-tools/plot_loop.py (`make plots`) from the loop run at tt of the sign-off run named in the README.
+tools/plot_loop.py (`make plots`) from the loop run at tt of a local sign-off run on commit 2e22929,
+whose tt figures (1.5012 V, 88.2%) differ from the README's CI run only by the start-up hold delay
+added since.
 
 | Block | Figure | tt | Worst corner | Bench |
 |---|---|---|---|---|
