@@ -52,9 +52,10 @@ figure yet. Every row that is not met stands in signoff/pending with its reason.
 
 All figures come from one run: `bash .ci/run` with an empty HOME in a fresh clone of commit 0a821e6,
 which ran `signoff run signoff/bordrive.toml` (spec check 53 minutes, verdict of the spec check
-OPEN, every miss on the pending list). The planted fault tests/faults/gatedrive_no_hold.patch raised
-the sequence figure to 281 to 410 mA at ss_hot, ss_cold and ff_cold in an earlier local run of the
-fault check on the same circuit.
+OPEN, every miss on the pending list). The planted fault tests/faults/gatedrive_no_hold.patch takes
+the sequence figure to 281 to 410 mA at ss_hot, ss_cold and ff_cold, but its run at tt with VDDH first
+did not finish within the bench's 30 minutes, so that CI run's fault check failed on a time-out. The
+fault check now stands open in signoff/pending until the slow faulted run is mended.
 
 ## Set-up and use
 
@@ -91,8 +92,8 @@ named above, while eight runs shared the machine's eight cores, which is how CI 
 
 The loop and idle benches miss their budgets of 10 and 5 minutes by three to four times. Gear
 integration, which the comparators need (see doc/failures.rst), costs about 40%, and the circuit has
-about 480 transistors. The spec check of CI took 53 minutes and the fault check adds about 20, well
-over the 30 minutes aimed at.
+about 480 transistors. The spec check of CI took 53 minutes and the fault check 30 more, which ends
+on the time-out above, so a whole CI run takes about 85 minutes against the 30 aimed at.
 
 ## Layout of the repository
 
