@@ -84,3 +84,13 @@ The sequence bench at tt (VDDH first, full chip) gave a 34.9 mA peak in the load
 90%. The VDD-absent hold let go at about 1.0 V, and the loop then fired a pulse while VDD was still
 ramping. The hold's VDD detector now sees VDD through a 3 µs RC, so the bridge stays in state 0 until
 VDD has been up for a few microseconds.
+
+Faulted sequence run outlasts its limit
+---------------------------------------
+
+In the clean-clone CI run on commit 0a821e6 the fault check planted tests/faults/gatedrive_no_hold.patch
+and reran the sequence row. At ss_hot, ss_cold and ff_cold the load current rose to 281 to 410 mA, but
+the run at tt with VDDH first had not finished after the bench's 30 minutes, against under 2 minutes
+without the fault. The fault check counts that time-out as an error, not a catch. The cause of the
+slow simulation with 0.4 A in the load and VDD absent is not found yet, so the fault check stands in
+signoff/pending.
