@@ -11,7 +11,8 @@ WINDOW = 128
 
 def figures(path):
     names = ["v(outp)", "v(outn)", "vload", "psupply", "v(vdd)", "v(vddh)", "v(xdut.strobe)",
-             "v(xdut.hsa)", "v(xdut.lsa)", "v(xdut.hsb)", "v(xdut.lsb)", "v(xdut.vgp)", "v(xdut.vgn)"]
+             "v(xdut.hsa)", "v(xdut.lsa)", "v(xdut.hsb)", "v(xdut.lsb)", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.v2p)", "v(xdut.v2n)",
+             "v(xdut.vcm_ota)"]
     d = read_wrdata(path, names)
     t = d["time"]
     stop = t[-1]
@@ -26,7 +27,7 @@ def figures(path):
 
     vdd, vddh = d["v(vdd)"], d["v(vddh)"]
     up = supplies_up(t, (vdd, vddh))
-    settled = settle_time(t, bridge, vout, up, stop)
+    settled = settle_time(t, bridge, vout)
 
     gaps = [least_gap(t, vddh - d[f"v(xdut.hs{leg})"], d[f"v(xdut.ls{leg})"]) for leg in "ab"]
 
@@ -38,7 +39,9 @@ def figures(path):
     if not delays:
         raise MeasureError("no bridge edge follows a strobe within the window")
 
-    common = boxcar_mean(t, 0.5 * (d["v(xdut.vgp)"] + d["v(xdut.vgn)"]), start, stop)
+    common_1 = boxcar_mean(t, 0.5 * (d["v(xdut.vgp)"] + d["v(xdut.vgn)"]), start, stop)
+    common_2 = boxcar_mean(t, 0.5 * (d["v(xdut.v2p)"] + d["v(xdut.v2n)"]), start, stop)
+    reference = boxcar_mean(t, d["v(xdut.vcm_ota)"], start, stop)
     return {
         "vout_mean_v": vout,
         "efficiency_pct": 100 * load_power / supply_power,
@@ -46,7 +49,10 @@ def figures(path):
         "dead_min_ns": 1e9 * min(gaps),
         "settle_us": 1e6 * (settled - up),
         "edge_delay_max_ns": 1e9 * max(delays),
-        "ota1_cm_v": common,
+        "ota1_cm_v": common_1,
+        "ota2_cm_v": common_2,
+        "ota1_cm_offset_mv": 1e3 * (common_1 - reference),
+        "ota2_cm_offset_mv": 1e3 * (common_2 - reference),
     }
 
 

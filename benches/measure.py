@@ -121,19 +121,25 @@ def states(t, outp, outn, vddh, start, count, phase, period=PERIOD):
     return (np.interp(times, t, outp) > high).astype(int) - (np.interp(times, t, outn) > high).astype(int)
 
 
-def settle_time(t, v, final, start, stop, tolerance=0.03, half=64, period=PERIOD):
-    """First time after which a sliding triangular mean (two boxcars of `half` periods, the shape of
-    the output window) of v stays within tolerance of final. Each mean is placed at the middle of
-    its window, so a clean step reads as settled 0.755 half-windows after it."""
-    count = int(round((stop - start) / period))
-    means = np.array([boxcar_mean(t, v, start + k * period, start + (k + 1) * period) for k in range(count)])
+def settle_time(t, v, final, tolerance=0.03, half=32, period=PERIOD):
+    """First time after which a sliding triangular mean (two boxcars of `half` periods) of v stays
+    within tolerance of final. The means run over whole periods from the start of the run and each
+    is placed at the middle of its window. A clean step at a period's start reads as settled once
+    at most 3% of the window's weight lies before it, 24.5 periods after it for half = 32 (seven
+    periods, 28/1024 of the weight, before it)."""
+    count = int((t[-1] - t[0]) / period * (1 + 1e-9))
+    if count < 2 * half:
+        raise MeasureError("the run is shorter than the settling window")
+    means = np.array([boxcar_mean(t, v, t[0] + k * period, t[0] + (k + 1) * period) for k in range(count)])
     weights = np.convolve(np.ones(half), np.ones(half))
     smooth = np.convolve(means, weights / weights.sum(), mode="valid")
-    centres = start + period * (np.arange(len(smooth)) + half)
+    centres = t[0] + period * (np.arange(len(smooth)) + half - 0.5)
     outside = np.nonzero(np.abs(smooth - final) > tolerance * abs(final))[0]
-    if len(outside) and outside[-1] == len(smooth) - 1:
+    if not len(outside):
+        raise MeasureError("the output is settled from the first window on, so no settling was seen")
+    if outside[-1] == len(smooth) - 1:
         raise MeasureError("the output never settles within the run")
-    return centres[outside[-1] + 1] if len(outside) else centres[0]
+    return centres[outside[-1] + 1]
 
 
 def report(values):

@@ -10,7 +10,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 BENCHES = os.path.join(HERE, "..", "benches")
 sys.path.insert(0, BENCHES)
 
-from measure import PERIOD, MeasureError, boxcar_mean, crossings, least_gap, read_wrdata, settle_time, states, triangular_mean  # noqa: E402
+from measure import PERIOD, MeasureError, boxcar_mean, crossings, least_gap, read_wrdata, settle_time, states, supplies_up, triangular_mean  # noqa: E402
 
 
 def pwm(periods, duty, high, step=1e-9):
@@ -103,18 +103,26 @@ def test_states_sign():
 def test_settle_time_of_a_step():
     t = np.linspace(0, 200 * PERIOD, 400001)
     v = np.where(t > 50 * PERIOD, 1.5, 0.0)
-    # the triangle is within 3% once sqrt(0.06) of its rising half lies before the step
-    settled = settle_time(t, v, 1.5, 0, 200 * PERIOD, half=16)
-    assert settled / PERIOD == pytest.approx(50 + 16 * (1 - 0.06 ** 0.5), abs=1.0)
-    settled = settle_time(t, v, 1.5, 0, 200 * PERIOD)
-    assert settled / PERIOD == pytest.approx(50 + 64 * (1 - 0.06 ** 0.5), abs=1.0)
+    # Within 3% once at most 3% of the triangle's weight precedes the step: three periods of the
+    # rising half for half = 16 (6/256), seven for half = 32 (28/1024).
+    settled = settle_time(t, v, 1.5, half=16)
+    assert settled / PERIOD == pytest.approx(50 + 16 - 3 - 0.5, abs=0.05)
+    settled = settle_time(t, v, 1.5)
+    assert settled / PERIOD == pytest.approx(50 + 32 - 7 - 0.5, abs=0.05)
+    # a later step reads later by the same amount
+    v = np.where(t > 80 * PERIOD, 1.5, 0.0)
+    assert settle_time(t, v, 1.5) / PERIOD == pytest.approx(80 + 32 - 7 - 0.5, abs=0.05)
 
 
-def test_settle_time_never():
+def test_settle_time_never_or_always():
     t = np.linspace(0, 100 * PERIOD, 100001)
     v = np.where(t > 99 * PERIOD, 1.5, 0.0)
     with pytest.raises(MeasureError):
-        settle_time(t, v, 1.5, 0, 100 * PERIOD)
+        settle_time(t, v, 1.5)
+    with pytest.raises(MeasureError):
+        settle_time(t, 0 * t + 1.5, 1.5)
+    with pytest.raises(MeasureError):
+        settle_time(t[:20000], v[:20000], 1.5)
 
 
 def write(path, header, rows):
@@ -139,23 +147,50 @@ def test_read_wrdata_rejects_bad_input(tmp_path):
 
 
 LOOP_COLUMNS = ["time", "v(outp)", "v(outn)", "vload", "psupply", "v(vdd)", "v(vddh)", "v(xdut.strobe)",
-                "v(xdut.hsa)", "v(xdut.lsa)", "v(xdut.hsb)", "v(xdut.lsb)", "v(xdut.vgp)", "v(xdut.vgn)"]
+                "v(xdut.hsa)", "v(xdut.lsa)", "v(xdut.hsb)", "v(xdut.lsb)", "v(xdut.vgp)", "v(xdut.vgn)",
+                "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vcm_ota)"]
 
 
-def synthetic_loop(folder, duty=0.25, vddh=3.3):
-    """outp high for the first `duty` of each period after a 10 ns edge delay, outn low."""
-    step = 0.5e-9
-    t = np.arange(0, 300 * PERIOD, step)
-    phase = t % PERIOD
-    high = (phase > 10e-9) & (phase < 10e-9 + duty * PERIOD)
-    outp = np.where(high, vddh, 0.0)
-    lsa = np.where((phase > 5e-9) & (phase < 13e-9 + duty * PERIOD), 0.0, vddh)  # 5 ns and 3 ns gaps
-    hsa = np.where(high, 0.0, vddh)
-    strobe = np.where(phase < PERIOD / 2, 1.8, 0.0)
-    up = np.clip(t / 5e-6, 0, 1)
-    columns = [t, outp, 0 * t, outp * 0.8, 0 * t + 0.5, 1.8 * up, vddh * up, strobe,
-               hsa, lsa, 0 * t + vddh, 0 * t + vddh, 0 * t + 0.3, 0 * t + 0.32]
-    write(folder / "loop.txt", LOOP_COLUMNS, np.array(columns).T.tolist())
+STEPS = 625  # samples a period, so every edge below falls on a sample
+STEP = PERIOD / STEPS
+# A sampled step between 0 and 3.3 V crosses 0.5 V 0.15 of a sample into it rising and 0.85 falling,
+# so a gap between two such steps reads 0.7 of a sample short.
+GAP_READ_SHORT = (1 - 2 * 0.5 / 3.3) * STEP
+
+
+def leg(phase, start, width, on_gap, off_gap, vddh):
+    """A leg high for `width` samples from sample `start` of each period. Its low-side drive goes off
+    `on_gap` samples before the high side turns on, and back on `off_gap` samples after it turns off."""
+    high = (phase >= start) & (phase < start + width)
+    low_off = (phase >= start - on_gap) & (phase < start + width + off_gap)
+    return np.where(high, vddh, 0.0), np.where(high, 0.0, vddh), np.where(low_off, 0.0, vddh)
+
+
+def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), first=100):
+    """Leg a high for 187 samples from 16 after the strobe (24 in odd periods), leg b high for 62
+    from sample 320, both from period `first` on; gaps in samples of 0.625 ns; supplies ramp linearly
+    from zero over ramps_us. Supply power is 5 W before the last 128 periods, then 0.4 W and 0.6 W in
+    its two halves, and the load sees 0.8 and then 0.7 of the bridge voltage."""
+    vddh = 3.3
+    sample = np.arange(300 * STEPS)
+    t = sample * STEP
+    index, phase = sample // STEPS, sample % STEPS
+    delay = np.where(index % 2, 24, 16)
+    outp, hsa, lsa = leg(phase, delay, 187, *gaps_a, vddh)
+    outn, hsb, lsb = leg(phase, 320, 62, *gaps_b, vddh)
+    running = index >= first
+    outp, outn = np.where(running, outp, 0.0), np.where(running, outn, 0.0)
+    hsa, hsb = np.where(running, hsa, vddh), np.where(running, hsb, vddh)
+    lsa, lsb = np.where(running, lsa, vddh), np.where(running, lsb, vddh)
+    psupply = np.where(index < 172, 5.0, np.where(index < 236, 0.4, 0.6))
+    strobe = np.where(phase < STEPS // 2, 1.8, 0.0)
+    vdd = 1.8 * np.clip(t / (ramps_us[0] * 1e-6), 0, 1)
+    vddh_ramp = vddh * np.clip(t / (ramps_us[1] * 1e-6), 0, 1)
+    constant = np.ones_like(t)
+    load_share = np.where(index < 236, 0.8, 0.7)
+    columns = [t, outp, outn, load_share * (outp - outn), psupply, vdd, vddh_ramp, strobe, hsa, lsa, hsb, lsb,
+               0.30 * constant, 0.32 * constant, 0.40 * constant, 0.44 * constant, 0.30 * constant]
+    np.savetxt(folder / "loop.txt", np.array(columns).T, header=" ".join(LOOP_COLUMNS), comments="")
 
 
 def run_post(script, folder):
@@ -163,17 +198,47 @@ def run_post(script, folder):
                           capture_output=True, text=True)
 
 
+def post_values(script, folder):
+    done = run_post(script, folder)
+    assert done.returncode == 0, done.stderr
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
+
+
 def test_loop_post_known_answer(tmp_path):
     synthetic_loop(tmp_path)
-    done = run_post("loop_post.py", tmp_path)
-    assert done.returncode == 0, done.stderr
-    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
-    assert values["vout_mean_v"] == pytest.approx(0.25 * 3.3, rel=0.01)
-    # load voltage 0.8 x outp: 0.25 x (2.64 V)^2 / 8 ohm = 0.218 W from 0.5 W
-    assert values["efficiency_pct"] == pytest.approx(100 * 0.25 * 2.64 ** 2 / 8 / 0.5, rel=0.01)
-    assert values["dead_min_ns"] == pytest.approx(3.0, abs=0.6)
-    assert values["edge_delay_max_ns"] == pytest.approx(10.0, abs=0.6)
+    values = post_values("loop_post.py", tmp_path)
+    assert values["vout_mean_v"] == pytest.approx(0.2 * 3.3, rel=0.002)
+    # the bridge high for 249 of 625 samples, the window's halves at 2.64 and 2.31 V on the load
+    load_mw = 1e3 * 249 / 625 * (2.64 ** 2 + 2.31 ** 2) / 2 / 8
+    assert values["load_mw"] == pytest.approx(load_mw, rel=0.005)
+    assert values["efficiency_pct"] == pytest.approx(load_mw / 5, rel=0.005)
+    assert values["dead_min_ns"] == pytest.approx(1e9 * (4 * STEP - GAP_READ_SHORT), abs=0.05)
+    assert values["edge_delay_max_ns"] == pytest.approx(1e9 * 24 * STEP, abs=0.05)
+    # the output starts at period 100 and the supplies are up at 0.9 x 8 us
+    settled = (100 + 24.5) * PERIOD - 7.2e-6
+    assert values["settle_us"] == pytest.approx(1e6 * settled, abs=0.02)
     assert values["ota1_cm_v"] == pytest.approx(0.31, abs=0.001)
+    assert values["ota2_cm_v"] == pytest.approx(0.42, abs=0.001)
+    assert values["ota1_cm_offset_mv"] == pytest.approx(10, abs=0.5)
+    assert values["ota2_cm_offset_mv"] == pytest.approx(120, abs=0.5)
+
+
+def test_loop_post_worst_in_either_order(tmp_path):
+    # the smaller gap and the later supply on the other side
+    synthetic_loop(tmp_path, gaps_a=(4, 7), gaps_b=(6, 8), ramps_us=(8.0, 4.0), first=60)
+    values = post_values("loop_post.py", tmp_path)
+    assert values["dead_min_ns"] == pytest.approx(1e9 * (4 * STEP - GAP_READ_SHORT), abs=0.05)
+    settled = (60 + 24.5) * PERIOD - 7.2e-6
+    assert values["settle_us"] == pytest.approx(1e6 * settled, abs=0.02)
+
+
+def test_supplies_up_takes_the_later_supply():
+    t = np.linspace(0, 10e-6, 10001)
+    early, late = np.clip(t / 4e-6, 0, 1) * 1.8, np.clip(t / 8e-6, 0, 1) * 3.3
+    assert supplies_up(t, (early, late)) == pytest.approx(7.2e-6, abs=2e-8)
+    assert supplies_up(t, (late, early)) == pytest.approx(7.2e-6, abs=2e-8)
+    with pytest.raises(MeasureError):
+        supplies_up(t, (early, 0 * t))
 
 
 def test_loop_post_fails_on_garbled_file(tmp_path):
@@ -185,25 +250,36 @@ def test_loop_post_fails_on_garbled_file(tmp_path):
     assert run_post("loop_post.py", tmp_path).returncode != 0
 
 
-def synthetic_idle(folder, pulse_every=5, current=1.2e-3):
-    """A +1 pulse in one period out of pulse_every, else state 0: two changes every pulse_every periods."""
+def synthetic_idle(folder):
+    """Each measured part of the four idle segments pulses every 3, 5, 6 and 10 periods with 1.0 to
+    1.6 mA; the first 60 periods and each segment's first 10 toggle every period at 9 mA."""
     step = 1e-9
     periods = 60 + 4 * 40
     t = np.linspace(0, periods * PERIOD, int(round(periods * PERIOD / step)) + 1)
     index = (t // PERIOD).astype(int)
     phase = t % PERIOD
-    outp = np.where((index % pulse_every == 0) & (phase > 20e-9), 3.3, 0.0)
-    columns = [t, outp, 0 * t, 0 * t + 3.3, 0 * t + current]
+    segment = np.clip((index - 60) // 40, -1, 3)
+    measured = (index >= 60) & ((index - 60) % 40 >= 10)
+    every = np.array([3, 5, 6, 10])[np.clip(segment, 0, 3)]
+    pulse = np.where(measured, index % every == 0, index % 2 == 0)
+    outp = np.where(pulse & (phase > 20e-9), 3.3, 0.0)
+    current = np.where(measured, 1.0e-3 + 0.2e-3 * segment, 9e-3)
+    columns = [t, outp, 0 * t, 0 * t + 3.3, current]
     write(folder / "idle.txt", ["time", "v(outp)", "v(outn)", "v(vddh)", "isupply"], np.array(columns).T.tolist())
 
 
 def test_idle_post_known_answer(tmp_path):
     synthetic_idle(tmp_path)
-    done = run_post("idle_post.py", tmp_path)
-    assert done.returncode == 0, done.stderr
-    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
-    assert values["switch_pct"] == pytest.approx(40.0, abs=1.0)
-    assert values["supply_ma"] == pytest.approx(1.2, rel=0.01)
+    values = post_values("idle_post.py", tmp_path)
+    # Each segment reads 31 states from the period before its measured part, a toggling one; a
+    # pulse every 3, 5, 6 and 10 periods then gives 19, 12, 10 and 6 changes in 30.
+    expected = 0
+    for segment, every in enumerate((3, 5, 6, 10)):
+        first = 60 + 40 * segment + 10
+        pattern = [(first - 1) % 2 == 0] + [index % every == 0 for index in range(first, first + 30)]
+        expected += sum(a != b for a, b in zip(pattern, pattern[1:])) / 30 * 25
+    assert values["switch_pct"] == pytest.approx(expected, abs=0.01)
+    assert values["supply_ma"] == pytest.approx(1.3, rel=0.005)
 
 
 def test_idle_post_fails_on_short_run(tmp_path):
