@@ -29,7 +29,7 @@ rt3 trim3 0 10k
 rt4 trim4 0 10k
 rt5 trim5 vdd 10k
 
-.options klu method=gear acct
+.options klu method=gear
 .tran 1n {(settle+4*segment)*period} 0 10n
 .save v(outp) v(outn) v(vddh) i(vvdd) i(vvddh)
 
@@ -37,6 +37,7 @@ rt5 trim5 vdd 10k
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter traniter tranpoints accept rejected trantime loadtime
 let isupply = -(i(vvdd) + i(vvddh))
 wrdata idle.txt v(outp) v(outn) v(vddh) isupply
 .endc

@@ -19,7 +19,7 @@ rt5 trim5 vdd 10k
 
 * KLU is about 1.4 times faster here than the default solver. Gear integration, because the
 * trapezoidal rule rings through the comparators' regeneration and scrambles their decisions.
-.options klu method=gear acct
+.options klu method=gear
 .tran 1n {300*period} 0 10n
 .save v(outp) v(outn) v(speaker) v(vdd) v(vddh) v(vdd_source) v(vddh_source) i(vvdd) i(vvddh) v(xdut.strobe)
 + v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)
@@ -28,6 +28,7 @@ rt5 trim5 vdd 10k
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter traniter tranpoints accept rejected trantime loadtime
 let vload = v(speaker) - v(outn)
 let psupply = -(v(vdd_source)*i(vvdd) + v(vddh_source)*i(vvddh))
 wrdata loop.txt v(outp) v(outn) vload psupply v(vdd) v(vddh) v(xdut.strobe) v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)

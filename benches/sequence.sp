@@ -20,12 +20,13 @@ rt3 trim3 0 10k
 rt4 trim4 0 10k
 rt5 trim5 vdd 10k
 
-.options klu method=gear acct
+.options klu method=gear
 .tran 2n 26u 0 10n
 .save v(vdd) v(vddh) i(vspeaker)
 
 .control
 run
+rusage totiter traniter tranpoints accept rejected trantime loadtime
 let load_abs = abs(i(vspeaker))
 meas tran peak max load_abs from=0 to=24.5u
 let peak_ma = peak * 1000

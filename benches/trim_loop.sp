@@ -19,7 +19,7 @@ rt3 trim_source trim3 1k
 rt4 trim_source trim4 1k
 rt5 trim_source trim5 1k
 
-.options klu method=gear acct
+.options klu method=gear
 .tran 1n {180*period} 0 10n
 .save v(outp) v(outn)
 
@@ -27,6 +27,7 @@ rt5 trim_source trim5 1k
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter traniter tranpoints accept rejected trantime loadtime
 wrdata trim.txt v(outp) v(outn)
 .endc
 .end
