@@ -1,5 +1,4 @@
 bias start-up and outputs with the supplies ramped from zero
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 
 .param vdd=1.8 vddh=3.3

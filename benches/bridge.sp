@@ -1,5 +1,4 @@
 bordrive bridge path resistance at full load current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bridge_unit.spice
 .include ../cells/bridge_leg.spice
 .param vdd=1.8

@@ -1,5 +1,4 @@
 Clock generator: phase order, non-overlap gaps and supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/clockgen.spice
 .include ../cells/strongarm.spice
 .param vdd=1.8

@@ -1,5 +1,4 @@
 bordrive divider ratio and tap time constant
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/divider.spice
 .param vdd=1.8
 .param vddh=3.3

@@ -1,5 +1,4 @@
 bordrive gate drivers on the bridge, hard and soft edges with load current each way
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gatedrive.spice
 .include ../cells/bridge_unit.spice
 .include ../cells/bridge_leg.spice

@@ -1,5 +1,4 @@
 int1 charge transfer over the input range, phases from pulse sources
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/ota1.spice
 .include ../cells/ota2.spice

@@ -1,5 +1,4 @@
 bordrive in-band output noise, an estimate from .noise
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/ota1.spice
 .include ../cells/int1.spice

@@ -1,5 +1,4 @@
 ota1 loop gain with the first integrator held in p1 and in p2
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/ota1.spice
 .include ../cells/int1.spice

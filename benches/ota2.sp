@@ -1,5 +1,4 @@
 ota2 loop gain with the second integrator held in p1 and in p2
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/ota2.spice
 .include ../cells/int2.spice

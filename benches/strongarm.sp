@@ -1,5 +1,4 @@
 StrongARM comparator: decision time, sign at +-1 mV, kickback, input common-mode range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/strongarm.spice
 .param vdd=1.8
 .param vddh=3.3

@@ -1,5 +1,4 @@
 Summer: comparator thresholds against the feedback step, and the weights of y2 and x
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/summer.spice
 .include ../cells/strongarm.spice
 .include ../cells/clockgen.spice

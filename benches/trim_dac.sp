@@ -1,5 +1,4 @@
 Trim DAC: unit current, output-referred span, mid-code DNL and the OTA1 input common mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/trimdac.spice
 .include ../cells/clockgen.spice
 .include ../cells/bias.spice
