@@ -8,9 +8,9 @@ int1 charge transfer over the input range, phases from pulse sources
 
 .param vdd=1.8 vddh=3.3
 
-* supplies and bias current
-vvdd vdd 0 {vdd}
-vvddh vddh 0 {vddh}
+* supplies from zero and bias current
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddh vddh 0 pwl(0 0 1u {vddh})
 iibias vdd ibias 10u
 xbias ibias ib1 ib2 ibdac vcm_ota vcm_in vdd 0 bias
 xml3 ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,10 +29,11 @@ rp2 p2s p2 100
 rp2d p2ds p2d 100
 rp2dh p2dhs p2dh 100
 
-* input through 1 kohm per side, stepped during p2. The order walks y1 to about +-0.68 V
-* and back, so the steps are checked over the output swing.
-vinp sinp 0 pwl(0.0n 0.9 2934.2n 0.9 2935.2n 0.6 6059.0n 0.6 6060.0n 0.75 6840.2n 0.75 6841.2n 1.05 7621.4n 1.05 7622.4n 1.2 14261.6n 1.2 14262.6n 0.9 15042.8n 0.9 15043.8n 0.9 15824.0n 0.9 15825.0n 0.9 16605.2n 0.9 16606.2n 0.9)
-vinn sinn 0 pwl(0.0n 0.9 2934.2n 0.9 2935.2n 0.9 6059.0n 0.9 6060.0n 0.9 6840.2n 0.9 6841.2n 0.9 7621.4n 0.9 7622.4n 0.9 14261.6n 0.9 14262.6n 1.2 15042.8n 1.2 15043.8n 1.05 15824.0n 1.05 15825.0n 0.75 16605.2n 0.75 16606.2n 0.6)
+* input through 1 kohm per side, stepped during p2 once the chain has settled from power-up
+* (24 periods). The order walks y1 to about +-0.68 V and back, so the steps are checked
+* over the output swing.
+vinp sinp 0 pwl(0.0n 0.9 9183.8n 0.9 9184.8n 0.6 12308.6n 0.6 12309.6n 0.75 13089.8n 0.75 13090.8n 1.05 13871.0n 1.05 13872.0n 1.2 20511.2n 1.2 20512.2n 0.9 21292.4n 0.9 21293.4n 0.9 22073.6n 0.9 22074.6n 0.9 22854.8n 0.9 22855.8n 0.9)
+vinn sinn 0 pwl(0.0n 0.9 9183.8n 0.9 9184.8n 0.9 12308.6n 0.9 12309.6n 0.9 13089.8n 0.9 13090.8n 0.9 13871.0n 0.9 13872.0n 0.9 20511.2n 0.9 20512.2n 1.2 21292.4n 1.2 21293.4n 1.05 22073.6n 1.05 22074.6n 0.75 22854.8n 0.75 22855.8n 0.6)
 rinp sinp inp 1k
 rinn sinn inn 1k
 
@@ -65,12 +66,9 @@ cwy1n y1n 0 30f
 cwgp vgp 0 30f
 cwgn vgn 0 30f
 
-* starting point for the floating CMFB and summing nodes
-.ic v(xota1.cmc)=0.75 v(xota2.cmc)=0.75 v(vgp)=0.28 v(vgn)=0.28 v(vg2p)=0.28 v(vg2n)=0.28
-+ v(y1p)={vdd/2} v(y1n)={vdd/2} v(y2p)={vdd/2} v(y2n)={vdd/2}
-
 .save v(y1p) v(y1n) v(inp) v(inn) v(vgp) v(vgn)
-.tran 0.5n 17967.6n 0 2n
+.options acct
+.tran 0.5n 24217.2n 0 2n
 
 * The ideal step of y1 is -Cin/Cint1 times the sampled input difference. Cin and Cint1 are
 * 3 and 12 identical kit MIM units, so the ratio is 0.25 at every corner.
@@ -85,8 +83,8 @@ let worstcm = 0
 let worstabs = 0
 let cmmin = 10
 let cmmax = -10
-let m = 8
-while m < 45
+let m = 24
+while m < 61
   let ta = m * 390.6e-9 + 190e-9
   let tb = ta + 390.6e-9
   let tc = ta + 190e-9
