@@ -74,6 +74,7 @@ cwgn vgn 0 30f
 * 3 and 12 identical kit MIM units, so the ratio is 0.25 at every corner.
 .control
 run
+rusage totiter traniter accept rejected trantime
 let y1 = v(y1p) - v(y1n)
 let din = v(inp) - v(inn)
 let vgcm = (v(vgp) + v(vgn)) / 2

@@ -13,7 +13,6 @@ OTA1 common-mode settling after a charge step at its outputs, clocked chain from
 * the step falls 50 ns into p1 of period 38
 .param tstep={100n + 38*tper + 50n}
 .csparam tstep={tstep}
-.options acct
 
 * supplies from zero, bias current
 vvdd vdd 0 pwl(0 0 2u {vdd})
@@ -62,10 +61,12 @@ cinjp inj y1p 100f
 cinjn inj y1n 100f
 
 .save v(y1p) v(y1n) v(vgp) v(vgn) v(vcm_ota)
+.options acct
 .tran 0.1n 19.63u 0 2n
 
 .control
 run
+rusage totiter traniter accept rejected trantime
 linearize v(y1p) v(y1n) v(vgp) v(vgn) v(vcm_ota)
 let dt = time[1] - time[0]
 let np = floor(390.6e-9 / dt + 0.5)
