@@ -97,6 +97,10 @@ end
 * Settled means within 3 mV, about 2% of the step. The references are still creeping by up to
 * 2 mV over the periods after the step at ss_cold, so 1% would time the start-up, not the step.
 let tol = 0.003
+if abs(d0) < 10 * tol
+  echo "error: the charge step moved the common mode by under 30 mV"
+  quit 1
+end
 let over = vecmax(-sgn * seg)
 if over < 0
   let over = 0
