@@ -5,7 +5,7 @@ BENCHES := $(shell python3 tools/config_names.py bench)
 CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 
-.PHONY: all deps test unit signoff sim plots clean
+.PHONY: all deps test unit signoff sim plots clean crossings mismatch
 
 all: deps
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -36,3 +36,11 @@ clean:
 plots: deps
 	@$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plot_loop.py build/sim/loop-tt/spec/loop/tt doc/loop_tt.png
+
+# block benches at the corners the ranges allow beyond the locked ones, once (doc/crossings.rst)
+crossings: all
+	tools/crossings.sh
+
+# the loop with ten mismatch samples at tt and ss_hot, once (doc/mismatch.rst)
+mismatch: all
+	signoff sim sweeps/mismatch.toml loop --corner tt,ss_hot --out build/mismatch
