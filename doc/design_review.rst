@@ -149,3 +149,105 @@ These cases came from a later reading of the plan and the specification.
        output with the sign and span the model uses.
      - trim_loop.vout_mv at code 63 and at code 0 (project rows trim_direction_pos and
        trim_direction_neg, at least +120 mV and at most -120 mV at tt)
+
+Review of the first landing
+---------------------------
+
+The landed circuit was run as a newcomer would (the loop, idle, sequence and block benches at tt
+and other corners, and a clean-clone CI run) and its cells and benches were read block by block.
+The figures in the failing cases come from schematic simulations of the landed netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Id
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - DR18
+     - int2 had no DC common-mode path. Cs2's left plates were only shorted together in p2, so
+       OTA2's summing nodes rode on its output common mode from power-up, 0.79 V at tt and
+       0.69 V at ss_hot against about 0.3 V on OTA1's inputs, drifting by 0.2 mV/µs.
+     - B
+     - Cs2's left plates return to vcm_in in p2, as Cin's do. OTA2's inputs then settle about
+       25 mV below vcm_ota, set by OTA1's CMFB offset.
+     - ota2_input_cm on the clocked common-mode bench and ota2_input_cm_loop on the loop bench,
+       both within ±50 mV of vcm_ota at every corner
+   * - DR19
+     - A stopped or absent clock left the SR latches, and so the bridge, in their last state. At
+       +1 the load current climbed toward 0.37 A for as long as the clock was away. The
+       VDD-absent hold asserted only after a 2.7 µs RC when VDD fell with VDDH up.
+     - B
+     - SUPERVISOR_FIX
+     - SUPERVISOR_ROWS
+   * - DR20
+     - The planted hold fault's run at tt never finished in 30 minutes, so the fault check erred.
+       The loop bench stalled at single instants: at 0.55 V input 90 of 93 CPU-minutes went into
+       139,000 near-zero steps in the one period where both quantizer outputs were high and both
+       legs switched at once against 195 mA.
+     - B
+     - GUARD_FIX
+     - GUARD_ROWS
+   * - DR21
+     - int1_transfer ran at ss_cold only, and read 1.05% at ss_hot against 0.5%. OTA1's PMOS
+       cascode bias had collapsed (its diode could not carry the mirror's 10 µA), so with y1 at
+       ±0.67 V the output cascodes left saturation.
+     - M
+     - OTA1's pcas diode, top sources and cascodes resized, so each output device keeps 25 to
+       110 mV of margin at the swing ends. The row runs at every corner (0.24 to 0.36%).
+     - int1_transfer at every corner
+   * - DR22
+     - Neither OTA's switched-capacitor CMFB was shown stable, because the AC benches cut the
+       common-mode loop.
+     - M
+     - Clocked common-mode step benches for both OTAs, the whole clocked chain from power-up with
+       a charge step 50 ns into p1.
+     - ota1_cm_settle, ota1_cm_overshoot, ota2_cm_settle, ota2_cm_overshoot at every corner
+   * - DR23
+     - The idle bench's noise came from a stale 25 µVrms input figure, 200 µV a period, where the
+       noise bench gives about 42 µVrms at the input. The sequence bench ran noise-free.
+     - M
+     - The harness sizes the noise from the noise bench's worst corner (127 µVrms at the output
+       at ss_hot, 340 µV a period at the input), and the sequence bench takes the same seeded
+       noise. The long-run idle rate waits for the model.
+     - idle_current, idle_state, sequence_current; the model's long-run rows (pending, model)
+   * - DR24
+     - Trim DAC units of 0.42/10 at 3 nA gave σI/I of about 8% a unit, so the mid-code step had
+       σ of about 0.65 LSB. The span was a formula over the nominal Cfb and an ideal reference
+       and read 158.7 mV at tt where the whole loop moved 148 mV.
+     - B
+     - TRIMDAC_FIX
+     - TRIMDAC_ROWS
+   * - DR25
+     - Figures cited as coverage had no bound, so a 0 flag passed CI, and settle_us reported its
+       measure's 25 µs floor.
+     - M
+     - Each cited figure has a row of the project's own (edge_delay, tap_tau, tap_ratio,
+       threshold_pos, threshold_neg, summer_decisions, summer_range, comparator_decide,
+       comparator_sign_pos, comparator_sign_neg, comparator_cm_range, clock_gap). The settling
+       measure now runs its windows from the start of the run and reports the crossing it finds
+       (10.1 µs at tt).
+     - those rows; unit tests of the settling measure
+   * - DR26
+     - Seven one-line changes to the measure scripts (the earlier supply, the first leg's gap, the
+       least edge delay, a shifted settling time, cut windows) kept every unit test green.
+     - M
+     - Synthetic waveforms that are unequal in both orders: staggered supplies, legs with
+       different gaps, alternating edge delays, a known settling time, and windows whose halves
+       and segments carry different power, current and switching.
+     - tests/test_measure.py
+   * - DR27
+     - The trim logic relies on a power-on reset that no cell provides, and the IP has no reset
+       pin.
+     - B
+     - Not built yet. The power-on reset cell comes with the trim logic.
+     - pending (trim_logic)
+   * - DR28
+     - Decks and CI named the kit's install path. Documents gave different figures for one row.
+       Four whole-chip benches repeated one harness.
+     - m
+     - Decks carry no .lib line (the sign-off supplies the models), CI sets no kit path, and the
+       whole-chip benches share benches/harness.inc. Each figure in the documents names one run.
+     - reading
