@@ -34,9 +34,13 @@ xlatch_ap in_a pattern_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xlatch_bn in_b pattern_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_bp in_b pattern_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* running 2.56 MHz clock for the clock-loss hold
+vclk clks 0 pulse(0 {vdd} 0.2u 1n 1n 194.3n 390.6n)
+rclk clks clk 200
+
 * drivers and legs, with ammeters in the leg supplies
-xgate_a in_a hs_a ls_a outp vdd vddh 0 gatedrive
-xgate_b in_b hs_b ls_b outn vdd vddh 0 gatedrive
+xgate_a in_a in_b clk hs_a ls_a outp vdd vddh 0 gatedrive
+xgate_b in_b in_a clk hs_b ls_b outn vdd vddh 0 gatedrive
 vtop_a vddh top_a 0
 vbottom_a bottom_a 0 0
 vtop_b vddh top_b 0

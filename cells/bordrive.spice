@@ -21,8 +21,8 @@ xcmpp cpp cpn strobe qp qpb vdd vss strongarm
 xcmpn cnp cnn strobe qn qnb vdd vss strongarm
 
 * bridge and feedback divider
-xdrivea qp hsa lsa outp vdd vddh vss gatedrive
-xdriveb qn hsb lsb outn vdd vddh vss gatedrive
+xdrivea qp qn clk hsa lsa outp vdd vddh vss gatedrive
+xdriveb qn qp clk hsb lsb outn vdd vddh vss gatedrive
 xlega hsa lsa outp vddh vss bridge_leg
 xlegb hsb lsb outn vddh vss bridge_leg
 xdiv outp outn fbp fbn vss divider

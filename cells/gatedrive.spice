@@ -1,15 +1,68 @@
-* Level-shifting gate driver with break-before-make and VDD-absent hold
+* Level-shifting gate driver with break-before-make, VDD-absent hold and clock-loss hold
 
-.subckt gatedrive in hs_gate ls_gate out vdd vddh vss
+.subckt gatedrive in other clk hs_gate ls_gate out vdd vddh vss
 
 * out is kept as a port for a later node sense and is not used inside
 
-* input buffer on VDD
-* 1/0.15 first stage keeps the load on the latch output light
-xin_bn in_b in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* clock-loss detector
+* Each clock level discharges its own capacitor and the other level lets it charge through
+* 0.4 Mohm. A clock stopped at either level lets one capacitor reach the NOR threshold, 0.5 to
+* 1 us from the last edge over the corners, and run falls. A running clock at 2.56 MHz charges
+* each one for 195 ns only.
+xwatch_in1n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwatch_in1p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin_bp in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xwatch_in2n clk_t clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwatch_in2p clk_t clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwatch_rl1 vdd wait_low_1 vss sky130_fd_pr__res_high_po_0p35 l=200
+xwatch_rl2 wait_low_1 wait_low vss sky130_fd_pr__res_high_po_0p35 l=200
+xwatch_cl wait_low vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xwatch_nl wait_low clk_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwatch_rh1 vdd wait_high_1 vss sky130_fd_pr__res_high_po_0p35 l=200
+xwatch_rh2 wait_high_1 wait_high vss sky130_fd_pr__res_high_po_0p35 l=200
+xwatch_ch wait_high vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xwatch_nh wait_high clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NOR of the two ramps, then a buffer
+xwatch_na run_n wait_low vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwatch_nb run_n wait_high vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwatch_pa run_n wait_low watch_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwatch_pb watch_p wait_high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwatch_bn run_b run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwatch_bp run_b run_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwatch_on run run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwatch_op run run_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input gate on VDD: in AND NOT other AND run
+* A pair of quantizer outputs both high, or a lost clock, gives this leg's low state.
+xother_n other_b other vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xother_p other_b other vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin_na in_b in in_x vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xin_nb in_x other_b in_y vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xin_nc in_y run vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xin_pa in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xin_pb in_b other_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xin_pc in_b run vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
 xin_tn in_t in_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin_tp in_t in_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
@@ -45,8 +98,11 @@ xdly_r4 vdd_3 vdd_4 vss sky130_fd_pr__res_high_po_0p35 l=400
 xdly_r5 vdd_4 vdd_late vss sky130_fd_pr__res_high_po_0p35 l=400
 xdly_c vdd_late vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * 4/1 sinks the resistor current with VDD just above threshold, also at ss_cold
-xdet_n detect vdd_late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+xdet_n detect vdd_late detect_s vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VDD itself in series, so the hold asserts as soon as VDD falls and does not wait for vdd_late
+xdet_now detect_s vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 8/0.5 holds shift low against a 2 um shifter pfet
 xls_hold shift detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,0 +1,114 @@
+bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up
+.include ../cells/clockgen.spice
+.include ../cells/strongarm.spice
+.include ../cells/gatedrive.spice
+.include ../cells/bridge_unit.spice
+.include ../cells/bridge_leg.spice
+.include ../cells/divider.spice
+
+.param vddh=3.3
+.param period=390.625n
+* case 0: clock stops low at +1; case 1: clock stops high at -1; case 2: VDD falls at +1
+.param case=0
+.param sign={case == 1 ? -1 : 1}
+.param event=7u stop=23u
+.param pulses={case == 2 ? 100 : 17}
+.param clock_low={case == 1 ? vdd : 0} clock_high={case == 1 ? 0 : vdd}
+.param vdd_fall={case == 2 ? event : 2*stop}
+.csparam event={event} case={case} stop={stop}
+
+* supplies from zero; case 2 removes VDD in 0.5 us
+vsupply_l supply_l 0 pwl(0 0 0.5u {vdd} {vdd_fall} {vdd} {vdd_fall+0.5u} 0)
+rsupply_l supply_l vdd 0.1
+vsupply_h supply_h 0 pwl(0 0 0.5u {vddh})
+rsupply_h supply_h vddh 0.05
+
+* clock from a buffer on VDD, stopped after its last pulse
+vclk clks 0 pulse({clock_low} {clock_high} 0.6u 1n 1n {period/2-1n} {period} {pulses})
+xclk1n clkb clks 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk1p clkb clks vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclk2n clkd clkb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+rclk clkd clk 200
+
+xclock clk strobe p1 p1d p2 p2d p1dh p2dh vdd vddh 0 clockgen
+cp1 p1 0 0.3p
+cp2 p2 0 0.3p
+cp1d p1d 0 0.2p
+cp2d p2d 0 0.2p
+cp1dh p1dh 0 0.8p
+cp2dh p2dh 0 0.8p
+
+* comparator inputs 50 mV off the threshold, through 50 kohm, loaded as the summer does
+vcpp cpp_s 0 {0.3 + sign*0.05}
+vcpn cpn_s 0 {0.3 - sign*0.05}
+vcnp cnp_s 0 {0.3 - sign*0.05}
+vcnn cnn_s 0 {0.3 + sign*0.05}
+rcpp cpp_s cpp 50k
+rcpn cpn_s cpn 50k
+rcnp cnp_s cnp 50k
+rcnn cnn_s cnn 50k
+xccpp cpp 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xccpn cpn 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xccnp cnp 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xccnn cnn 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcmpp cpp cpn strobe qp qpb vdd 0 strongarm
+xcmpn cnp cnn strobe qn qnb vdd 0 strongarm
+cqp qp 0 20f
+cqn qn 0 20f
+
+* drivers, legs, divider and speaker
+xdrivea qp qn clk hsa lsa outp vdd vddh 0 gatedrive
+xdriveb qn qp clk hsb lsb outn vdd vddh 0 gatedrive
+xlega hsa lsa outp vddh 0 bridge_leg
+xlegb hsb lsb outn vddh 0 bridge_leg
+xdiv outp outn fbp fbn 0 divider
+rload outp load_mid 8
+lload load_mid outn 20u
+
+.options acct klu method=gear
+.tran 1n {stop} 0 10n
+.save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(xdrivea.run)
+
+.control
+run
+meas tran vdd_level find v(vdd) at=5u
+meas tran vddh_level find v(vddh) at=5u
+let half = vddh_level / 2
+
+* event: the last clock edge, or VDD falling through 90%
+let clock_half = vdd_level / 2
+let vdd_low = 0.9 * vdd_level
+let search = event - 1u
+if case = 2
+  meas tran event_time when v(vdd)=$&vdd_low fall=1 td=$&search
+else
+  meas tran event_time when v(clk)=$&clock_half cross=LAST
+end
+meas tran load_event find i(lload) at=$&event_time
+
+* clock-loss trip: the hold signal falls after the event
+meas tran run_fall when v(xdrivea.run)=$&clock_half fall=1 td=$&event_time
+
+* both legs low: both pfets off and both nfets on; the latency runs to the last point where not
+* A leg still up at the end of the run reads the whole time after the event.
+let both_low = (v(hsa) gt half) * (v(hsb) gt half) * (v(lsa) gt half) * (v(lsb) gt half)
+let last_up = vecmax(time * (1 - both_low))
+let latency = last_up - event_time
+
+* load current after the latency bound plus five L/R
+let late = event_time + 1.56u + 5 * 20u / 8
+let load_abs = abs(i(lload))
+meas tran late_load max load_abs from=$&late to=$&stop
+
+let latency_us = latency * 1e6
+let trip_us = (run_fall - event_time) * 1e6
+let event_ma = load_event * 1e3
+let late_ma = late_load * 1e3
+echo "event_load_ma = $&event_ma"
+echo "zero_latency_us = $&latency_us"
+echo "trip_us = $&trip_us"
+echo "late_load_ma = $&late_ma"
+rusage all
+.endc
+.end
