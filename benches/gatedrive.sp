@@ -8,15 +8,23 @@ bordrive gate drivers on the bridge, hard and soft edges with load current each 
 .param vddh=3.3
 
 * state times
-* A long +1 builds about 190 mA in the load, then 0, -1, 0, +1, 0 steps switch each leg against
-* that current (B falls with outn held above VDDH, A rises with outp held below ground). A long
-* -1 reverses the current and the same steps repeat with the legs' roles swapped.
+* The VDD-absent hold lets go about 3 us after VDD, so the first state starts at 4 us.
+* both = 0: a long +1 builds about 190 mA in the load, then 0, -1, 0, +1, 0 steps switch each leg
+* against that current (B falls with outn held above VDDH, A rises with outp held below ground).
+* A long -1 reverses the current and the same steps repeat with the legs' roles swapped.
+* both = 1: a long +1, then -1 and +1 at once, so that both legs switch together against the load
+* current with both nodes on body diodes; the same after a long -1.
+.param both=0
 .param step=150n build=2.3u reverse=3.2u
-.param e1=0.8u e2={e1+build} e3={e2+step} e4={e2+2*step} e5={e2+3*step} e6={e2+4*step}
+.param e1=4u e2={e1+build} e3={e2+step} e4={e2+2*step} e5={e2+3*step} e6={e2+4*step}
 .param e7={e2+5*step} e8={e7+reverse} e9={e8+step} e10={e8+2*step} e11={e8+3*step}
-.param e12={e8+4*step} stop={e8+5*step}
+.param e12={e8+4*step}
+.param long=2.8u
+.param f1=4u f2={f1+long} f3={f2+step} f4={f3+step} f5={f4+step} f6={f5+2*long} f7={f6+step}
+.param f8={f7+step}
+.param stop={both ? f8+step : e8+5*step}
 .csparam e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} e6={e6} e7={e7} e8={e8} e9={e9} e10={e10}
-.csparam e11={e11} e12={e12} step={step}
+.csparam e11={e11} e12={e12} step={step} both={both} f3={f3} f7={f7}
 
 * supplies, ramped from zero
 vsupply_l supply_l 0 pwl(0 0 0.5u {vdd})
@@ -25,10 +33,16 @@ vsupply_h supply_h 0 pwl(0 0 0.5u {vddh})
 rsupply_h supply_h vddh 0.05
 
 * latch outputs through kit inverters
-vpattern_a pattern_a 0 pwl(0 {vdd} {e1} {vdd} {e1+1n} 0 {e2} 0 {e2+1n} {vdd}
+vpattern_a pattern_a_0 0 pwl(0 {vdd} {e1} {vdd} {e1+1n} 0 {e2} 0 {e2+1n} {vdd}
 + {e5} {vdd} {e5+1n} 0 {e6} 0 {e6+1n} {vdd} {e9} {vdd} {e9+1n} 0 {e10} 0 {e10+1n} {vdd})
-vpattern_b pattern_b 0 pwl(0 {vdd} {e3} {vdd} {e3+1n} 0 {e4} 0 {e4+1n} {vdd}
+vpattern_b pattern_b_0 0 pwl(0 {vdd} {e3} {vdd} {e3+1n} 0 {e4} 0 {e4+1n} {vdd}
 + {e7} {vdd} {e7+1n} 0 {e8} 0 {e8+1n} {vdd} {e11} {vdd} {e11+1n} 0 {e12} 0 {e12+1n} {vdd})
+vpattern_a1 pattern_a_1 0 pwl(0 {vdd} {f1} {vdd} {f1+1n} 0 {f2} 0 {f2+1n} {vdd}
++ {f3} {vdd} {f3+1n} 0 {f4} 0 {f4+1n} {vdd} {f6} {vdd} {f6+1n} 0 {f7} 0 {f7+1n} {vdd})
+vpattern_b1 pattern_b_1 0 pwl(0 {vdd} {f2} {vdd} {f2+1n} 0 {f3} 0 {f3+1n} {vdd}
++ {f5} {vdd} {f5+1n} 0 {f6} 0 {f6+1n} {vdd} {f7} {vdd} {f7+1n} 0 {f8} 0 {f8+1n} {vdd})
+bpattern_a pattern_a 0 v = {both} > 0.5 ? v(pattern_a_1) : v(pattern_a_0)
+bpattern_b pattern_b 0 v = {both} > 0.5 ? v(pattern_b_1) : v(pattern_b_0)
 xlatch_an in_a pattern_a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_ap in_a pattern_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_bn in_b pattern_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,6 +68,7 @@ lload load_mid outn 20u
 xdivider outp outn fbp fbn 0 divider
 
 * The coupled glitch on the off device's gate lasts about 0.3 ns, so the step is held to 0.1 ns.
+.options acct
 .tran 0.1n {stop} 0 0.1n
 .save v(in_a) v(in_b) v(outp) v(outn) v(hs_a) v(ls_a) v(hs_b) v(ls_b) v(vdd) v(vddh)
 + i(vtop_a) i(vbottom_a) i(vtop_b) i(vbottom_b) i(lload)
@@ -69,6 +84,10 @@ let stop_time = time[length(time) - 1]
 * load current at the two hard edges of each direction
 let at_forward = e2 + 2 * step
 let at_reverse = e8 + 2 * step
+if both
+  let at_forward = f3
+  let at_reverse = f7
+end
 meas tran load_forward find i(lload) at=$&at_forward
 meas tran load_reverse find i(lload) at=$&at_reverse
 let forward_ma = load_forward * 1e3
@@ -76,8 +95,9 @@ let reverse_ma = load_reverse * 1e3
 
 * input to bridge edge
 * Edges k = 0..11 follow the pattern A rise, A fall, B rise, B fall.
-compose edges values $&e1 $&e2 $&e3 $&e4 $&e5 $&e6 $&e7 $&e8 $&e9 $&e10 $&e11 $&e12
 let delay_max = 0
+if both = 0
+compose edges values $&e1 $&e2 $&e3 $&e4 $&e5 $&e6 $&e7 $&e8 $&e9 $&e10 $&e11 $&e12
 let k = 0
 while k < 12
   let edge = edges[k] - 5e-9
@@ -103,6 +123,7 @@ while k < 12
     let delay_max = delay
   end
   let k = k + 1
+end
 end
 
 * gate drive gap over the whole run
@@ -271,5 +292,6 @@ echo "delay_max_ns = $&delay_ns"
 echo "load_forward_ma = $&forward_ma"
 echo "load_reverse_ma = $&reverse_ma"
 echo "shoot_through_a = $&shoot"
+rusage all
 .endc
 .end

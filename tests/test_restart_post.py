@@ -33,19 +33,19 @@ def write_run(path, duty_after, delay=0.0, periods=80, sign=1, clock=True):
 def test_clean_start_reads_the_first_window_centre(tmp_path):
     values = figures(write_run(tmp_path / "restart.txt", 0.5))
     assert values["restart_vout_v"] == pytest.approx(1.65, abs=0.01)
-    assert values["restart_settle_us"] == pytest.approx(1e6 * 16 * PERIOD, abs=0.1)
+    assert values["restart_settle_us"] == pytest.approx(1e6 * 24 * PERIOD, abs=0.1)
 
 
 def test_late_start_counts_from_the_clock(tmp_path):
     # a step 10 us after the clock reads 0.755 half-windows later
     late = figures(write_run(tmp_path / "late.txt", 0.5, delay=10e-6))["restart_settle_us"]
-    assert late == pytest.approx(10 + 1e6 * 0.755 * 16 * PERIOD, abs=0.3)
+    assert late == pytest.approx(10 + 1e6 * 0.755 * 24 * PERIOD, abs=0.6)
 
 
 def test_negative_output(tmp_path):
     values = figures(write_run(tmp_path / "restart.txt", 0.25, sign=-1))
     assert values["restart_vout_v"] == pytest.approx(-0.825, abs=0.01)
-    assert values["restart_settle_us"] < 8
+    assert values["restart_settle_us"] == pytest.approx(1e6 * 24 * PERIOD, abs=0.1)
 
 
 def test_no_clock_fails(tmp_path):
