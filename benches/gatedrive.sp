@@ -23,6 +23,11 @@ bordrive gate drivers on the bridge, hard and soft edges with load current each 
 .param f1=4u f2={f1+long} f3={f2+step} f4={f3+step} f5={f4+step} f6={f5+2*long} f7={f6+step}
 .param f8={f7+step}
 .param stop={both ? f8+step : e8+5*step}
+* each input is high in three windows
+.param a1={both ? f1 : e1} a2={both ? f2 : e2} a3={both ? f3 : e5} a4={both ? f4 : e6}
+.param a5={both ? f6 : e9} a6={both ? f7 : e10}
+.param b1={both ? f2 : e3} b2={both ? f3 : e4} b3={both ? f5 : e7} b4={both ? f6 : e8}
+.param b5={both ? f7 : e11} b6={both ? f8 : e12}
 .csparam e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} e6={e6} e7={e7} e8={e8} e9={e9} e10={e10}
 .csparam e11={e11} e12={e12} step={step} both={both} f3={f3} f7={f7}
 
@@ -33,16 +38,10 @@ vsupply_h supply_h 0 pwl(0 0 0.5u {vddh})
 rsupply_h supply_h vddh 0.05
 
 * latch outputs through kit inverters
-vpattern_a pattern_a_0 0 pwl(0 {vdd} {e1} {vdd} {e1+1n} 0 {e2} 0 {e2+1n} {vdd}
-+ {e5} {vdd} {e5+1n} 0 {e6} 0 {e6+1n} {vdd} {e9} {vdd} {e9+1n} 0 {e10} 0 {e10+1n} {vdd})
-vpattern_b pattern_b_0 0 pwl(0 {vdd} {e3} {vdd} {e3+1n} 0 {e4} 0 {e4+1n} {vdd}
-+ {e7} {vdd} {e7+1n} 0 {e8} 0 {e8+1n} {vdd} {e11} {vdd} {e11+1n} 0 {e12} 0 {e12+1n} {vdd})
-vpattern_a1 pattern_a_1 0 pwl(0 {vdd} {f1} {vdd} {f1+1n} 0 {f2} 0 {f2+1n} {vdd}
-+ {f3} {vdd} {f3+1n} 0 {f4} 0 {f4+1n} {vdd} {f6} {vdd} {f6+1n} 0 {f7} 0 {f7+1n} {vdd})
-vpattern_b1 pattern_b_1 0 pwl(0 {vdd} {f2} {vdd} {f2+1n} 0 {f3} 0 {f3+1n} {vdd}
-+ {f5} {vdd} {f5+1n} 0 {f6} 0 {f6+1n} {vdd} {f7} {vdd} {f7+1n} 0 {f8} 0 {f8+1n} {vdd})
-bpattern_a pattern_a 0 v = {both} > 0.5 ? v(pattern_a_1) : v(pattern_a_0)
-bpattern_b pattern_b 0 v = {both} > 0.5 ? v(pattern_b_1) : v(pattern_b_0)
+vpattern_a pattern_a 0 pwl(0 {vdd} {a1} {vdd} {a1+1n} 0 {a2} 0 {a2+1n} {vdd}
++ {a3} {vdd} {a3+1n} 0 {a4} 0 {a4+1n} {vdd} {a5} {vdd} {a5+1n} 0 {a6} 0 {a6+1n} {vdd})
+vpattern_b pattern_b 0 pwl(0 {vdd} {b1} {vdd} {b1+1n} 0 {b2} 0 {b2+1n} {vdd}
++ {b3} {vdd} {b3+1n} 0 {b4} 0 {b4+1n} {vdd} {b5} {vdd} {b5+1n} 0 {b6} 0 {b6+1n} {vdd})
 xlatch_an in_a pattern_a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_ap in_a pattern_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_bn in_b pattern_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

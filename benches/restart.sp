@@ -57,7 +57,7 @@ cqn qn 0 20f
 * regeneration.
 .options acct klu method=gear
 .tran 1n {stop} 0 10n
-.save v(outp) v(outn) v(spk) v(vdd) v(vddh) v(clk)
+.save v(outp) v(outn) v(spk) v(vdd) v(vddh) v(clk) v(qp) v(qn)
 
 .control
 set wr_singlescale
@@ -68,6 +68,11 @@ let current_abs = abs(current)
 meas tran peak_load max current_abs from=0 to=$&arrive
 let peak_ma = peak_load * 1e3
 echo "absent_peak_load_ma = $&peak_ma"
+
+* latch outputs just before the clock arrives, to show what the clock-loss hold kept off
+let before = arrive - 10n
+meas tran absent_qp find v(qp) at=$&before
+meas tran absent_qn find v(qn) at=$&before
 wrdata restart.txt v(outp) v(outn) v(clk)
 rusage all
 .endc
