@@ -16,8 +16,7 @@ bordrive restart: clock absent from power-up, then 80 periods at 0.5 V DC input
 
 .param vddh=3.3
 .param period=390.625n ramp=2u vin=0.5 vcm=0.9
-* The clock arrives once the VDD-absent hold has let go, so only the clock-loss hold keeps the
-* bridge off before it.
+* The clock arrives a few microseconds after the VDD-absent hold has let go.
 .param arrive=10u stop={arrive+80*period}
 .csparam arrive={arrive} stop={stop}
 
@@ -69,7 +68,7 @@ meas tran peak_load max current_abs from=0 to=$&arrive
 let peak_ma = peak_load * 1e3
 echo "absent_peak_load_ma = $&peak_ma"
 
-* latch outputs just before the clock arrives, to show what the clock-loss hold kept off
+* latch outputs just before the clock arrives
 let before = arrive - 10n
 meas tran absent_qp find v(qp) at=$&before
 meas tran absent_qn find v(qn) at=$&before

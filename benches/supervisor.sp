@@ -1,4 +1,4 @@
-bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up
+bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up, clock absent
 .include ../cells/clockgen.spice
 .include ../cells/strongarm.spice
 .include ../cells/gatedrive.spice
@@ -8,13 +8,15 @@ bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up
 
 .param vddh=3.3
 .param period=390.625n
-* case 0: clock stops low at +1; case 1: clock stops high at -1; case 2: VDD falls at +1
+* case 0: clock stops low at +1; case 1: clock stops high at -1; case 2: VDD falls at +1;
+* case 3: no clock from power-up
 .param case=0
 .param sign={case == 1 ? -1 : 1}
 .param event=7u stop=23u
 .param pulses={case == 2 ? 100 : 17}
 .param clock_low={case == 1 ? vdd : 0} clock_high={case == 1 ? 0 : vdd}
 .param vdd_fall={case == 2 ? event : 2*stop}
+.param clock_start={case == 3 ? 2*stop : 0.6u}
 .csparam event={event} case={case} stop={stop}
 
 * supplies from zero; case 2 removes VDD in 0.5 us
@@ -24,7 +26,7 @@ vsupply_h supply_h 0 pwl(0 0 0.5u {vddh})
 rsupply_h supply_h vddh 0.05
 
 * clock from a buffer on VDD, stopped after its last pulse
-vclk clks 0 pulse({clock_low} {clock_high} 0.6u 1n 1n {period/2-1n} {period} {pulses})
+vclk clks 0 pulse({clock_low} {clock_high} {clock_start} 1n 1n {period/2-1n} {period} {pulses})
 xclk1n clkb clks 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclk1p clkb clks vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclk2n clkd clkb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,6 +58,10 @@ xcmpp cpp cpn strobe qp qpb vdd 0 strongarm
 xcmpn cnp cnn strobe qn qnb vdd 0 strongarm
 cqp qp 0 20f
 cqn qn 0 20f
+* Extra load on qpb and qn makes the latches power up at +1, the state the clock-loss hold
+* must keep off the bridge when no clock comes.
+cqpb qpb 0 100f
+cqn_extra qn 0 100f
 
 * drivers, legs, divider and speaker
 xdrivea qp qn clk hsa lsa outp vdd vddh 0 gatedrive
@@ -68,7 +74,7 @@ lload load_mid outn 20u
 
 .options acct klu method=gear
 .tran 1n {stop} 0 10n
-.save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(xdrivea.run)
+.save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(xdrivea.run) v(qp) v(qn)
 
 .control
 run
@@ -76,6 +82,15 @@ meas tran vdd_level find v(vdd) at=5u
 meas tran vddh_level find v(vddh) at=5u
 let half = vddh_level / 2
 
+if case = 3
+* clock absent: peak load current over the run, and the latch state it holds off
+let load_abs = abs(i(lload))
+meas tran absent_peak max load_abs from=0 to=$&stop
+meas tran absent_qp find v(qp) at=$&event
+meas tran absent_qn find v(qn) at=$&event
+let absent_ma = absent_peak * 1e3
+echo "absent_peak_load_ma = $&absent_ma"
+else
 * event: the last clock edge, or VDD falling through 90%
 let clock_half = vdd_level / 2
 let vdd_low = 0.9 * vdd_level
@@ -109,6 +124,7 @@ echo "event_load_ma = $&event_ma"
 echo "zero_latency_us = $&latency_us"
 echo "trip_us = $&trip_us"
 echo "late_load_ma = $&late_ma"
+end
 rusage all
 .endc
 .end
