@@ -1,4 +1,4 @@
-bordrive restart: clock absent from power-up, then 80 periods at 0.5 V DC input
+bordrive restart: clock absent from power-up, then 64 periods at 0.5 V DC input
 .include ../cells/clockgen.spice
 .include ../cells/bias.spice
 .include ../cells/ota1.spice
@@ -17,7 +17,7 @@ bordrive restart: clock absent from power-up, then 80 periods at 0.5 V DC input
 .param vddh=3.3
 .param period=390.625n ramp=2u vin=0.5 vcm=0.9
 * The clock arrives a few microseconds after the VDD-absent hold has let go.
-.param arrive=10u stop={arrive+80*period}
+.param arrive=10u stop={arrive+64*period}
 .csparam arrive={arrive} stop={stop}
 
 * supplies ramped from zero

@@ -3,8 +3,8 @@ import os
 
 from measure import PERIOD, MeasureError, crossings, main, read_wrdata, report, settle_time, triangular_mean
 
-# The run is too short for the loop bench's 128-period window, so the output is averaged over 48.
-HALF = 24
+# The run is too short for the loop bench's 128-period window, so the output is averaged over 40.
+HALF = 20
 
 
 def figures(path, half=HALF):

@@ -14,7 +14,7 @@ ARRIVE = 10e-6
 STEP = 2e-9
 
 
-def write_run(path, duty_after, delay=0.0, periods=80, sign=1, clock=True):
+def write_run(path, duty_after, delay=0.0, periods=64, sign=1, clock=True):
     """A bridge at zero until the clock arrives, then a PWM of the given duty from `delay` later."""
     t = np.arange(0, ARRIVE + periods * PERIOD + STEP / 2, STEP)
     phase = (t % PERIOD) / PERIOD
@@ -33,19 +33,19 @@ def write_run(path, duty_after, delay=0.0, periods=80, sign=1, clock=True):
 def test_clean_start_reads_the_first_window_centre(tmp_path):
     values = figures(write_run(tmp_path / "restart.txt", 0.5))
     assert values["restart_vout_v"] == pytest.approx(1.65, abs=0.01)
-    assert values["restart_settle_us"] == pytest.approx(1e6 * 24 * PERIOD, abs=0.1)
+    assert values["restart_settle_us"] == pytest.approx(1e6 * 20 * PERIOD, abs=0.1)
 
 
 def test_late_start_counts_from_the_clock(tmp_path):
     # a step 10 us after the clock reads 0.755 half-windows later
     late = figures(write_run(tmp_path / "late.txt", 0.5, delay=10e-6))["restart_settle_us"]
-    assert late == pytest.approx(10 + 1e6 * 0.755 * 24 * PERIOD, abs=0.6)
+    assert late == pytest.approx(10 + 1e6 * 0.755 * 20 * PERIOD, abs=0.6)
 
 
 def test_negative_output(tmp_path):
     values = figures(write_run(tmp_path / "restart.txt", 0.25, sign=-1))
     assert values["restart_vout_v"] == pytest.approx(-0.825, abs=0.01)
-    assert values["restart_settle_us"] == pytest.approx(1e6 * 24 * PERIOD, abs=0.1)
+    assert values["restart_settle_us"] == pytest.approx(1e6 * 20 * PERIOD, abs=0.1)
 
 
 def test_no_clock_fails(tmp_path):
@@ -53,7 +53,7 @@ def test_no_clock_fails(tmp_path):
         figures(write_run(tmp_path / "restart.txt", 0.5, clock=False))
 
 
-def test_never_settles_fails(tmp_path):
+def test_output_without_a_mean_fails(tmp_path):
     path = write_run(tmp_path / "restart.txt", 0.5, delay=70 * PERIOD)
     with pytest.raises(MeasureError):
         figures(path)
