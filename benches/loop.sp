@@ -1,6 +1,8 @@
-bordrive loop: 0.5 V DC input, supplies ramped from zero, 300 periods
+bordrive loop: 0.5 V DC input, supplies ramped from zero, clock from 10 us, 300 periods
 .include harness.inc
-.param vin=0.5
+* The clock arrives about 5 us after both supplies are up, once the VDD-absent hold has let go, so
+* the start is also a restart from a clock absent since power-up.
+.param vin=0.5 clock_start={26*period}
 
 * 0.5 V differential DC input through 1 kohm on each side
 vinp input_p 0 {vcm+vin/2}
@@ -21,7 +23,7 @@ rt5 trim5 vdd 10k
 * trapezoidal rule rings through the comparators' regeneration and scrambles their decisions.
 .options klu method=gear
 .tran 1n {300*period} 0 10n
-.save v(outp) v(outn) v(speaker) v(vdd) v(vddh) v(vdd_source) v(vddh_source) i(vvdd) i(vvddh) v(xdut.strobe)
+.save v(outp) v(outn) v(speaker) v(vdd) v(vddh) v(vdd_source) v(vddh_source) i(vvdd) i(vvddh) v(clk) v(xdut.strobe)
 + v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)
 
 .control
@@ -31,6 +33,6 @@ run
 rusage totiter traniter tranpoints accept rejected trantime loadtime
 let vload = v(speaker) - v(outn)
 let psupply = -(v(vdd_source)*i(vvdd) + v(vddh_source)*i(vvddh))
-wrdata loop.txt v(outp) v(outn) vload psupply v(vdd) v(vddh) v(xdut.strobe) v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)
+wrdata loop.txt v(outp) v(outn) vload psupply v(vdd) v(vddh) v(clk) v(xdut.strobe) v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)
 .endc
 .end

@@ -10,7 +10,7 @@ WINDOW = 128
 
 
 def figures(path):
-    names = ["v(outp)", "v(outn)", "vload", "psupply", "v(vdd)", "v(vddh)", "v(xdut.strobe)",
+    names = ["v(outp)", "v(outn)", "vload", "psupply", "v(vdd)", "v(vddh)", "v(clk)", "v(xdut.strobe)",
              "v(xdut.hsa)", "v(xdut.lsa)", "v(xdut.hsb)", "v(xdut.lsb)", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.v2p)", "v(xdut.v2n)",
              "v(xdut.vcm_ota)"]
     d = read_wrdata(path, names)
@@ -28,6 +28,9 @@ def figures(path):
     vdd, vddh = d["v(vdd)"], d["v(vddh)"]
     up = supplies_up(t, (vdd, vddh))
     settled = settle_time(t, bridge, vout)
+    clock_edges = crossings(t, d["v(clk)"], vdd[-1] / 2, True)
+    if not len(clock_edges):
+        raise MeasureError("the clock never arrives")
 
     gaps = [least_gap(t, vddh - d[f"v(xdut.hs{leg})"], d[f"v(xdut.ls{leg})"]) for leg in "ab"]
 
@@ -48,6 +51,7 @@ def figures(path):
         "load_mw": 1e3 * load_power,
         "dead_min_ns": 1e9 * min(gaps),
         "settle_us": 1e6 * (settled - up),
+        "restart_settle_us": 1e6 * (settled - clock_edges[0]),
         "edge_delay_max_ns": 1e9 * max(delays),
         "ota1_cm_v": common_1,
         "ota2_cm_v": common_2,

@@ -146,7 +146,7 @@ def test_read_wrdata_rejects_bad_input(tmp_path):
         read_wrdata(str(good), ["b"])
 
 
-LOOP_COLUMNS = ["time", "v(outp)", "v(outn)", "vload", "psupply", "v(vdd)", "v(vddh)", "v(xdut.strobe)",
+LOOP_COLUMNS = ["time", "v(outp)", "v(outn)", "vload", "psupply", "v(vdd)", "v(vddh)", "v(clk)", "v(xdut.strobe)",
                 "v(xdut.hsa)", "v(xdut.lsa)", "v(xdut.hsb)", "v(xdut.lsb)", "v(xdut.vgp)", "v(xdut.vgn)",
                 "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vcm_ota)"]
 
@@ -166,7 +166,7 @@ def leg(phase, start, width, on_gap, off_gap, vddh):
     return np.where(high, vddh, 0.0), np.where(high, 0.0, vddh), np.where(low_off, 0.0, vddh)
 
 
-def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), first=100):
+def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), first=100, clock=26):
     """Leg a high for 187 samples from 16 after the strobe (24 in odd periods), leg b high for 62
     from sample 320, both from period `first` on; gaps in samples of 0.625 ns; supplies ramp linearly
     from zero over ramps_us. Supply power is 5 W before the last 128 periods, then 0.4 W and 0.6 W in
@@ -184,11 +184,12 @@ def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), fi
     lsa, lsb = np.where(running, lsa, vddh), np.where(running, lsb, vddh)
     psupply = np.where(index < 172, 5.0, np.where(index < 236, 0.4, 0.6))
     strobe = np.where(phase < STEPS // 2, 1.8, 0.0)
+    clk = np.where(index >= clock, strobe, 0.0)
     vdd = 1.8 * np.clip(t / (ramps_us[0] * 1e-6), 0, 1)
     vddh_ramp = vddh * np.clip(t / (ramps_us[1] * 1e-6), 0, 1)
     constant = np.ones_like(t)
     load_share = np.where(index < 236, 0.8, 0.7)
-    columns = [t, outp, outn, load_share * (outp - outn), psupply, vdd, vddh_ramp, strobe, hsa, lsa, hsb, lsb,
+    columns = [t, outp, outn, load_share * (outp - outn), psupply, vdd, vddh_ramp, clk, strobe, hsa, lsa, hsb, lsb,
                0.30 * constant, 0.32 * constant, 0.40 * constant, 0.44 * constant, 0.30 * constant]
     np.savetxt(folder / "loop.txt", np.array(columns).T, header=" ".join(LOOP_COLUMNS), comments="")
 
@@ -217,6 +218,8 @@ def test_loop_post_known_answer(tmp_path):
     # the output starts at period 100 and the supplies are up at 0.9 x 8 us
     settled = (100 + 24.5) * PERIOD - 7.2e-6
     assert values["settle_us"] == pytest.approx(1e6 * settled, abs=0.02)
+    # the clock arrives at period 26
+    assert values["restart_settle_us"] == pytest.approx(1e6 * (100 + 24.5 - 26) * PERIOD, abs=0.02)
     assert values["ota1_cm_v"] == pytest.approx(0.31, abs=0.001)
     assert values["ota2_cm_v"] == pytest.approx(0.42, abs=0.001)
     assert values["ota1_cm_offset_mv"] == pytest.approx(10, abs=0.5)
@@ -230,6 +233,11 @@ def test_loop_post_worst_in_either_order(tmp_path):
     assert values["dead_min_ns"] == pytest.approx(1e9 * (4 * STEP - GAP_READ_SHORT), abs=0.05)
     settled = (60 + 24.5) * PERIOD - 7.2e-6
     assert values["settle_us"] == pytest.approx(1e6 * settled, abs=0.02)
+
+
+def test_loop_post_fails_without_a_clock(tmp_path):
+    synthetic_loop(tmp_path, clock=400)
+    assert run_post("loop_post.py", tmp_path).returncode != 0
 
 
 def test_supplies_up_takes_the_later_supply():
