@@ -41,6 +41,6 @@ plots: deps
 crossings: all
 	tools/crossings.sh
 
-# the loop with ten mismatch samples at tt and ss_hot, once (doc/mismatch.rst)
+# the loop with ten mismatch samples (or SAMPLES) at tt and ss_hot, once (doc/mismatch.rst)
 mismatch: all
-	signoff sim sweeps/mismatch.toml loop --corner tt,ss_hot --out build/mismatch
+	signoff sim sweeps/mismatch.toml loop --out build/mismatch $(if $(SAMPLES),--samples $(SAMPLES))

@@ -122,24 +122,29 @@ def states(t, outp, outn, vddh, start, count, phase, period=PERIOD):
 
 
 def settle_time(t, v, final, tolerance=0.03, half=32, period=PERIOD):
-    """First time after which a sliding triangular mean (two boxcars of `half` periods) of v stays
-    within tolerance of final. The means run over whole periods from the start of the run and each
-    is placed at the middle of its window. A clean step at a period's start reads as settled once
-    at most 3% of the window's weight lies before it, 24.5 periods after it for half = 32 (seven
-    periods, 28/1024 of the weight, before it)."""
+    """Time of the clean step, at a period's start, that the output's smoothed settling matches.
+
+    Means over whole periods from the start of the run pass through a triangular window (two
+    boxcars of `half` periods), and the last window that is off final by more than the tolerance is
+    found. A clean step is first read within tolerance once at most `tolerance` of the window's
+    weight lies before it, a fixed lag after the step (24.5 periods for half = 32 and 3%), so that
+    lag is taken off and a clean step reads as its own time."""
     count = int((t[-1] - t[0]) / period * (1 + 1e-9))
     if count < 2 * half:
         raise MeasureError("the run is shorter than the settling window")
     means = np.array([boxcar_mean(t, v, t[0] + k * period, t[0] + (k + 1) * period) for k in range(count)])
     weights = np.convolve(np.ones(half), np.ones(half))
-    smooth = np.convolve(means, weights / weights.sum(), mode="valid")
+    weights = weights / weights.sum()
+    smooth = np.convolve(means, weights, mode="valid")
     centres = t[0] + period * (np.arange(len(smooth)) + half - 0.5)
+    before = int(np.sum(np.cumsum(weights) <= tolerance))
+    lag = period * (half - 0.5 - before)
     outside = np.nonzero(np.abs(smooth - final) > tolerance * abs(final))[0]
     if not len(outside):
         raise MeasureError("the output is settled from the first window on, so no settling was seen")
     if outside[-1] == len(smooth) - 1:
         raise MeasureError("the output never settles within the run")
-    return centres[outside[-1] + 1]
+    return centres[outside[-1] + 1] - lag
 
 
 def report(values):

@@ -180,16 +180,28 @@ The figures in the failing cases come from schematic simulations of the landed n
        +1 the load current climbed toward 0.37 A for as long as the clock was away. The
        VDD-absent hold asserted only after a 2.7 µs RC when VDD fell with VDDH up.
      - B
-     - SUPERVISOR_FIX
-     - SUPERVISOR_ROWS
+     - A clock-loss detector in each gate driver: the clock pin charges two capacitors through
+       about 0.4 MΩ of res_high_po, each emptied by one clock level, and a NOR of the two
+       enables the leg, so a clock stopped at either level puts the bridge in state 0 within
+       0.52 to 1.01 µs. An nfet gated by VDD itself sits in series in the hold's detector, so the
+       hold asserts within 0.19 to 0.26 µs of VDD falling and still lets go slowly.
+     - clock_loss_latency, clock_loss_trip, clock_loss_current, supply_loss_latency,
+       supply_loss_current and clock_absent_current on the supervisor bench, and clock_restart
+       on the loop bench, at every corner
    * - DR20
      - The planted hold fault's run at tt never finished in 30 minutes, so the fault check erred.
        The loop bench stalled at single instants: at 0.55 V input 90 of 93 CPU-minutes went into
        139,000 near-zero steps in the one period where both quantizer outputs were high and both
        legs switched at once against 195 mA.
      - B
-     - GUARD_FIX
-     - GUARD_ROWS
+     - The hold fault is aimed at the supervisor bench's VDD-drop case, whose faulted run ends in
+       about 30 s and carries 281 to 410 mA. Each gate driver takes its leg's decision only while
+       the partner's is low, so a both-high pair gives state 0. With that guard the 0.55 V loop run
+       took 445 s with no both-high period. Why both comparators fired was not found. A leg's
+       nfet turning off against 250 mA, with its node on the pfet's body diode, still stalls the
+       Gear and backward-Euler integrators, and no circuit fix is in yet (doc/failures.rst).
+     - the [[fault]] on supply_loss_current; both_legs_switch_gap on the gatedrive bench; the
+       Gear stall is an open item in signoff/pending
    * - DR21
      - int1_transfer ran at ss_cold only, and read 1.05% at ss_hot against 0.5%. OTA1's PMOS
        cascode bias had collapsed (its diode could not carry the mirror's 10 µA), so with y1 at

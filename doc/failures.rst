@@ -94,3 +94,77 @@ the run at tt with VDDH first had not finished after the bench's 30 minutes, aga
 without the fault. The fault check counts that time-out as an error, not a catch. The cause of the
 slow simulation with 0.4 A in the load and VDD absent is not found yet, so the fault check stands in
 signoff/pending.
+
+The faulted run's cause and the move to a short bench
+------------------------------------------------------
+
+The run above stalled in the way the loop bench did at 0.55 V input: a period with both quantizer
+outputs high switched both legs at once against a large load current, and the integrator took
+hundreds of thousands of near-zero steps. The hold fault now fails the supervisor bench's VDD-drop
+case, a partial chain whose faulted run ends in about 30 s at every corner (281 to 410 mA in the
+load), and the gate drivers keep the two decisions exclusive.
+
+Second integrator without a common-mode path
+--------------------------------------------
+
+Cs2's left plates were only shorted together in p2, so no common-mode charge moved through Cs2 and
+OTA2's summing nodes rode on its output common mode, 0.79 V at tt in the loop bench against about
+0.3 V on OTA1's. The left plates now return to vcm_in in p2 as Cin's do, and OTA2's inputs settle
+about 25 mV below vcm_ota (0.252 V at tt in the loop bench).
+
+OTA1 cascode bias collapsed
+---------------------------
+
+The PMOS cascode bias diode (W/L 1/2) could not carry the 10 µA of its nfet mirror from VDD, so pcas
+sat at 0.05 to 0.26 V and the cascodes ate the top sources' headroom. At ss_hot, with y1 at ±0.67 V,
+the output cascodes left saturation and int1's charge transfer erred by 1.05% (int1 bench). The
+diode is now 2/1, the top sources are twice as wide at L = 4 µm, and the cascodes are wider, so every
+output device keeps 25 to 110 mV of margin and the transfer error is 0.24 to 0.36%. OTA2 still has
+the narrow diode (pcas 0.17 V at ss_hot), which leaves its PMOS cascode 0.27 V of swing above the
+output common mode.
+
+Gate driver bench started inside the hold
+-----------------------------------------
+
+The gatedrive bench's first input edge at 0.8 µs fell inside the VDD-absent hold, which lets go
+about 2.3 µs after VDD is up, and delay_max read 1518 ns at tt. The bench's states now start at 4 µs.
+
+Clock-loss trip margin at ff_cold
+---------------------------------
+
+With 33 µm detector capacitors the hold tripped 0.437 µs after the last clock edge at ff_cold, only
+2.2 times the 195 ns level of a running clock (supervisor bench). Capacitors of 36 µm give 0.516 µs
+at ff_cold and 1.01 µs at ss_hot, inside the 1.56 µs bound.
+
+Clock-absent case that proved nothing
+-------------------------------------
+
+A whole-loop run with the clock absent from power-up gave no load current with or without the
+detector, because both latches powered up at 0. The supervisor bench's clock-absent case loads qpb
+and qn with 100 fF so that the latches come up at +1, and there the hold keeps the load under
+0.23 mA.
+
+Gear stalls on a leg turning off against 250 mA
+-----------------------------------------------
+
+A gatedrive bench replay of the loop's both-high event (state 0 carrying +250 mA, then both legs
+high) completes in about 3 ns under the trapezoidal rule, but stalls under Gear and under backward
+Euler, with a largest step of 10 ns or 1 ns. A single leg's nfet turning off against 260 mA, with
+its node on the pfet's body diode at VDDH + 1.25 V and the pfet's gate pulled to VDDH + 0.68 V,
+stalls as well. The both_legs_switch_gap row runs under the trapezoidal rule and so does not catch
+it. The guard keeps the loop out of the both-high state, but the stall has no circuit fix yet.
+
+Trapezoidal rule with damping is no cure
+----------------------------------------
+
+To win back Gear's cost, the loop bench was run for 100 periods at tt with the trapezoidal rule and
+xmu = 0.4. It took 85,400 Newton iterations against 151,100 with Gear, but 46 of 85 bridge states
+differed and the mean output read 1.14 V against 1.53 V. The comparators' regeneration needs Gear.
+
+Settling read at its window's floor
+-----------------------------------
+
+The settling measure started its first window at the moment both supplies reached 90%, so a loop
+that settled sooner read exactly the window's half length, 25 µs. Its windows now run from the
+start of the run, it reports the crossing it finds (10.1 µs at tt in the loop bench), and each window
+mean is placed at its true centre, half a period earlier than before.

@@ -103,15 +103,21 @@ def test_states_sign():
 def test_settle_time_of_a_step():
     t = np.linspace(0, 200 * PERIOD, 400001)
     v = np.where(t > 50 * PERIOD, 1.5, 0.0)
-    # Within 3% once at most 3% of the triangle's weight precedes the step: three periods of the
-    # rising half for half = 16 (6/256), seven for half = 32 (28/1024).
-    settled = settle_time(t, v, 1.5, half=16)
-    assert settled / PERIOD == pytest.approx(50 + 16 - 3 - 0.5, abs=0.05)
-    settled = settle_time(t, v, 1.5)
-    assert settled / PERIOD == pytest.approx(50 + 32 - 7 - 0.5, abs=0.05)
-    # a later step reads later by the same amount
+    # a clean step reads as its own time, whatever the window
+    assert settle_time(t, v, 1.5, half=16) / PERIOD == pytest.approx(50, abs=0.05)
+    assert settle_time(t, v, 1.5) / PERIOD == pytest.approx(50, abs=0.05)
     v = np.where(t > 80 * PERIOD, 1.5, 0.0)
-    assert settle_time(t, v, 1.5) / PERIOD == pytest.approx(80 + 32 - 7 - 0.5, abs=0.05)
+    assert settle_time(t, v, 1.5) / PERIOD == pytest.approx(80, abs=0.05)
+
+
+def test_settle_time_of_a_slow_approach():
+    # A step at period 20 to 10% short of final, which is reached at period 60, reads between the
+    # two, later the longer the tail; the triangle gives 43 periods here.
+    t = np.linspace(0, 200 * PERIOD, 400001)
+    v = np.where(t > 20 * PERIOD, np.where(t > 60 * PERIOD, 1.5, 1.35), 0.0)
+    assert settle_time(t, v, 1.5) / PERIOD == pytest.approx(43, abs=0.05)
+    v = np.where(t > 20 * PERIOD, np.where(t > 80 * PERIOD, 1.5, 1.35), 0.0)
+    assert settle_time(t, v, 1.5) / PERIOD == pytest.approx(63, abs=0.05)
 
 
 def test_settle_time_never_or_always():
@@ -184,7 +190,7 @@ def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), fi
     lsa, lsb = np.where(running, lsa, vddh), np.where(running, lsb, vddh)
     psupply = np.where(index < 172, 5.0, np.where(index < 236, 0.4, 0.6))
     strobe = np.where(phase < STEPS // 2, 1.8, 0.0)
-    clk = np.where(index >= clock, strobe, 0.0)
+    clk = np.where((index >= clock) & (phase >= 2) & (phase < STEPS // 2 + 2), 1.8, 0.0)
     vdd = 1.8 * np.clip(t / (ramps_us[0] * 1e-6), 0, 1)
     vddh_ramp = vddh * np.clip(t / (ramps_us[1] * 1e-6), 0, 1)
     constant = np.ones_like(t)
@@ -216,10 +222,9 @@ def test_loop_post_known_answer(tmp_path):
     assert values["dead_min_ns"] == pytest.approx(1e9 * (4 * STEP - GAP_READ_SHORT), abs=0.05)
     assert values["edge_delay_max_ns"] == pytest.approx(1e9 * 24 * STEP, abs=0.05)
     # the output starts at period 100 and the supplies are up at 0.9 x 8 us
-    settled = (100 + 24.5) * PERIOD - 7.2e-6
-    assert values["settle_us"] == pytest.approx(1e6 * settled, abs=0.02)
+    assert values["settle_us"] == pytest.approx(1e6 * (100 * PERIOD - 7.2e-6), abs=0.02)
     # the clock arrives at period 26
-    assert values["restart_settle_us"] == pytest.approx(1e6 * (100 + 24.5 - 26) * PERIOD, abs=0.02)
+    assert values["restart_settle_us"] == pytest.approx(1e6 * (100 - 26) * PERIOD, abs=0.02)
     assert values["ota1_cm_v"] == pytest.approx(0.31, abs=0.001)
     assert values["ota2_cm_v"] == pytest.approx(0.42, abs=0.001)
     assert values["ota1_cm_offset_mv"] == pytest.approx(10, abs=0.5)
@@ -231,8 +236,7 @@ def test_loop_post_worst_in_either_order(tmp_path):
     synthetic_loop(tmp_path, gaps_a=(4, 7), gaps_b=(6, 8), ramps_us=(8.0, 4.0), first=60)
     values = post_values("loop_post.py", tmp_path)
     assert values["dead_min_ns"] == pytest.approx(1e9 * (4 * STEP - GAP_READ_SHORT), abs=0.05)
-    settled = (60 + 24.5) * PERIOD - 7.2e-6
-    assert values["settle_us"] == pytest.approx(1e6 * settled, abs=0.02)
+    assert values["settle_us"] == pytest.approx(1e6 * (60 * PERIOD - 7.2e-6), abs=0.02)
 
 
 def test_loop_post_fails_without_a_clock(tmp_path):
