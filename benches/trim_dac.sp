@@ -1,4 +1,4 @@
-Trim DAC: unit current, output-referred span, mid-code DNL and the OTA1 input common mode
+Trim DAC: bit currents, output-referred span, mid-code step and the OTA1 input common mode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/trimdac.spice
 .include ../cells/clockgen.spice
@@ -12,13 +12,6 @@ Trim DAC: unit current, output-referred span, mid-code DNL and the OTA1 input co
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-
-* ib_dac for the DC figures: 1 uA sunk through an nfet mirror, standing in for the bias cell
-iref vdd nref 1u
-rref nref nbias 10k
-xmb1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb2 ib_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-rref_link ib_ref ib_dac 1
 
 * For the DC figures the summing nodes are held at vcm_ota through 100 ohm and the current
 * is read in the sources. Both links are opened for the clocked runs.
@@ -53,8 +46,9 @@ xclock clk strobe p1 p1d p2 p2d p1dh p2dh vdd vddh vss clockgen
 xbias ibias ib_ota1 ib_ota2 ib_bias vcm_ota vcm_in vdd vss bias
 xmota2 ib_ota2 ib_ota2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bias ib_dac link, closed for the clocked runs and opened again in the last one
-rdac ib_bias ib_dac 1e12
+* The DAC's reference comes from the bias cell in every run. The last run cuts it to give the
+* summing-node common mode without DAC current.
+rdac ib_bias ib_dac 1
 
 * input shorted inside by cal, as during trim
 vinp sinp 0 0.9
@@ -87,6 +81,13 @@ xmsrn san p1dh vcm_in vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xcsap sap vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcsan san vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
+* Cfb units as drawn in int1, for the span
+vcfb cfa 0 dc 0 ac 1
+xcfb1 cfa vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcfb2 cfa vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcfb3 cfa vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcfb4 cfa vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+
 * estimated wire loads
 cw_vgp vgp vss 15f
 cw_vgn vgn vss 15f
@@ -95,7 +96,13 @@ cw_y1n y1n vss 40f
 
 .ic v(xint1.lfb_p)={0.125*vddh} v(xint1.lfb_n)={0.125*vddh} v(xota1.cmc)=0.75 v(vgp)=0.3 v(vgn)=0.3 v(y1p)={vdd/2} v(y1n)={vdd/2}
 
+.options acct
 .control
+* Cfb of this corner: the four int1 units read by a small-signal source at 1 MHz
+ac lin 1 1e6 1e6
+let cfb = abs(imag(vcfb#branch))/(2*pi*1e6)
+set cfb = $&cfb
+
 op
 let vsup = v(vdd)
 set vd = $&vsup
@@ -103,6 +110,38 @@ set vd = $&vsup
 * code 0
 let idiff = vvgn#branch - vvgp#branch
 set i0 = $&idiff
+
+* each bit alone, as half the change it makes
+alter vc0 dc = $vd
+op
+let ibit = 1e9*(vvgn#branch - vvgp#branch - $i0)/2
+set bit0 = $&ibit
+alter vc0 dc = 0
+alter vc1 dc = $vd
+op
+let ibit = 1e9*(vvgn#branch - vvgp#branch - $i0)/2
+set bit1 = $&ibit
+alter vc1 dc = 0
+alter vc2 dc = $vd
+op
+let ibit = 1e9*(vvgn#branch - vvgp#branch - $i0)/2
+set bit2 = $&ibit
+alter vc2 dc = 0
+alter vc3 dc = $vd
+op
+let ibit = 1e9*(vvgn#branch - vvgp#branch - $i0)/2
+set bit3 = $&ibit
+alter vc3 dc = 0
+alter vc4 dc = $vd
+op
+let ibit = 1e9*(vvgn#branch - vvgp#branch - $i0)/2
+set bit4 = $&ibit
+alter vc4 dc = 0
+alter vc5 dc = $vd
+op
+let ibit = 1e9*(vvgn#branch - vvgp#branch - $i0)/2
+set bit5 = $&ibit
+alter vc5 dc = 0
 
 * code 31
 alter vc0 dc = $vd
@@ -133,23 +172,36 @@ let idiff = vvgn#branch - vvgp#branch
 set i32 = $&idiff
 
 * Output-referred span is (I_vgn - I_vgp) * T / (k_eff * Cfb), the charge one period of DAC
-* current puts on int1, with T = 390.6 ns, k_eff = 0.25 and Cfb = 2.0 pF.
-let kout = 390.6e-9/(0.25*2.0e-12)
+* current puts on int1, with T = 390.6 ns and k_eff = 0.25, the divider ratio less the tap
+* loading. Cfb is this corner's, and the current is the DAC's own from the bias cell.
+let kout = 390.6e-9/(0.25*$cfb)
 let lsb = ($i63 - $i0)/63
 let ilsb = 1e9*lsb
 let iunit = 1e9*lsb/2
 let spos = 1e3*kout*$i63
 let sneg = 1e3*kout*$i0
 let lsbmv = 1e3*kout*lsb
-let dnl = ($i32 - $i31)/lsb - 1
+let step = ($i32 - $i31)/lsb
+let dnl = step - 1
 let itot = 1e9*$icm
+let cfbpf = 1e12*$cfb
+let ioff = 1e9*($i63 + $i0)/2
+echo "cfb_pf = $&cfbpf"
 echo "i_lsb_na = $&ilsb"
 echo "i_unit_na = $&iunit"
 echo "lsb_mv = $&lsbmv"
 echo "span_pos_mv = $&spos"
 echo "span_neg_mv = $&sneg"
+echo "step_mid_lsb = $&step"
 echo "dnl_mid_lsb = $&dnl"
-echo "i_total_na = $&itot"
+echo "i_cm_na = $&itot"
+echo "i_offset_na = $&ioff"
+echo "i_bit0_na = $bit0"
+echo "i_bit1_na = $bit1"
+echo "i_bit2_na = $bit2"
+echo "i_bit3_na = $bit3"
+echo "i_bit4_na = $bit4"
+echo "i_bit5_na = $bit5"
 
 * OTA1 input common mode at the end of p2 and the y1 step per period. The summing-node
 * common mode settles with a time constant of about 8 periods, so code 32 runs for 28
@@ -158,8 +210,6 @@ echo "i_total_na = $&itot"
 save v(vgp) v(vgn) v(y1p) v(y1n) v(p2)
 alter rvgp = 1e12
 alter rvgn = 1e12
-alter rref_link = 1e12
-alter rdac = 1
 let half = v(vdd)/2
 set th = $&half
 

@@ -1,58 +1,60 @@
 * Bipolar binary trim DAC, nfet unit sinks steered between the OTA1 summing nodes
 .subckt trimdac code0 code1 code2 code3 code4 code5 vgp vgn ib vdd vss
 
-* Every ratio-setting device is made of W/L 7/5 fingers. Fingers narrower than 7 um change bin
-* with nf, so w = 7 nf keeps each ratio exact in the models.
+* Every ratio-setting device is made of W/L 8/7 fingers, inside one model bin whatever nf is.
 
-* input diode, 40 fingers at 25 nA
-xmpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=5 nf=40 ad=40.6 as=40.6 pd=292.18 ps=292.18
+* input diode, 39 fingers at 26 nA
+xmpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=312 l=7 nf=39 ad=45.24 as=45.24 pd=324.6 ps=324.6
 * reference into the unit diode, one finger
-xmpr dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmpr dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Common-mode return, 4 fingers into each summing node. Together they source the 64 units
 * that the sinks draw, so the DAC adds no common-mode current to the summing nodes.
-xmpcp vgp ib vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=5 nf=4 ad=4.06 as=4.06 pd=29.74 ps=29.74
-xmpcn vgn ib vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=5 nf=4 ad=4.06 as=4.06 pd=29.74 ps=29.74
+xmpcp vgp ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=7 nf=4 ad=4.64 as=4.64 pd=33.74 ps=33.74
+xmpcn vgn ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=7 nf=4 ad=4.64 as=4.64 pd=33.74 ps=33.74
 
 * unit diode, 8 fingers, gate buffered
-* The units' gate carries about 8 pF, which the 25 nA reference alone would slew for tens of us
-* after power-up. The follower drives it instead, and the capacitor on dn keeps the loop stable.
-xmnd dn gn vss vss sky130_fd_pr__nfet_01v8 w=56 l=5 nf=8 ad=8.12 as=8.12 pd=58.9 ps=58.9
-xmnf vdd dn gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ follower, about 20 uA
+* The units' gate carries about 10 pF, which the 26 nA reference alone would slew for tens of us
+* after power-up, so a follower drives it. The follower is native to keep dn within 0.2 V of gn:
+* the diode's drain then sits near the units' drains and the reference pfet keeps its headroom
+* at ss_cold. Cdn goes to VDD so dn rises with the supply and gn comes up at once, and its
+* 0.8 pF keeps the loop stable at ff_cold.
+xmnd dn gn vss vss sky130_fd_pr__nfet_01v8 w=64 l=7 nf=8 ad=9.28 as=9.28 pd=66.9 ps=66.9
+xmnf vdd dn gn vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.7 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ native follower, about 20 uA
 xrnf gn vss vss sky130_fd_pr__res_high_po_0p35 l=16  $ follower load, 18 kohm
-xcdn dn vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcdn dn vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * bit 0
-xmu0 d0 gn vss vss sky130_fd_pr__nfet_01v8 w=7 l=5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmu0 d0 gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms0p d0 cr0 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms0n d0 cb0 vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
-xmu1 d1 gn vss vss sky130_fd_pr__nfet_01v8 w=14 l=5 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16
+xmu1 d1 gn vss vss sky130_fd_pr__nfet_01v8 w=16 l=7 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xms1p d1 cr1 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms1n d1 cb1 vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 2
-xmu2 d2 gn vss vss sky130_fd_pr__nfet_01v8 w=28 l=5 nf=4 ad=4.06 as=4.06 pd=29.74 ps=29.74
+xmu2 d2 gn vss vss sky130_fd_pr__nfet_01v8 w=32 l=7 nf=4 ad=4.64 as=4.64 pd=33.74 ps=33.74
 xms2p d2 cr2 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms2n d2 cb2 vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 3
-xmu3 d3 gn vss vss sky130_fd_pr__nfet_01v8 w=56 l=5 nf=8 ad=8.12 as=8.12 pd=58.9 ps=58.9
+xmu3 d3 gn vss vss sky130_fd_pr__nfet_01v8 w=64 l=7 nf=8 ad=9.28 as=9.28 pd=66.9 ps=66.9
 xms3p d3 cr3 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms3n d3 cb3 vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 4
-xmu4 d4 gn vss vss sky130_fd_pr__nfet_01v8 w=112 l=5 nf=16 ad=16.24 as=16.24 pd=117.22 ps=117.22
+xmu4 d4 gn vss vss sky130_fd_pr__nfet_01v8 w=128 l=7 nf=16 ad=18.56 as=18.56 pd=133.22 ps=133.22
 xms4p d4 cr4 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms4n d4 cb4 vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 5
-xmu5 d5 gn vss vss sky130_fd_pr__nfet_01v8 w=224 l=5 nf=32 ad=32.48 as=32.48 pd=233.86 ps=233.86
+xmu5 d5 gn vss vss sky130_fd_pr__nfet_01v8 w=256 l=7 nf=32 ad=37.12 as=37.12 pd=265.86 ps=265.86
 xms5p d5 cr5 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms5n d5 cb5 vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half-LSB offset unit, always from vgp
-xmuo doff gn vss vss sky130_fd_pr__nfet_01v8 w=7 l=5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmuo doff gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmso doff vdd vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same drop as a bit switch
 
 * code buffers
