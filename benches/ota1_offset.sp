@@ -58,9 +58,10 @@ cw_y1n y1n vss 40f
 
 .options acct
 .control
-save v(y1p) v(y1n) v(p2)
+save v(y1p) v(y1n) v(p2) v(vdd)
 tran 1n 12.0u 0 5n
-let half = v(vdd)/2
+meas tran vdv find v(vdd) at=1u
+let half = vdv/2
 set th = $&half
 let y1 = v(y1p) - v(y1n)
 
@@ -81,5 +82,6 @@ let stepuv = 1e6*step
 echo "y1_step_uv = $&stepuv"
 echo "vos_mv = $&vos"
 echo "vos_out_mv = $&vosout"
+rusage traniter trantime tranpoints tranaccept tranreject
 .endc
 .end

@@ -3,8 +3,8 @@
 
 * Every ratio-setting device is made of W/L 8/7 fingers, inside one model bin whatever nf is.
 
-* input diode, 39 fingers at 26 nA
-xmpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=312 l=7 nf=39 ad=45.24 as=45.24 pd=324.6 ps=324.6
+* input diode, 37 fingers at 27 nA
+xmpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=296 l=7 nf=37 ad=42.92 as=42.92 pd=308.44 ps=308.44
 * reference into the unit diode, one finger
 xmpr dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Common-mode return, 4 fingers into each summing node. Together they source the 64 units
