@@ -111,13 +111,26 @@ Total loss is about 63 mW, so the efficiency is about 82% at ss_hot and higher a
 Offset
 ------
 
-The OTA1 input offset reaches the output multiplied by (Cin + Cfb) / (k · Cfb) = 7, so a 3σ offset
-of about 6 mV gives about 40 mV at the output. The trim DAC spans ±150 mV at the output by design
-(at least ±120 mV at every corner, trim_dac.span_pos_mv and trim_dac.span_neg_mv). After trim the
-specification allows ±5 mV. Half an LSB is 2.4 mV, and DAC non-linearity and the sinc² residue
-take another 1.5 mV. The comparator offsets are shaped by the loop and do not reach the output.
-The whole loop with cal asserted gives +146 mV at code 63 and −138 mV at code 0 at tt (trim_loop,
-schematic), so the schematic's own offset with the half-LSB current is about +4 mV.
+The OTA1 input offset reaches the output multiplied by (Cin + Cfb) / (k · Cfb) = 7. Before sizing
+we estimated a 3σ offset of about 6 mV, so about 40 mV at the output. Ten mismatch samples of the
+first integrator with cal asserted give σ = 0.83 mV at the input, 5.8 mV at the output, and a 3σ
+range of −20 to +15 mV (ota1_offset, tt, schematic). The row ota1_offset_out holds this range
+inside ±100 mV, which leaves 20 mV of the smallest span for the DAC's own offset current and the
+half LSB.
+
+The trim DAC must span at least ±120 mV at every corner (trim_dac.span_pos_mv and
+trim_dac.span_neg_mv). The span is worked out from the corner's own Cfb and the bias cell's
+current. At ss_cold Cfb is 12.8% high and the DAC current 12% low, so the typical span is set to
++175 / −169 mV at tt to keep +136 / −131 mV at ss_cold, and ten mismatch samples there still give
+at least −125 mV (σ 2.6%). At ff_cold the span is +202 / −195 mV. After trim the specification
+allows ±5 mV. Half an LSB is 2.7 mV at tt and 3.2 mV at ff_cold, and DAC non-linearity and the sinc²
+residue take another 1.5 mV. The mid-code step has σ 0.10 LSB at tt and 0.13 LSB at ss_cold over ten
+samples, and its own systematic error stays within ±0.07 LSB at every corner.
+
+The comparator offsets are shaped by the loop and do not reach the output. They only move the two
+thresholds of the 1.5-bit quantizer, and the decisions keep their order as long as each threshold
+stays within a quarter step of its nominal half step, so the rows comparator_p_offset and
+comparator_n_offset hold the mean ± 3σ of each shift inside ±0.25 step.
 
 Noise
 -----
@@ -136,8 +149,8 @@ Idle current
 At zero input the loop idles in isolated ±1 pulses. Each pulse leaves up to 64 mA in the 20 µH load
 to decay in state 0, which costs about 1.4 mA from VDDH at the planned 14 to 20% switching. The
 rest is OTA1 0.15 mA, OTA2 0.04 mA, bias, references and the threshold divider 0.07 mA, clocks and
-comparators 0.05 mA, trim DAC 0.01 mA. The total is about 1.75 mA against 2 mA, held by
-idle.supply_ma. The idle bench gives 1.41 mA and 11.7% switching at tt (schematic).
+comparators 0.05 mA, trim DAC 0.03 mA (its gate follower takes 20 µA). The total is about 1.77 mA
+against 2 mA, held by idle.supply_ma. The idle bench gives 1.41 mA and 11.7% switching at tt (schematic).
 
 Start-up
 --------
