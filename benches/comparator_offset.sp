@@ -160,6 +160,6 @@ let offp = flipp - 0.5
 let offn = flipn - 0.5
 echo "cmp_p_offset_step = $&offp"
 echo "cmp_n_offset_step = $&offn"
-rusage traniter trantime tranpoints tranaccept tranreject
+rusage traniter trantime tranpoints accept rejected
 .endc
 .end

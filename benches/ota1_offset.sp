@@ -82,6 +82,6 @@ let stepuv = 1e6*step
 echo "y1_step_uv = $&stepuv"
 echo "vos_mv = $&vos"
 echo "vos_out_mv = $&vosout"
-rusage traniter trantime tranpoints tranaccept tranreject
+rusage traniter trantime tranpoints accept rejected
 .endc
 .end

@@ -281,5 +281,6 @@ echo "icm_dac_off_v = $cmoff"
 echo "cm_dac_shift_mv = $&shiftdac"
 echo "y1_step_code0_mv = $step0"
 echo "y1_step_code63_mv = $step63"
+rusage traniter trantime tranpoints accept rejected
 .endc
 .end

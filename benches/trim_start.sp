@@ -34,6 +34,6 @@ let settle = 1e6*tset
 let ifs = 1e9*ifinal
 echo "i_full_scale_na = $&ifs"
 echo "settle_us = $&settle"
-rusage traniter trantime tranpoints tranaccept tranreject
+rusage traniter trantime tranpoints accept rejected
 .endc
 .end
