@@ -125,7 +125,10 @@ current. At ss_cold Cfb is 12.8% high and the DAC current 12% low, so the typica
 at least −125 mV (σ 2.6%). At ff_cold the span is +202 / −195 mV. After trim the specification
 allows ±5 mV. Half an LSB is 2.7 mV at tt and 3.2 mV at ff_cold, and DAC non-linearity and the sinc²
 residue take another 1.5 mV. The mid-code step has σ 0.10 LSB at tt and 0.13 LSB at ss_cold over ten
-samples, and its own systematic error stays within ±0.07 LSB at every corner.
+samples, and its own systematic error stays within ±0.07 LSB at every corner. The whole loop with
+cal asserted gives +170 mV at code 63 at tt (trim_loop, schematic) against the trim_dac deck's
++175 mV. The DAC's full-scale current settles within 1% 13 to 16 µs after the supply ramp starts
+(trim_start.settle_us), before the loop benches open their averaging window at 20 µs.
 
 The comparator offsets are shaped by the loop and do not reach the output. They only move the two
 thresholds of the 1.5-bit quantizer, and the decisions keep their order as long as each threshold
