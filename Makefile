@@ -5,7 +5,7 @@ BENCHES := $(shell python3 tools/config_names.py bench)
 CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 
-.PHONY: all deps test unit signoff sim plots clean crossings mismatch
+.PHONY: all deps test unit signoff sim plots clean crossings mismatch offsets
 
 all: deps
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -44,3 +44,7 @@ crossings: all
 # the loop with ten mismatch samples (or SAMPLES) at tt and ss_hot, once (doc/mismatch.rst)
 mismatch: all
 	signoff sim sweeps/mismatch.toml loop --out build/mismatch $(if $(SAMPLES),--samples $(SAMPLES))
+
+# comparator threshold shifts over ten mismatch samples at tt, once (doc/mismatch.rst)
+offsets: all
+	signoff sim sweeps/offsets.toml comparator_offset --corner tt --out build/offsets
