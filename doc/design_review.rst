@@ -230,8 +230,16 @@ The figures in the failing cases come from schematic simulations of the landed n
        σ of about 0.65 LSB. The span was a formula over the nominal Cfb and an ideal reference
        and read 158.7 mV at tt where the whole loop moved 148 mV.
      - B
-     - TRIMDAC_FIX
-     - TRIMDAC_ROWS
+     - Each bit is a binary-weighted nfet sink of W/L 8/7 fingers (56 µm² a unit, σ of the mid-code
+       step 0.10 LSB at tt), steered between the summing nodes, with two pfet returns that source
+       the same total, so the DAC adds no common-mode current (OTA1's input common mode moves by
+       under 2.5 mV, where it moved 34.5 to 40 mV). A native follower drives the units' gate, so
+       the DAC settles in 12.6 to 15.5 µs. The trim_dac bench takes the corner's Cfb and the bias
+       cell's current. The typical span is 175 mV, so that every ss_cold sample holds 120 mV. The
+       specification names a pfet_01v8 DAC, and the precision units are now nfets (an open item).
+     - trim_span_pos_mismatch, trim_span_neg_mismatch, trim_step_mid_sigma (10 samples at tt and
+       ss_cold), trim_dac_settle, ota1_input_cm, and goals on the whole loop's trim direction
+       against the DAC bench at tt
    * - DR25
      - Figures cited as coverage had no bound, so a 0 flag passed CI, and settle_us reported its
        measure's 25 µs floor.

@@ -168,3 +168,41 @@ The settling measure started its first window at the moment both supplies reache
 that settled sooner read exactly the window's half length, 25 µs. Its windows now run from the
 start of the run, it reports the crossing it finds (10.1 µs at tt in the loop bench), and each window
 mean is placed at its true centre, half a period earlier than before.
+
+Trim DAC too slow to start
+--------------------------
+
+The first DAC's pfet unit gates, about 10 pF, followed VDD during the ramp and only the 25 nA
+diode current pulled them down, so the DAC settled 37.6 µs after power-up (scratch deck at tt). The
+trim_loop bench opens its window at 20 µs, which is part of why it read 146 mV against the DAC
+bench's 158.7 mV. A native follower now drives the units' gate, and the DAC settles in 12.6 to
+15.5 µs (trim_start bench).
+
+Follower loop rang at ff_cold
+-----------------------------
+
+With 0.3 pF on the diode's drain, the clocked trim_dac bench at ff_cold showed the units' gate
+swinging 0.34 to 0.47 V and a 16.9 mV common-mode shift, while a DC-held deck looked stable. The
+drain capacitance is now 0.8 pF, which holds the gate within 0.5 mV.
+
+Mirror lost current to its drain voltage
+----------------------------------------
+
+The unit diode's drain sat near 1.05 to 1.25 V while the units' drains sit at vcm_ota, about 0.3 V,
+which cost 8 to 14% of the unit current at L = 5 µm. The follower keeps the diode's drain within
+0.2 V of the units' gate, and at L = 7 µm the error is about 1%, 6% at ss_cold. The bias cell's
+ib_dac also fell 7% at ss_cold with L = 2 µm fingers, and W/L 2/4 fingers hold it to 0.95 to
+1.04 µA.
+
+Fingers on a model bin edge
+---------------------------
+
+7 µm fingers sit on a bin edge of the kit's models, and at ff the pfet picked a bin with a negative
+Pclm. The sign-off's ng_nomodcheck hides the warning. Every ratio device is now made of 8/7
+fingers.
+
+Comparator offset deck too coarse
+---------------------------------
+
+With reltol 1e-3 the measured flip point of a comparator moved by 0.05 step, and a first ramp of
+±0.125 step missed 5 of 10 samples. The deck keeps reltol 1e-4 and ramps from 0.1 to 0.9 step.
