@@ -12,7 +12,7 @@ status=0
 for bench in $benches; do
   for corner in $corners; do
     out=build/crossings/$bench-$corner
-    if ! signoff sim sweeps/crossings.toml "$bench" --corner "$corner" --out "$out" > "$out.log" 2>&1; then
+    if ! signoff sim sweeps/crossings.toml "$bench" --corner "$corner" --samples 0 --out "$out" > "$out.log" 2>&1; then
       status=1
     fi
     grep -E "^(row |$bench )" "$out.log" | sed "s|^|$corner: |" >> "$summary"
