@@ -206,3 +206,14 @@ Comparator offset deck too coarse
 
 With reltol 1e-3 the measured flip point of a comparator moved by 0.05 step, and a first ramp of
 ±0.125 step missed 5 of 10 samples. The deck keeps reltol 1e-4 and ramps from 0.1 to 0.9 step.
+
+Trim loop at code 0 stalls
+--------------------------
+
+With the trim DAC sized for mismatch, the whole loop with cal asserted at code 0 (trim_loop bench at
+tt) stopped advancing at 8.6 µs, where the time step fell to about 1e-19 s. There outp sat at 4.48 V
+and outn at -0.08 V, so leg A was turning high against the load current with its node on the
+pfet's body diode, the case of the Gear stall above. The same bench at code 63 takes 255 CPU-seconds,
+and the old DAC's code 0 ran through, so the stall depends on where the loop's states fall, not on
+the DAC. The bench's limit is now 20 minutes, so a stalled run ends early, and the row stands open
+until the leg's turn-on is mended.
