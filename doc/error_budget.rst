@@ -47,13 +47,14 @@ G = Cin / (k_eff · Cfb) = 1.5 pF / (0.25 · 2.0 pF) = 3, so only ratios and res
        of 0.45 the integrator leaks about 0.2% a period, which the loop gain takes out in band.
      - 0.1%
      - ota1.gain_db ≥ 60 dB
-     - 70.6 dB at ss_hot to 73.3 dB (ota1, schematic)
+     - 73.1 dB at ss_hot to 74.8 dB at ff_cold (ota1 bench on commit d43b126, schematic)
    * - Input charge transfer
      - The input switches are thick nfets on VDDH-level phases. Their on-resistance and charge
        injection change the charge that Cin delivers across the input range.
      - 0.5%
-     - int1.cte_max_pct at ss_cold (project row, bound 0.5%)
-     - 0.37% at ss_cold (int1, schematic); 1.05% at ss_hot with the same ±0.68 V swing of y1
+     - int1.cte_max_pct at every corner (project row int1_transfer, bound 0.5%)
+     - 0.24% at tt, 0.36% at ss_hot, 0.24% at ss_cold, 0.25% at ff_cold with y1 swinging
+       ±0.68 V (int1 bench on commit d43b126, schematic), after OTA1's cascode bias was mended
    * - Averaging
      - The triangular window over 128 periods leaves ΔI1/N² of a step.
      - 0.2%

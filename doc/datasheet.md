@@ -32,8 +32,14 @@ holds both legs low, so a zero input idles the bridge with both low-side devices
 integrator samples the filtered divider taps about 170 ns after the bridge edge, which brings the
 dead time and on-resistance losses inside the loop.
 
+Each gate driver also watches the clock and its partner's decision. A leg follows its decision only
+while the partner's is low, so the two legs can never be driven high together, and a clock that
+stops at either level, or never starts, puts the bridge in state 0 within about 1 µs. With VDDH up
+and VDD absent or falling, the drivers hold both legs low, and they let go only a few microseconds
+after VDD has come up. The loop starts cleanly whenever the clock arrives.
+
 The offset trim works with cal high: the loop then sees a shorted input, and the mean of qp − qn
-shows the output offset. The trim code moves the output by about 4.8 mV a step.
+shows the output offset. The trim code moves the output by about 5.5 mV a step at tt.
 
 ## Results
 
