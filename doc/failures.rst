@@ -215,5 +215,5 @@ tt) stopped advancing at 8.6 µs, where the time step fell to about 1e-19 s. The
 and outn at -0.08 V, so leg A was turning high against the load current with its node on the
 pfet's body diode, the case of the Gear stall above. The same bench at code 63 takes 255 CPU-seconds,
 and the old DAC's code 0 ran through, so the stall depends on where the loop's states fall, not on
-the DAC. The bench's limit is now 20 minutes, so a stalled run ends early, and the row stands open
+the DAC. The bench's limit is now 12 minutes, about three times what the code-63 run takes, so a stalled run ends early, and the row stands open
 until the leg's turn-on is mended.
