@@ -31,9 +31,11 @@ def figures(path):
     clock_edges = crossings(t, d["v(clk)"], vdd[-1] / 2, True)
     if not len(clock_edges):
         raise MeasureError("the clock never arrives")
-    # the settling measure works in whole periods from the run's start, so the restart counts from
-    # the start of the period in which the clock arrives
+    # The settling measure works in whole periods from the run's start, so the restart counts from
+    # the start of the period in which the clock arrives. The loop's first periods can overshoot
+    # the mean and place the matching step up to a period before the clock, which reads as 0.
     arrival = t[0] + PERIOD * np.floor((clock_edges[0] - t[0]) / PERIOD)
+    restart = max(0.0, settled - arrival)
 
     gaps = [least_gap(t, vddh - d[f"v(xdut.hs{leg})"], d[f"v(xdut.ls{leg})"]) for leg in "ab"]
 
@@ -54,7 +56,7 @@ def figures(path):
         "load_mw": 1e3 * load_power,
         "dead_min_ns": 1e9 * min(gaps),
         "settle_us": round(1e6 * (settled - up), 4),
-        "restart_settle_us": round(1e6 * (settled - arrival), 4),
+        "restart_settle_us": round(1e6 * restart, 4),
         "edge_delay_max_ns": 1e9 * max(delays),
         "ota1_cm_v": common_1,
         "ota2_cm_v": common_2,

@@ -239,6 +239,14 @@ def test_loop_post_worst_in_either_order(tmp_path):
     assert values["settle_us"] == pytest.approx(1e6 * (60 * PERIOD - 7.2e-6), abs=0.02)
 
 
+def test_loop_post_restart_never_before_the_clock(tmp_path):
+    # the output starts two periods before the clock's period, as an early step would read
+    synthetic_loop(tmp_path, first=24, clock=26)
+    values = post_values("loop_post.py", tmp_path)
+    assert values["restart_settle_us"] == 0
+    assert values["settle_us"] == pytest.approx(1e6 * (24 * PERIOD - 7.2e-6), abs=0.02)
+
+
 def test_loop_post_fails_without_a_clock(tmp_path):
     synthetic_loop(tmp_path, clock=400)
     assert run_post("loop_post.py", tmp_path).returncode != 0
