@@ -217,3 +217,12 @@ pfet's body diode, the case of the Gear stall above. The same bench at code 63 t
 and the old DAC's code 0 ran through, so the stall depends on where the loop's states fall, not on
 the DAC. The bench's limit is now 12 minutes, about three times what the code-63 run takes, so a stalled run ends early, and the row stands open
 until the leg's turn-on is mended.
+
+Whole-chip runs at ff_cold take twice the iterations
+----------------------------------------------------
+
+In the clean-clone CI run the loop bench took 840,607 Newton iterations at ff_cold against 458,647 at
+tt, and the idle bench 621,813 against 300,613, so their cost varies by about two times with the
+corner. The clocked common-mode benches show the same ratio (154,036 against 66,428), and they do so
+with the comparators removed too, so the cause lies in the integrators, the clock generator or the
+bias, and is not found yet. It stands in signoff/pending under run_time.
