@@ -247,8 +247,9 @@ The figures in the failing cases come from schematic simulations of the landed n
      - Each cited figure has a row of the project's own (edge_delay, tap_tau, tap_ratio,
        threshold_pos, threshold_neg, summer_decisions, summer_range, comparator_decide,
        comparator_sign_pos, comparator_sign_neg, comparator_cm_range, clock_gap). The settling
-       measure now runs its windows from the start of the run and reports the crossing it finds
-       (10.1 µs at tt).
+       measure now runs its windows from the start of the run, takes off the window's own lag
+       and reports the time of the clean step that the output matches (5.27 µs at tt, where the
+       bench's clock arrives 5.6 µs after the supplies).
      - those rows; unit tests of the settling measure
    * - DR26
      - Seven one-line changes to the measure scripts (the earlier supply, the first leg's gap, the

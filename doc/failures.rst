@@ -166,8 +166,10 @@ Settling read at its window's floor
 
 The settling measure started its first window at the moment both supplies reached 90%, so a loop
 that settled sooner read exactly the window's half length, 25 µs. Its windows now run from the
-start of the run, it reports the crossing it finds (10.1 µs at tt in the loop bench), and each window
-mean is placed at its true centre, half a period earlier than before.
+start of the run, each window mean is placed at its true centre (half a period earlier than
+before), and the window's own lag for a clean step (24.5 periods) is taken off, so the figure is the
+time of the clean step that the output matches. A first reading from the windows alone still sat at
+that lag, 24.5 periods after the clock (loop bench at tt).
 
 Trim DAC too slow to start
 --------------------------
