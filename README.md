@@ -6,7 +6,8 @@ sets the two legs of an H-bridge every clock period, and the loop is closed arou
 themselves. The first integrator samples both bridge nodes through a res_high_po divider whose taps
 carry a MIM filter capacitor, so dead time, on-resistance and VDDH ripple sit inside the loop and the
 gain of 3 V/V is set by capacitor and resistor ratios, not by VDDH. A 6-bit current DAC into the
-first integrator trims the output offset at power-up.
+first integrator trims the output offset at power-up. The gate drivers never drive both legs high,
+and they put the bridge in its zero state when the clock stops or VDD falls.
 
 ```
             cal                  trim[5:0]
@@ -57,7 +58,7 @@ The rows of the project's own hold the repairs of the review and the figures the
 | supply_loss_latency, VDD dropped with VDDH up | at most 1.56 µs | 0.25 µs | 0.26 µs at ff_cold | met |
 | supply_loss_current | at most 10 mA | 0.79 mA | 1.04 mA at ff_cold | met |
 | clock_absent_current, from power-up | at most 10 mA | 0.20 mA | 0.22 mA at ss_cold | met |
-| clock_restart, after the clock arrives | at most 50 µs | within its first period | the same | met |
+| clock_restart, after the clock arrives | at most 50 µs | 0 µs | 0 µs | met; read as −0.39 µs in this run, before readings were floored at the clock's own period |
 | both_legs_switch_gap, both legs at once | at least 0.5 ns | 1.86 ns | 1.24 ns at ff_cold | met |
 | int1_transfer | at most 0.5% | 0.24% | 0.39% at ss_hot | met |
 | ota1_input_cm, shift by the DAC current | at most 30 mV | 0.73 mV | 2.94 mV at ff_cold | met |
@@ -71,15 +72,16 @@ The rows of the project's own hold the repairs of the review and the figures the
 | trim_direction_pos, whole loop at code 63 | at least 120 mV | 170.1 mV | | met, 2.6% under the DAC bench's span |
 | trim_direction_neg, whole loop at code 0 | at most −120 mV | | | open: the run stalls (signoff/pending) |
 | edge_delay, bridge edge after the strobe | at most 30 ns | 4.9 ns | 27.1 ns at ss_hot | met |
-| tap_tau, tap_ratio | 117 to 234 ns, 9/35 ± 0.3% | | | met; rows added after this run |
+| tap_tau, the tap filter's time constant | 117 to 234 ns | 175.0 ns | 226.6 ns at ss_hot, 131.0 ns at ff_cold | met |
+| tap_ratio, the divider's DC ratio | 0.2564 to 0.2579 | 0.25714 | 0.25714 | met |
 | threshold_pos, threshold_neg | 0.45 to 0.55 step | 0.502 | 0.494 at ff_cold, 0.510 at ss_cold | met |
 | comparator_decide | at most 5 ns | 0.59 ns | 1.19 ns at ss_cold | met |
 | clock_gap | at least 2 ns | 4.78 ns | 3.05 ns at ff_cold | met |
 | summer and comparator flags | 1 (0 for sign_neg) | right | right at every corner | met |
-| bias_startup | at most 10 µs | | | row added after this run |
+| bias_startup, vcm_in after the supply ramp starts | at most 10 µs | 5.96 µs | 6.37 µs at ss_hot | met |
 
 All figures come from one run: `bash .ci/run` with an empty HOME and CI=true in a fresh clone of
-commit CICOMMIT, with shared/ copied beside it read-only. It ran `signoff run signoff/bordrive.toml`,
+commit d72b162, with shared/ copied beside it read-only. It ran `signoff run signoff/bordrive.toml`,
 whose verdict was SIGNOFF OPEN, with every miss on the pending list. The planted fault
 tests/faults/gatedrive_no_hold.patch took the VDD-drop case's load current to 281 to 410 mA and was
 caught at every corner. The crossing corners, run once outside CI, are in doc/crossings.rst.
@@ -117,10 +119,10 @@ their logs. The counts below are those of the CI run named above, at each bench'
 
 | Bench | Run | Slowest corner | Newton iterations | Accepted / rejected points | CPU at that corner |
 |---|---|---|---|---|---|
-| loop | 300 periods, Gear | ff_cold | 840,607 | 87,137 / 29,876 | 805 s (tt 459,000 and 495 s) |
-| idle | 220 periods, Gear | ff_cold | 621,813 | 58,637 / 19,151 | 622 s (tt 301,000 and 333 s) |
-| trim_loop | 180 periods, one run a code | tt, code 63 | 245,064 | 38,819 / 12,699 | 250 s; code 0 stalls (see below) |
-| sequence | 26 µs, one run a supply order | ff_cold, VDD first | 149,390 | 14,600 / 4,538 | 155 s |
+| loop | 300 periods, Gear | ff_cold | 840,607 | 87,137 / 29,876 | 831 s (tt 458,647 and 509 s) |
+| idle | 220 periods, Gear | ff_cold | 621,813 | 58,637 / 19,151 | 582 s (tt 300,613 and 344 s) |
+| trim_loop | 180 periods, one run a code | tt, code 63 | 245,064 | 38,819 / 12,699 | 257 s; code 0 stalls (below) |
+| sequence | 26 µs, one run a supply order | ff_cold, VDD first | 149,390 | 14,600 / 4,538 | 133 s |
 | supervisor | four cases of the partial chain | ff_cold | 171,000 over the cases | 24,954 / 6,388 | 128 s |
 | gatedrive | both legs at once, trapezoidal | ff_cold | 279,232 | 133,724 / 198 | 120 s |
 | ota1_cm, ota2_cm | 60 clocked periods | ff_cold | 154,036 and 155,878 | 16,725 / 2,357 | 88 s each |
@@ -128,10 +130,11 @@ their logs. The counts below are those of the CI run named above, at each bench'
 | int1 | input sweep | tt | 50,721 | 15,887 / 362 | 11 s |
 | ota1, ota2, noise, bridge, divider, summer, strongarm, clockgen, ota1_offset | AC, noise, DC and short transients | | | | a few seconds each |
 
-The clean-clone CI run named above took CIWALL minutes of wall time on this machine's 8 cores,
-and its ngspice runs took about CICPU CPU-minutes in all, against the 2 hours that a 2-core machine
-allows. Of that, the loop bench takes 56 minutes over its six runs, idle 27, trim_dac with its
-samples 10, sequence 8 and the trim loop's stalled code-0 run 12, on its time limit. Both figures
+The clean-clone CI run named above took 25.5 minutes of wall time on this machine's 8 cores,
+and its ngspice runs took about 143 CPU-minutes in all, against the 2 hours that a 2-core machine
+allows. Of that, the loop bench takes 57 minutes over its six runs, idle 26, trim_dac with its
+samples 10, the gatedrive bench 8, sequence 7, supervisor 5 and the trim loop 4 plus the stalled
+code-0 run's 12, which ends on its time limit. Both figures
 miss the aims of 30 minutes and 2 CPU-hours, which signoff/pending records (run_time).
 
 The loop and idle benches take about 1,530 and 1,370 Newton iterations a period at tt, with a

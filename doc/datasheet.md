@@ -45,25 +45,33 @@ shows the output offset. The trim code moves the output by about 5.5 mV a step a
 
 The results table in the README lists every row of the specification with its figure, its corner
 and the run that made it. All figures so far come from the schematic. The block figures below come
-from the same CI run.
+from the same clean-clone CI run.
 
 ![loop bench at tt](loop_tt.png)
 
 The plot shows the loop bench at tt with 0.5 V DC input, from the schematic. The bridge sits in
-state +1 or 0 for whole periods, and the 128-period triangular mean holds 1.50 V from 25 µs on. The
-load current builds to about 190 mA within 10 µs of the first clock edge. It was drawn by
-tools/plot_loop.py (`make plots`) from the loop run at tt of a local sign-off run on commit 2e22929,
-whose tt figures (1.5012 V, 88.2%) differ from the README's CI run only by the start-up hold delay
-added since.
+state +1 or 0 for whole periods, and the 128-period triangular mean holds 1.50 V. PLOT_RUN
 
 | Block | Figure | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| OTA1 | DC gain | 73.2 dB | 70.6 dB at ss_hot | ota1 |
-| OTA1 | phase margin, lower of p1 and p2 | 83.0° | 75.7° at ff_cold | ota1 |
-| OTA2 | DC gain | 64.2 dB | 61.9 dB at ss_hot | ota2 |
+| OTA1 | phase margin, lower of p1 and p2 | 85.8° | 79.6° at ff_cold | ota1 |
+| OTA1 | common-mode settling after a charge step, overshoot | 23.0 ns, 0.69% | 26.3 ns at ss_hot, 0.86% at ss_cold | ota1_cm |
+| OTA1 | input offset referred to the output, mean and 3σ of 10 samples | −19.9 to +14.6 mV | | ota1_offset |
 | OTA2 | phase margin | 85.9° | 85.3° at ff_cold | ota2 |
-| bridge | path resistance at 187.5 mA | 0.98 Ω | 1.48 Ω at ss_hot | bridge |
-| trim DAC | span at code 63 / code 0 | +158.7 / −153.7 mV | +148.6 / −143.9 mV at ss_cold | trim_dac |
-| trim DAC | step from code 31 to 32 | −0.064 LSB from 1 | −0.073 LSB at ss_hot | trim_dac |
-| int1 | largest charge-transfer error | | 0.37% at ss_cold | int1 |
-| noise | in-band output noise (estimate) | 117.5 µVrms | 127.0 µVrms at ss_hot | noise |
+| OTA2 | common-mode settling, input common mode less vcm_ota | 4.7 ns, −27.9 mV | 5.0 ns at ss_hot, −28.3 mV at ff_cold | ota2_cm |
+| int1 | largest charge-transfer error | 0.24% | 0.39% at ss_hot | int1 |
+| quantizer | thresholds in feedback steps | 0.502 | 0.494 at ff_cold, 0.510 at ss_cold | summer |
+| quantizer | StrongARM decision with 1 mV | 0.59 ns | 1.19 ns at ss_cold | strongarm |
+| clocks | least non-overlap gap | 4.78 ns | 3.05 ns at ff_cold | clockgen |
+| bridge | path resistance at 187.5 mA | | 1.48 Ω at ss_hot | bridge |
+| bridge | latest edge after the strobe | 4.9 ns | 27.1 ns at ss_hot | loop |
+| trim DAC | span at code 63 / code 0 | +174.6 / −169.1 mV | +135.6 / −131.4 mV at ss_cold | trim_dac |
+| trim DAC | σ of the step from code 31 to 32, 10 samples | 0.101 LSB | 0.129 LSB at ss_cold | trim_dac |
+| trim DAC | settling after power-up | 13.9 µs | 15.5 µs at ss_cold | trim_start |
+| supervision | clock stopped to both legs low | 0.74 µs | 1.01 µs at ss_hot | supervisor |
+| supervision | VDD dropped to both legs low | 0.25 µs | 0.26 µs at ff_cold | supervisor |
+| noise | in-band output noise (estimate from .noise) | 118.4 µVrms | 127.7 µVrms at ss_hot | noise |
+
+Offsets before and after trim come from the model and the trim search, which are not built yet. The
+schematic's own output offset at mid-code, with the DAC's half-LSB current, is not measured as a
+row either.
