@@ -45,12 +45,15 @@ shows the output offset. The trim code moves the output by about 5.5 mV a step a
 
 The results table in the README lists every row of the specification with its figure, its corner
 and the run that made it. All figures so far come from the schematic. The block figures below come
-from the same clean-clone CI run.
+from the same clean-clone CI run, on commit d72b162.
 
 ![loop bench at tt](loop_tt.png)
 
 The plot shows the loop bench at tt with 0.5 V DC input, from the schematic. The bridge sits in
-state +1 or 0 for whole periods, and the 128-period triangular mean holds 1.50 V. PLOT_RUN
+state +1 or 0 for whole periods, and the 128-period triangular mean holds 1.50 V. The clock arrives at
+10.2 µs, and the load current builds to about 190 mA within 5 µs of it. It was drawn by
+tools/plot_loop.py (`make plots`) from the loop run at tt of the clean-clone CI run on commit
+d72b162.
 
 | Block | Figure | tt | Worst corner | Bench |
 |---|---|---|---|---|
