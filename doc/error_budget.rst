@@ -35,13 +35,14 @@ G = Cin / (k_eff · Cfb) = 1.5 pF / (0.25 · 2.0 pF) = 3, so only ratios and res
        at tt. What is left moves with the res and cap corners.
      - 0.9%
      - loop.vout_mean_v at ss and ff corners
-     - vout +0.08% at tt, +1.3% at ss_hot, +1.0% at ss_cold (loop, schematic)
+     - vout +0.13% at tt, +1.37% at ss_hot, +1.14% at ss_cold, −0.83% at ff_cold
+       (clean-clone CI run on d72b162, schematic)
    * - Dead time
      - Volt-seconds lost while both devices of a leg are off. The tap filter (τ = 0.45 T)
        carries most of them into the sample, so the loop corrects them.
      - 0.2%
      - loop.dead_min_ns, gatedrive.dead_min_ns
-     - least gap 1.95 ns at tt in the loop, 1.2 to 3.3 ns in the gatedrive bench
+     - least gap 1.95 ns at tt and 1.35 ns at ff_cold in the loop (clean-clone CI run on d72b162, schematic)
    * - OTA1 gain
      - Finite gain leaves a small charge on the summing nodes. At 60 dB and a feedback factor
        of 0.45 the integrator leaks about 0.2% a period, which the loop gain takes out in band.
@@ -62,7 +63,8 @@ G = Cin / (k_eff · Cfb) = 1.5 pF / (0.25 · 2.0 pF) = 3, so only ratios and res
      - unit tests in tests/test_measure.py pass
 
 The sum is 2.35%, which leaves 0.65% against the specification's 3%. The loop bench's worst
-figure so far is 1.5195 V at ss_hot, 1.3% high, which is the tap loading residual at the high res
+figure is 1.5206 V at ss_hot, 1.4% high (clean-clone CI run on d72b162), which is the tap loading
+residual at the high res
 and cap corner.
 
 Efficiency at 0.5 V DC input
@@ -84,12 +86,12 @@ takes (1.5 V)² / 8 Ω = 281 mW. The losses are budgeted at the slow, hot corner
        (the specification's ceiling is 2.5 Ω)
      - 56 mW
      - bridge.ron_ohm at ss_hot
-     - 1.48 Ω at ss_hot, 0.98 Ω at tt (bridge, schematic)
+     - 1.48 Ω at ss_hot (clean-clone CI run on d72b162, schematic)
    * - Gate charge
      - two legs' gates swung to VDDH at up to fs
      - 1 mW
      - loop.efficiency_pct
-     - efficiency 85.9% at ss_hot, 88.2% at tt (loop, schematic)
+     - efficiency 84.9% at ss_hot, 89.5% at tt (clean-clone CI run on d72b162, schematic)
    * - Output capacitance and body diodes
      - node capacitance charged through the devices, and body-diode conduction during dead time
        (2 mW at 8 ns)
@@ -105,7 +107,7 @@ takes (1.5 V)² / 8 Ω = 281 mW. The losses are budgeted at the slow, hot corner
      - OTAs, comparators, clocks, bias
      - 2 mW
      - idle.supply_ma
-     - idle current 1.41 mA at tt (idle, schematic)
+     - idle current 1.52 mA at tt (clean-clone CI run on d72b162, schematic)
 
 Total loss is about 63 mW, so the efficiency is about 82% at ss_hot and higher at tt.
 
@@ -143,7 +145,8 @@ kT/C noise of the input and feedback capacitors is 4kT(Cin + Cfb) / (Cin² · OS
 the input and 60 µVrms at the output. OTA1 thermal noise takes 15 µV and its 1/f noise at most
 50 µV, the divider 6 µV. The root sum is about 80 µVrms against the 100 µVrms stretch row, taken
 from noise.vout_uvrms, which is an estimate from .noise because ngspice has no periodic noise
-analysis. The noise bench gives 117.5 µVrms at tt and 127.0 µVrms at ss_hot (schematic). OTA1 has
+analysis. The noise bench gives 118.4 µVrms at tt and 127.7 µVrms at ss_hot (clean-clone CI run on d72b162,
+schematic). OTA1 has
 more folded thermal noise than budgeted, about 66 µVrms at the output at tt, so the stretch row is
 missed.
 
@@ -154,7 +157,8 @@ At zero input the loop idles in isolated ±1 pulses. Each pulse leaves up to 64 
 to decay in state 0, which costs about 1.4 mA from VDDH at the planned 14 to 20% switching. The
 rest is OTA1 0.15 mA, OTA2 0.04 mA, bias, references and the threshold divider 0.07 mA, clocks and
 comparators 0.05 mA, trim DAC 0.03 mA (its gate follower takes 20 µA). The total is about 1.77 mA
-against 2 mA, held by idle.supply_ma. The idle bench gives 1.41 mA and 11.7% switching at tt (schematic).
+against 2 mA, held by idle.supply_ma. The idle bench gives 1.52 mA and 11.7% switching at tt, with the input noise sized from the noise
+bench (clean-clone CI run on d72b162, schematic).
 
 Start-up
 --------
