@@ -64,8 +64,7 @@ G = Cin / (k_eff · Cfb) = 1.5 pF / (0.25 · 2.0 pF) = 3, so only ratios and res
 
 The sum is 2.35%, which leaves 0.65% against the specification's 3%. The loop bench's worst
 figure is 1.5206 V at ss_hot, 1.4% high (clean-clone CI run on d72b162), which is the tap loading
-residual at the high res
-and cap corner.
+residual at the high res and cap corner.
 
 Efficiency at 0.5 V DC input
 ----------------------------
