@@ -272,3 +272,8 @@ The figures in the failing cases come from schematic simulations of the landed n
      - Decks carry no .lib line (the sign-off supplies the models), CI sets no kit path, and the
        whole-chip benches share benches/harness.inc. Each figure in the documents names one run.
      - reading
+
+The repairs above changed two parts of the plan: the trim DAC's units are nfet sinks with pfet
+common-mode returns where the plan has a pfet_01v8 DAC, and each gate driver now carries the
+clock-loss detector and the guard on its partner's decision. Neither change has had the independent
+review of the plan yet, and the DAC's polarity stands in signoff/pending (trimdac_polarity).
