@@ -84,7 +84,9 @@ All figures come from one run: `bash .ci/run` with an empty HOME and CI=true in 
 commit d72b162, with shared/ copied beside it read-only. It ran `signoff run signoff/bordrive.toml`,
 whose verdict was SIGNOFF OPEN, with every miss on the pending list. The planted fault
 tests/faults/gatedrive_no_hold.patch took the VDD-drop case's load current to 281 to 410 mA and was
-caught at every corner. The crossing corners, run once outside CI, are in doc/crossings.rst.
+caught at every corner. The crossing corners, run once outside CI, are in doc/crossings.rst, and the
+whole loop with ten mismatch samples (1.4914 to 1.5147 V at tt, 1.5088 to 1.5340 V at ss_hot, every
+sample inside vout_dc's bound) in doc/mismatch.rst.
 
 ## Set-up and use
 
