@@ -75,7 +75,7 @@ Every row met its bound at every crossing. The worst figure of each row is liste
      - ff_hot_low
    * - ota1_cm_settle, ota2_cm_settle
      - at most 100 ns
-     - 26.5 ns, 5.4 ns
+     - 26.4 ns, 5.1 ns
      - ff_hot_low
    * - ota2_input_cm
      - within ±50 mV
@@ -113,7 +113,6 @@ vcm_in is 0.81 V while the audio input's common mode stays at 0.9 V. That moves 
 mode by about 77 mV at the low supply (ota1_cm bench), which every row above tolerates but which the
 next revision of the bias cell should remove.
 
-The divider, bridge, summer, OTA, int1 and common-mode benches ran before the bias cell's fingers
-changed from W/L 1/2 to 2/4 (the trim DAC's commit), and the clock generator, StrongARM, gate driver,
-trim DAC and bias benches ran on the final cells. The first group is to be run again, which
-signoff/pending records.
+Every bench ran on the cells of commit 3fab6ff, which are the landed ones. The divider, bridge,
+summer, OTA, int1 and common-mode benches were run a second time after the bias cell's fingers
+changed, and the figures above are from that run; they moved by under 0.4% of their bounds.
