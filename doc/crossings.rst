@@ -115,4 +115,5 @@ next revision of the bias cell should remove.
 
 Every bench ran on the cells of commit 3fab6ff, which are the landed ones. The divider, bridge,
 summer, OTA, int1 and common-mode benches were run a second time after the bias cell's fingers
-changed, and the figures above are from that run; they moved by under 0.4% of their bounds.
+changed, and the figures above are from that run. The largest change was ota2_cm_settle at
+ff_hot_low, from 5.4 ns to 5.1 ns.
