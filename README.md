@@ -58,7 +58,7 @@ The rows of the project's own hold the repairs of the review and the figures the
 | supply_loss_latency, VDD dropped with VDDH up | at most 1.56 µs | 0.25 µs | 0.26 µs at ff_cold | met |
 | supply_loss_current | at most 10 mA | 0.79 mA | 1.04 mA at ff_cold | met |
 | clock_absent_current, from power-up | at most 10 mA | 0.20 mA | 0.22 mA at ss_cold | met |
-| clock_restart, after the clock arrives | at most 50 µs | 0 µs | 0 µs | met; read as −0.39 µs in this run, before readings were floored at the clock's own period |
+| clock_restart, after the clock arrives | at most 50 µs | 0 µs | 0 µs | met; the run on 56ed07d below, where this run read −0.39 µs before readings were floored at the clock's own period |
 | both_legs_switch_gap, both legs at once | at least 0.5 ns | 1.86 ns | 1.24 ns at ff_cold | met |
 | int1_transfer | at most 0.5% | 0.24% | 0.39% at ss_hot | met |
 | ota1_input_cm, shift by the DAC current | at most 30 mV | 0.73 mV | 2.94 mV at ff_cold | met |
@@ -84,7 +84,8 @@ All figures come from one run: `bash .ci/run` with an empty HOME and CI=true in 
 commit d72b162, with shared/ copied beside it read-only. It ran `signoff run signoff/bordrive.toml`,
 whose verdict was SIGNOFF OPEN, with every miss on the pending list. The planted fault
 tests/faults/gatedrive_no_hold.patch took the VDD-drop case's load current to 281 to 410 mA and was
-caught at every corner. The crossing corners, run once outside CI, are in doc/crossings.rst, and the
+caught at every corner. A second clean-clone run on commit 56ed07d took 26.6 minutes and gave the
+same figures, except clock_restart, which it reads as 0 µs at every corner. The crossing corners, run once outside CI, are in doc/crossings.rst, and the
 whole loop with ten mismatch samples (1.4914 to 1.5147 V at tt, 1.5088 to 1.5340 V at ss_hot, every
 sample inside vout_dc's bound) in doc/mismatch.rst.
 
