@@ -5,11 +5,22 @@ BENCHES := $(shell python3 tools/config_names.py bench)
 CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 
-.PHONY: all deps test unit signoff sim plots clean crossings mismatch offsets
+.PHONY: all deps layout test unit signoff sim plots clean crossings mismatch offsets
 
-all: deps
-	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
-	@echo "nothing to compile: cells and benches are plain SPICE"
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: deps layout
+	@for tool in ngspice signoff magic; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# drawn blocks: one Magic script a cell, GDS in build/gds
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
 
 deps: export PIP_ROOT_USER_ACTION = ignore
 deps:
