@@ -154,6 +154,20 @@ its node on the pfet's body diode at VDDH + 1.25 V and the pfet's gate pulled to
 stalls as well. The both_legs_switch_gap row runs under the trapezoidal rule and so does not catch
 it. The guard keeps the loop out of the both-high state, but the stall has no circuit fix yet.
 
+A one-leg deck (one gate driver and one leg, the 20 µH speaker pulled to VDDH, the leg turned high
+after 0.32 A has built up) repeats it at tt and ff_cold: the run stops 2 ns after the input edge
+with a step of 1e-22 s. There the nfets' gate falls through 1 V in about 0.5 ns and the node rises
+at about 20 V/ns. The Miller current of the bridge pfets pushes their gate node to VDDH + 0.74 V,
+so the drain junction of the driver's 600/0.5 pull-up pfet is forward-biased. The stall goes away
+in each of these diagnostic changes, which are not in the design: the gate node held by an ideal
+source, an ideal diode holding the leg's node near VDDH, or the pull-up's well tied to 5.1 V. It
+stays with a 2 Ω gate resistor (gone at tt, not at ff_cold), a slower turn-off pre-driver (gone at
+tt only), a 900 µm pull-up, an ideal diode from the gate node to VDDH, reltol 1e-4, abstol 1e-7 or
+gmin 1e-10. A 1,200 µm pull-up ran through at both corners, but the junction is still 0.6 V
+forward, so that is not taken as a fix. A forward-biased drain junction on VDDH also injects into
+the substrate in silicon. The cure is to limit the node's slew on these edges, so that the Miller
+current stays small, and that gate driver is not built yet.
+
 Trapezoidal rule with damping is no cure
 ----------------------------------------
 
