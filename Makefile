@@ -4,8 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell python3 tools/config_names.py bench)
 CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all deps layout test unit signoff sim plots clean crossings mismatch offsets
+.PHONY: all deps layout layout-plots test unit signoff sim plots clean crossings mismatch offsets
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -21,6 +22,10 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
+
+# a picture of each drawn block for the documents (klayout module, as in $PYTHON_EXE)
+layout-plots: layout
+	@for gds in $(LAYOUTS); do $(PYTHON_EXE) tools/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
 
 deps: export PIP_ROOT_USER_ACTION = ignore
 deps:
