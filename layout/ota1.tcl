@@ -317,7 +317,10 @@ foreach {sw d g s} {
     set x [expr {$x + 2.0}]
 }
 
-# CMFB capacitors, Cs outside and Cc inside, symmetric about the middle
+# CMFB capacitors, Cs outside and Cc inside, symmetric about the middle, with a dummy
+# at each end whose plates are both on vss
+set x [expr {$x + 2.0}]
+set x [mim ota1_dummyl 11 vss vss $x]
 set x [expr {$x + 2.0}]
 set x [mim ota1_csp 11 csap csbp $x]
 set x [expr {$x + 2.0}]
@@ -326,6 +329,8 @@ set x [expr {$x + 2.0}]
 set x [mim ota1_ccn 15.65 outn cmc $x]
 set x [expr {$x + 2.0}]
 set x [mim ota1_csn 11 csan csbn $x]
+set x [expr {$x + 2.0}]
+set x [mim ota1_dummyr 11 vss vss $x]
 set bottom_end $x
 
 bars
