@@ -1,10 +1,4 @@
-# ota1 layout: kit device generators in two rows around one routing channel
-#
-# Every array has its gates on the side away from the channel and its source and drain
-# columns running straight into the channel on metal1, so the channel needs no router.
-# Gates join on metal2 bars and come down to the channel on metal3. The channel holds
-# one metal2 track a net in each half (upper for the top row, lower for the bottom row),
-# and a net used by both rows gets a metal3 jumper between its two tracks.
+# ota1 layout: two rows of generator arrays around one routing channel
 
 snap internal
 proc u {x} { return [expr {int(round($x * 200.0))}] }
@@ -53,15 +47,17 @@ proc m3_free {x y1 y2} {
     return 1
 }
 
-# channel tracks: one list of landings a net in each half
-proc land {half net x type} { lappend ::landings($half,$net) [list $x $type] }
+# channel landings of a net in each half
+proc land {half net x} { lappend ::landings($half,$net) $x }
 
 # row geometry
 set gap 1.2
 set pitch_track 0.8
 
-# array of fingers from one generator call:
-# columns lists the net of every source/drain column, gates the net of every finger
+# Every array has its gates on the side away from the channel, where they join on metal2
+# bars that drop to the channel on metal3. Its source and drain columns run straight into
+# the channel on metal1, so the channel needs no router.
+# columns holds the net of every source/drain column, gates the net of every finger.
 proc fingers {name dev w l columns gates body row x group} {
     set nf [llength $gates]
     if {[llength $columns] != $nf + 1} { error "$name: [llength $columns] columns for $nf fingers" }
@@ -120,7 +116,6 @@ proc fingers {name dev w l columns gates body row x group} {
         set strip_hi [expr {$strip_lo + 0.23}]
     }
     set half [expr {$row eq "top" ? "t" : "b"}]
-    set ytrack_sign [expr {-$sgn}]
 
     # source and drain columns into the channel
     for {set i 0} {$i <= $nf} {incr i} {
@@ -183,7 +178,7 @@ proc bars {} {
         set yt [track $half $net]
         m3 $xd $yb $yt
         via via2 $xd $yt
-        land $half $net $xd via2
+        land $half $net $xd
     }
 }
 
@@ -208,7 +203,7 @@ proc mim {name w top bottom x} {
     set yt [track b $bottom]
     m3 $xb [expr {$yc + $hy - 0.1}] $yt 0.3
     via via2 $xb $yt
-    land b $bottom $xb via2
+    land b $bottom $xb
 
     # top plate: metal4 out past the plate, then metal3 at least 1.34 um from the capm edge
     set xt [expr {$xc + $w / 4.0}]
@@ -218,12 +213,13 @@ proc mim {name w top bottom x} {
     set yt [track b $top]
     m3 $xt $yv $yt
     via via2 $xt $yt
-    land b $top $xt via2
+    land b $top $xt
     return [expr {$x + 2 * $hx}]
 }
 
-# channel tracks, lower half from y = 0 upward: nets of the bottom row only, then shared
-# nets, then in the upper half the shared nets again and the nets of the top row only
+# Channel tracks, one a net in each half: the lower half serves the bottom row and the
+# upper half the top row. A net of both rows gets a metal3 jumper between its two tracks,
+# so shared nets sit next to the middle.
 set top_nets {vdd ib tail topp topn inp inn}
 set shared_nets {outp nb foldp pcas foldn ncas outn}
 set bottom_nets {vss vcm p1dh cmc p2dh csap csbp csan csbn}
@@ -244,12 +240,13 @@ proc track {half net} {
     return $::track_y($half,$net)
 }
 
-# column and tie landings are recorded here from the via list afterwards
+# top cell
 load ota1
 snap internal
 
 # top row: input pair, PMOS cascodes, pcas diode, ib mirrors
 set x 0
+
 # input pair in its own well on tail, units ABBA ABBA around shared sources
 set columns {tail tail}
 set gates {tail}
@@ -342,15 +339,14 @@ foreach v $vias {
     foreach key [array names track_y] {
         if {abs($track_y($key) - $y) < 1e-6} {
             lassign [split $key ,] half net
-            land $half $net $x via1
+            land $half $net $x
         }
     }
 }
 
 # jumpers between the halves for the shared nets, where they lengthen the tracks least
 proc span {half net} {
-    set xs {}
-    foreach l $::landings($half,$net) { lappend xs [lindex $l 0] }
+    set xs $::landings($half,$net)
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
@@ -376,16 +372,14 @@ foreach net $shared_nets {
     m3 $x $yl $yu
     via via2 $x $yl
     via via2 $x $yu
-    land b $net $x via2
-    land t $net $x via2
+    land b $net $x
+    land t $net $x
 }
 
 # tracks over their landings
 foreach key [array names landings] {
     lassign [split $key ,] half net
-    set xs {}
-    foreach l $landings($key) { lappend xs [lindex $l 0] }
-    set xs [lsort -real $xs]
+    set xs [lsort -real $landings($key)]
     set y [track $half $net]
     rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.19}] \
         [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.19}]
