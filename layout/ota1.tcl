@@ -247,10 +247,10 @@ snap internal
 # top row: input pair, PMOS cascodes, pcas diode, ib mirrors
 set x 0
 
-# input pair in its own well on tail, units ABBA ABBA around shared sources
+# input pair in its own well on tail, units ABBA around shared sources
 set columns {tail tail}
 set gates {tail}
-foreach d {a b b a a b b a} {
+foreach d {a b b a} {
     if {$d eq "a"} {
         lappend columns foldn tail
         lappend gates inp inp
@@ -261,15 +261,13 @@ foreach d {a b b a a b b a} {
 }
 lappend columns tail
 lappend gates tail
-set x [fingers ota1_input pfet_01v8 10 1 $columns $gates tail top $x input]
+set x [fingers ota1_input pfet_01v8 20 1 $columns $gates tail top $x input]
 set x [expr {$x + 3.0}]
-set x [fingers ota1_pcasp pfet_01v8 8 0.5 {topp topp outp topp outp topp topp} \
-    {topp pcas pcas pcas pcas topp} vdd top $x pcasp]
+set x [fingers ota1_pcasp pfet_01v8 16 0.5 {topp outp topp} {pcas pcas} vdd top $x pcasp]
 set x [expr {$x + 2.0}]
 set x [fingers ota1_pcasd pfet_01v8 2 1 {vdd pcas} {pcas} vdd top $x pcasd]
 set x [expr {$x + 2.0}]
-set x [fingers ota1_pcasn pfet_01v8 8 0.5 {topn topn outn topn outn topn topn} \
-    {topn pcas pcas pcas pcas topn} vdd top $x pcasn]
+set x [fingers ota1_pcasn pfet_01v8 16 0.5 {topn outn topn} {pcas pcas} vdd top $x pcasn]
 
 set x [expr {$x + 3.0}]
 set units {topp tail topn tail tail ib tail nb tail ncas tail tail topn tail topp}
@@ -293,11 +291,9 @@ set x [expr {$x + 2.0}]
 set x [fingers ota1_cmsink nfet_01v8 6 4 {vss vss foldp vss foldn vss foldn vss foldp vss vss} \
     {vss cmc cmc cmc cmc cmc cmc cmc cmc vss} vss bottom $x cmsink]
 set x [expr {$x + 2.0}]
-set x [fingers ota1_ncasp nfet_01v8 4 0.5 {foldp foldp outp foldp outp foldp foldp} \
-    {foldp ncas ncas ncas ncas foldp} vss bottom $x ncasp]
+set x [fingers ota1_ncasp nfet_01v8 8 0.5 {foldp outp foldp} {ncas ncas} vss bottom $x ncasp]
 set x [expr {$x + 2.0}]
-set x [fingers ota1_ncasn nfet_01v8 4 0.5 {foldn foldn outn foldn outn foldn foldn} \
-    {foldn ncas ncas ncas ncas foldn} vss bottom $x ncasn]
+set x [fingers ota1_ncasn nfet_01v8 8 0.5 {foldn outn foldn} {ncas ncas} vss bottom $x ncasn]
 set x [expr {$x + 2.0}]
 set x [fingers ota1_nbias nfet_01v8 4 4 {vss vss nb vss pcas vss vss} \
     {vss nb nb nb nb vss} vss bottom $x nbias]
