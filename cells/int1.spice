@@ -25,12 +25,12 @@ xmscmp lin_p p2dh vcm_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1
 xmscmn lin_n p2dh vcm_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cin, 3 units a side
-xccinp1 lin_p rin_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccinp2 lin_p rin_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccinp3 lin_p rin_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccinn1 lin_n rin_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccinn2 lin_n rin_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccinn3 lin_n rin_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccinp1 rin_p lin_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccinp2 rin_p lin_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccinp3 rin_p lin_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccinn1 rin_n lin_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccinn2 rin_n lin_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccinn3 rin_n lin_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * Cin right plates
 xmrin1 rin_p p1 vcm_ota vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,14 +44,14 @@ xmstn lfb_n p1dh fbn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 xmssh lfb_p p2dh lfb_n vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cfb, 4 units a side
-xccfbp1 lfb_p rfb_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccfbp2 lfb_p rfb_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccfbp3 lfb_p rfb_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccfbp4 lfb_p rfb_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccfbn1 lfb_n rfb_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccfbn2 lfb_n rfb_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccfbn3 lfb_n rfb_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xccfbn4 lfb_n rfb_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccfbp1 rfb_p lfb_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccfbp2 rfb_p lfb_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccfbp3 rfb_p lfb_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccfbp4 rfb_p lfb_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccfbn1 rfb_n lfb_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccfbn2 rfb_n lfb_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccfbn3 rfb_n lfb_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xccfbn4 rfb_n lfb_n sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * Cfb right plates, crossed: fbp charge goes to vgn
 xmrfb1 rfb_p p1 vcm_ota vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
