@@ -134,7 +134,7 @@ set plates {A {rin_p lin_p} a {rin_n lin_n} B {rfb_p lfb_p} b {rfb_n lfb_n}
 set columns 11
 set rows 7
 set pitch_x 24.0
-set pitch_y 17.5
+set pitch_y 19.0
 proc unit_kind {col row} {
     global active columns rows
     if {$col == 0 || $row == 0 || $col == $columns - 1 || $row == $rows - 1} { return D }
@@ -178,6 +178,8 @@ for {set col 0} {$col < $columns} {incr col} {
         if {$kind ne "D" && [lsearch $tops $top] < 0} { lappend tops $top }
         if {[lsearch $bottoms $bottom] < 0} { lappend bottoms $bottom }
     }
+    # vss last, so it screens the other lines from the next column's top plates
+    set bottoms [concat [lsearch -all -inline -not -exact $bottoms vss] vss]
     set strip_low [dict create]
     set line_top [dict create]
     for {set row 0} {$row < $rows} {incr row} {
@@ -201,6 +203,14 @@ for {set col 0} {$col < $columns} {incr col} {
         rect m3 [expr {$xc + 8.5}] [expr {$yc - 0.25}] [expr {$xl + 0.25}] [expr {$yc + 0.25}]
         via3 $xl $yc
         dict set line_top $bottom $yc
+    }
+    # vss screen on met3 in every gap between rows, tied to the vss line
+    set xv [expr {$xc + 9.385 + 0.9 * [lsearch $bottoms vss]}]
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        set yg [expr {$array_y + ($row + 0.5) * $pitch_y}]
+        set x1 [expr {$col == 0 ? $xc - 8.755 : $xc - $pitch_x + 9.385 + 5 * 0.9}]
+        rect m3 $x1 [expr {$yg - 0.5}] [expr {$xv + 0.25}] [expr {$yg + 0.5}]
+        via3 $xv $yg
     }
     foreach top $tops {
         set xs [expr {$xc - 7.56 + 3.2 * [lsearch $tops $top]}]
