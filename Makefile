@@ -5,7 +5,7 @@ BENCHES := $(shell python3 tools/config_names.py bench)
 CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 
-.PHONY: all deps layout test unit signoff sim plots clean crossings mismatch offsets
+.PHONY: all deps layout layout-plots test unit signoff sim plots clean crossings mismatch offsets
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -21,6 +21,13 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
+
+# layout pictures for the documents, with the klayout module of $(KLAYOUT_PYTHON)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-plots: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
+
+doc/%_layout.png: build/gds/%.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
 
 deps: export PIP_ROOT_USER_ACTION = ignore
 deps:

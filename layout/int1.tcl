@@ -209,7 +209,7 @@ for {set col 0} {$col < $columns} {incr col} {
     for {set row 0} {$row < $rows - 1} {incr row} {
         set yg [expr {$array_y + ($row + 0.5) * $pitch_y}]
         set x1 [expr {$col == 0 ? $xc - 8.755 : $xc - $pitch_x + 9.385 + 5 * 0.9}]
-        rect m3 $x1 [expr {$yg - 0.5}] [expr {$xv + 0.25}] [expr {$yg + 0.5}]
+        rect m3 $x1 [expr {$yg - 0.25}] [expr {$xv + 0.25}] [expr {$yg + 0.25}]
         via3 $xv $yg
     }
     foreach top $tops {
