@@ -52,7 +52,7 @@ eampn y1p ocm vcm_ota vgn 1e4
 rdcp vgp y1n 10G
 rdcn vgn y1p 10G
 
-.options reltol=1e-4 chgtol=1e-18 vntol=1e-9 acct
+.options chgtol=1e-18 vntol=1e-9 acct
 * differential output, a probe only
 eyd yd 0 y1p y1n 1
 .save v(yd)

@@ -25,6 +25,8 @@ xmscmp lin_p p2dh vcm_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1
 xmscmn lin_n p2dh vcm_in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cin, 3 units a side
+* Top plates (first terminal) on the summing side for every capacitor here, so the bottom
+* plates' substrate capacitance loads the driven left plates and not the OTA input.
 xccinp1 rin_p lin_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xccinp2 rin_p lin_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xccinp3 rin_p lin_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
