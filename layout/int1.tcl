@@ -154,7 +154,7 @@ load int1
 set track_order [dict create \
     sd {outn outp lfb_n lfb_p fbn fbp calna calpa vcm_in lin_n lin_p inna inpa inn inp calh calbh calb vddh vdd vss} \
     g {p2dh p1dh calh calbh calb cal} \
-    top {vss vcm_ota vgn vgp rfb_n rfb_p rin_n rin_p} \
+    top {vcm_ota vgn vgp rfb_n rfb_p rin_n rin_p vss} \
     tg {p2 p1}]
 
 set track_base [dict create sd 0.0]
@@ -234,7 +234,7 @@ set centre [expr {$array_x + 5 * $pitch_x}]
 set x [expr {$centre - 3.5 * 4.0}]
 foreach {s d g} {
     rin_p vgp p2  rin_p vcm_ota p1  rfb_p vcm_ota p1  rfb_p vgn p2
-    rfb_n vgp p2  rfb_n vcm_ota p1  rin_n vcm_ota p1  rin_n vgn p2
+    vgp rfb_n p2  vcm_ota rfb_n p1  vcm_ota rin_n p1  vgn rin_n p2
 } {
     device n 2 0.15 $x $thin_y $s $d $g vss top tg
     set x [expr {$x + 4.0}]
