@@ -150,21 +150,29 @@ box 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
 load int1
 
-# track orders, bottom to top
+# track orders, bottom to top; vss runs right under the right-plate switches and screens
+# the summing tracks from their gates
 set track_order [dict create \
     sd {outn outp lfb_n lfb_p fbn fbp calna calpa vcm_in lin_n lin_p inna inpa inn inp calh calbh calb vddh vdd vss} \
     g {p2dh p1dh calh calbh calb cal} \
     top {vcm_ota vgn vgp rfb_n rfb_p rin_n rin_p vss} \
     tg {p2 p1}]
 
+proc track_span {side} {
+    global track_order
+    return [expr {1.2 * ([llength [dict get $track_order $side]] - 1)}]
+}
+
+# rows from the bottom: drain tracks, switches (the tallest 5.2 um below and 5.8 um
+# above their centre), gate tracks, array, summing tracks, right-plate switches, clocks
 set track_base [dict create sd 0.0]
-set hv_y [expr {1.2 * 20 + 1.5 + 5.2}]
+set hv_y [expr {[track_span sd] + 1.5 + 5.2}]
 dict set track_base g [expr {$hv_y + 5.8}]
-set array_y [expr {$hv_y + 5.8 + 1.2 * 5 + 1.5 + 8.025}]
+set array_y [expr {$hv_y + 5.8 + [track_span g] + 1.5 + 8.025}]
 set array_x 0.0
 set array_top [expr {$array_y + ($rows - 1) * $pitch_y + 8.025}]
 dict set track_base top [expr {$array_top + 2.0}]
-set thin_y [expr {$array_top + 2.0 + 1.2 * 7 + 1.5 + 2.0}]
+set thin_y [expr {$array_top + 2.0 + [track_span top] + 1.5 + 2.0}]
 dict set track_base tg [expr {$thin_y + 3.0}]
 
 # strips of top plates on met5 (columns) and lines of bottom plates on met4 (channels)
@@ -192,7 +200,8 @@ for {set col 0} {$col < $columns} {incr col} {
             # dummy: top plate shorted to the bottom plate's met4 strip
             rect m4 [expr {$xc + 6.8}] [expr {$yc - 7.5}] [expr {$xc + 8.4}] [expr {$yc + 7.5}]
         } else {
-            # tab above the capacitor, clear of the MIM contact, carries the via4
+            # Magic can't stack a via4 on the MIM contact, so a met4 tab above the
+            # capacitor carries it
             set xs [expr {$xc - 7.56 + 3.2 * [lsearch $tops $top]}]
             rect m4 [expr {$xs - 0.8}] [expr {$yc + 7.0}] [expr {$xs + 0.8}] [expr {$yc + 9.2}]
             via4 $xs [expr {$yc + 8.4}]
