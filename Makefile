@@ -23,9 +23,12 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
 
-# a picture of each drawn block for the documents (klayout module, as in $PYTHON_EXE)
-layout-plots: layout
-	@for gds in $(LAYOUTS); do $(PYTHON_EXE) tools/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
+# layout pictures for the documents, with the klayout module of $(KLAYOUT_PYTHON)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-plots: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
+
+doc/%_layout.png: build/gds/%.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
 
 deps: export PIP_ROOT_USER_ACTION = ignore
 deps:
