@@ -27,11 +27,7 @@ xlega hsa lsa outp vddh vss bridge_leg
 xlegb hsb lsb outn vddh vss bridge_leg
 xdiv outp outn fbp fbn vss divider
 
-* estimated wire loads
-cw_vgp vgp vss 15f
-cw_vgn vgn vss 15f
-cw_y1p y1p vss 40f
-cw_y1n y1n vss 40f
+* estimated wire loads, outside the drawn first integrator
 cw_fbp fbp vss 30f
 cw_fbn fbn vss 30f
 cw_qp qp vss 20f
