@@ -20,10 +20,12 @@ G = Cin / (k_eff · Cfb) = 1.5 pF / (0.25 · 2.0 pF) = 3, so only ratios and res
      - Held by
      - Measured
    * - Capacitor ratio
-     - Cin : Cfb is 3 : 4 units of cap_mim_m3_1, σ 0.14% for the ratio
+     - Cin : Cfb is 3 : 4 units of cap_mim_m3_1 in one common-centroid array. The kit's
+       Pelgrom figure gives σ 0.14% for the ratio; the simulation models give 0.023%.
      - 0.15%
-     - loop.vout_mean_v with mismatch samples (make target)
-     - not run yet: the mismatch sweep is not built
+     - int1_ratio.ratio_error_pct with 10 samples at every corner on the drawn array (row
+       int1_ratio_error, mean ± 3σ); loop.vout_mean_v with mismatch samples (make mismatch)
+     - see the layout document; mismatch sweep in doc/mismatch.rst
    * - Divider ratio
      - res_high_po 26 : 9 identical units, systematic head resistance cancels
      - 0.3%
