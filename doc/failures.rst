@@ -242,3 +242,50 @@ tt, and the idle bench 621,813 against 300,613, so their cost varies by about tw
 corner. The clocked common-mode benches show the same ratio (154,036 against 66,428), and they do so
 with the comparators removed too, so the cause lies in the integrators, the clock generator or the
 bias, and is not found yet. It stands in signoff/pending under run_time.
+
+OTA1 layout lost 7° of phase margin to its wiring
+-------------------------------------------------
+
+The first drawing of ota1 placed each channel jumper at the first free position from the left,
+which stretched the folding and output tracks across the cell, and put the input pair at the far
+end from the sinks. Its extracted netlist carried 1,108 fF of wiring and gave 78.8° in p1 at tt and
+72.7° at ff_cold. Jumpers placed where they lengthen their tracks least and the input pair placed
+above the sinks gave 81.8° and 75.5°. Wider input fingers (8 of 20 µm) and two-finger cascodes then
+took the extracted transistors from 110 to 86 and the margin to 84.2° and 78.0°.
+
+MIM top-plate via too close to the plate
+----------------------------------------
+
+The top-plate via3 of each ota1 MIM capacitor landed 0.6 µm from the capm edge, which broke capm.11
+in Magic and capm.2b_a in KLayout. The capacitors moved 1 µm away from the channel, so the via sits
+1.6 µm from capm. The int1 array's first vss screens between rows broke the same rules in 132
+places and are now 0.5 µm wide in a 2.95 µm gap.
+
+int1 ratio deck sampled in the wrong phase
+------------------------------------------
+
+The first charge-transfer deck read y1 in the middle of p1, so it counted the left plates' direct
+coupling to the summing nodes, which carries no net charge over a period in the loop. The first
+layout read −0.145% there against −0.015% when sampled at the end of p2, where every left plate
+sits at vcm_in or the tap's midpoint. The deck now samples at the end of p2.
+
+Bottom-plate lines coupled into the other summing node
+-------------------------------------------------------
+
+In the first int1 array the bottom-plate lines in the channels ran beside the next column's top
+plates and coupled 0.3 to 1.6 fF into the other half's summing node, −0.0125% on Cin : Cfb. A vss
+line next to each column and vss screens between rows took the layout's share to −0.003%. A summing
+track under the p2 switches' gate pads took 0.35 fF more of p2 on one side, about 0.08 mV of y1 a
+period. A vss track directly under the switches took it to 0.0024 mV.
+
+Magic generator traps
+---------------------
+
+With ``topc 0`` or ``botc 0`` the MOS generator shifts the device by 0.155 µm (nfet) or 0.18 µm
+(pfet) while the guard ring stays centred. Fingers, their gate strips and their source and drain
+columns come unjoined, and a guard ring has metal 1 only on the sides given by ``viagl``, ``viagr``,
+``viagt`` and ``viagb``. ``getcell`` places a child's bounding box corner, not its origin, at the
+box. Magic's MIM contact does not stack a via4, so the top plate goes up through a metal 4 tab
+beside capm. The thin device's unused lower gate pad is under metal 1's minimum area, so it gets a
+metal 1 patch. Netgen does not permute a MIM's terminals, so the schematic names the top plate
+first as drawn.
