@@ -278,6 +278,30 @@ line next to each column and vss screens between rows took the layout's share to
 track under the p2 switches' gate pads took 0.35 fF more of p2 on one side, about 0.08 mV of y1 a
 period. A vss track directly under the switches took it to 0.0024 mV.
 
+Summing side of int1 not symmetric
+----------------------------------
+
+The first drawing of int1 placed its array point-symmetric and ran one track order across the whole
+cell, so the p and n halves saw different wiring. The extracted netlist gave the right plates on
+vgp's side 64.1 fF to vss against 44.8 fF on vgn's, and wrong-side couplings of 19.7 fF (rin_n to
+vgp) and 13.7 fF (rfb_n to vgn) without partners. Every period these carried a charge of the plate
+capacitance times vcm_ota less the OTA's input common mode into the summing nodes, which moves by
+0.22 V over the output range, so int1_transfer read 1.08% at tt against 0.24% on the schematic
+(`signoff sim signoff/bordrive.toml int1 --corner tt`, with and without --schematic). The cell is
+now a mirror image about its centre column, and a pair of tracks crosses over at the centre. Every
+mirrored pair of net-to-net capacitances now agrees within 0.43 fF, and the extracted cell reads
+0.32% at tt, 0.45% at ss_hot, 0.32% at ss_cold and 0.31% at ff_cold, against 0.24%, 0.39%, 0.24%
+and 0.25% on the schematic.
+
+What is left shows only in the periods where the bench steps its input. With a 0.5 ns largest step
+(the bench's is 2 ns) the extracted and schematic errors agree within 3 µV in the other periods,
+and differ by up to 34 µV in those. The bench reads y1 at the end of p1, so the new input reaches y1
+through the direct coupling of each Cin left plate to the other half's summing node (lin_p to vgn
+and lin_n to vgp, 0.48 fF each, against 0.06 fF to their own side). The vgn strips pass over the p
+half's Cin and Cfb units on their way to the tracks, and the coupling is undone in the next p2.
+Taking these two capacitors out of the extracted netlist brought those periods back within 9 µV of
+the schematic.
+
 Magic generator traps
 ---------------------
 

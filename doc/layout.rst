@@ -37,17 +37,41 @@ int1
 .. image:: int1_layout.png
 
 The 38 MIM units (Cin 3 + 3, Cfb 4 + 4, Cint1 12 + 12, 15.65 µm square) share one array of 11 × 7
-positions with a full ring of dummies, whose plates are both on vss. Cin and Cfb of both halves sit
-in a 5 × 3 core around a centre dummy, and each of the four groups has its centroid exactly on the
-centre unit, because the loop's gain is Cin : Cfb. Cint1's units surround the core in point-symmetric
-pairs. Top plates (the summing side) leave on metal 5 strips per column, bottom plates on metal 4
-lines in the channels. The thick-oxide left-plate switches and the cal level shifter sit in one row
-below the array, and the right-plate nfets above it.
+positions with a full ring of dummies, whose plates are both on vss. The cell is drawn as a mirror
+image about its centre column, with the p half on the left and the n half on the right, so every
+net of the p half sees the same wiring as its n partner. The centre column holds only dummies. Cin
+and Cfb of both halves sit in the four columns beside it, and Cint1's units fill the columns
+outside them in mirrored pairs. Each of the six groups still has its centroid exactly on the centre
+unit, because the loop's gain is Cin : Cfb. Here is the core (the ring of dummies left out, p in
+capitals, A for Cin, B for Cfb, P for Cint1, D for a dummy):
 
-Two layout details carry most of the accuracy. A vss line runs next to each column's bottom-plate
-line and between the array's rows, so a bottom-plate line does not couple into the other half's
-summing node. A vss track runs directly under the right-plate switches, so the p2 clock couples
-equally into both summing nodes.
+::
+
+    P N N P D N P P N
+    N P b A D a B N P
+    D B a B D b A b D
+    N P b A D a B N P
+    P N P N D P N P N
+
+Top plates (the summing side) leave on metal 5 strips per column, bottom plates on metal 4 lines in
+the channels. The columns right of the centre use the MIM cell flipped, with their strips and
+channel mirrored too. The thick-oxide left-plate switches sit in one row below the array and the
+right-plate nfets in one row above it, each row mirrored about the centre with source and drain
+exchanged on the right. The cal level shifter is the one part outside the mirror, at the left end
+of the lower row.
+
+A horizontal track cannot be its own mirror image, so each half has its own track order, the right
+half's being the left's with p and n exchanged. A pair that lands in both halves (vgp and vgn,
+rin_p and rin_n, rfb_p and rfb_n on the summing side, outp and outn, lfb_p and lfb_n, lin_p and
+lin_n below) swaps levels in a crossover at the centre, where one net steps up on metal 4 and the
+other steps down on metals 2 and 1. The lower crossovers sit 2.5 µm right of the centre, clear of
+the Cfb shorting switch's drops. A p net that lands in one half only (fbp, inp, inpa, calpa) shares
+its level with its n partner in the other half.
+
+Two more layout details carry accuracy. A vss line runs next to each column's bottom-plate lines
+and between the array's rows, so a bottom-plate line does not couple into the next column's summing
+nodes. A vss track runs directly under the right-plate switches, so the p2 clock couples equally
+into both summing nodes.
 
 The row int1_ratio_error measures Cin : Cfb by charge transfer (benches/int1_ratio.sp), sampled at
 the end of p2, where every left plate sits at its reference, so that the plates' direct coupling to
@@ -61,5 +85,22 @@ seven capacitors where the schematic has six, so the fault check of signoff/int1
 
 Figures
 -------
+
+The extracted int1 below comes from `signoff run signoff/int1.toml` with layout/int1.tcl as of commit
+f34a5d0, and the pair figures from `signoff extract signoff/bordrive.toml int1`, with each net pair's wiring capacitance
+summed over the netlist.
+
+========================================  ================  ===============
+Figure                                    first drawing     mirrored
+========================================  ================  ===============
+Size                                      262.4 × 194.7 µm  265.0 × 189.9 µm
+Area (int1.area_um2)                      51,073 µm²        50,310 µm²
+Wiring capacitance (int1.wiring_fF)       2,247 fF          2,298 fF
+Largest p to n difference of a net pair   27.7 fF           0.43 fF
+int1_ratio_error, 3σ of 10 samples        0.071% (ss_hot)   −0.058% (ss_cold)
+========================================  ================  ===============
+
+The largest difference of the first drawing was lfb_n against lfb_p to vss. In the mirrored cell it
+is lin_n against lin_p, to vcm_in and to vss by the same amount.
 
 See the README's results section for the figures of the run that the documents cite.
