@@ -294,13 +294,13 @@ mirrored pair of net-to-net capacitances now agrees within 0.43 fF, and the extr
 and 0.25% on the schematic.
 
 What is left shows only in the periods where the bench steps its input. With a 0.5 ns largest step
-(the bench's is 2 ns) the extracted and schematic errors agree within 3 µV in the other periods,
+(the bench's is 2 ns) the extracted and schematic errors agree within 7 µV in the other periods,
 and differ by up to 34 µV in those. The bench reads y1 at the end of p1, so the new input reaches y1
 through the direct coupling of each Cin left plate to the other half's summing node (lin_p to vgn
 and lin_n to vgp, 0.48 fF each, against 0.06 fF to their own side). The vgn strips pass over the p
 half's Cin and Cfb units on their way to the tracks, and the coupling is undone in the next p2.
-Taking these two capacitors out of the extracted netlist brought those periods back within 9 µV of
-the schematic.
+With ota1 from its schematic, taking the four capacitors between lin_p or lin_n and vgp or vgn out
+of the extracted int1 brought those periods back within 7 µV of the schematic.
 
 Magic generator traps
 ---------------------
