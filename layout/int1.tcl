@@ -183,11 +183,11 @@ load int1
 # the mirror image of itself about its centre column with p and n exchanged, and every
 # group has its centroid on the centre unit. A ring of dummies is added.
 set active {
-    {P N N P D N P P N}
+    {P N P P D N N P N}
     {N P b A D a B N P}
     {D B a B D b A b D}
     {N P b A D a B N P}
-    {P N P N D P N P N}
+    {P N N N D P P P N}
 }
 # top plate (summing side) and bottom plate of each kind
 set plates {A {rin_p lin_p} a {rin_n lin_n} B {rfb_p lfb_p} b {rfb_n lfb_n}
