@@ -289,18 +289,21 @@ capacitance times vcm_ota less the OTA's input common mode into the summing node
 0.22 V over the output range, so int1_transfer read 1.08% at tt against 0.24% on the schematic
 (`signoff sim signoff/bordrive.toml int1 --corner tt`, with and without --schematic). The cell is
 now a mirror image about its centre column, and a pair of tracks crosses over at the centre. Every
-mirrored pair of net-to-net capacitances now agrees within 0.43 fF, and the extracted cell reads
+mirrored pair of net-to-net capacitances then agreed within 0.43 fF, and the extracted cell read
 0.32% at tt, 0.45% at ss_hot, 0.32% at ss_cold and 0.31% at ff_cold, against 0.24%, 0.39%, 0.24%
-and 0.25% on the schematic.
+and 0.25% on the schematic (commit f34a5d0).
 
-What is left shows only in the periods where the bench steps its input. With a 0.5 ns largest step
-(the bench's is 2 ns) the extracted and schematic errors agree within 7 µV in the other periods,
-and differ by up to 34 µV in those. The bench reads y1 at the end of p1, so the new input reaches y1
-through the direct coupling of each Cin left plate to the other half's summing node (lin_p to vgn
-and lin_n to vgp, 0.48 fF each, against 0.06 fF to their own side). The vgn strips pass over the p
-half's Cin and Cfb units on their way to the tracks, and the coupling is undone in the next p2.
-With ota1 from its schematic, taking the four capacitors between lin_p or lin_n and vgp or vgn out
-of the extracted int1 brought those periods back within 7 µV of the schematic.
+What was left showed only in the periods where the bench steps its input. With a 0.5 ns largest
+step (the bench's is 2 ns) the extracted and schematic errors agreed within 7 µV in the other
+periods and differed by up to 34 µV in those. The bench reads y1 at the end of p1, so the new input
+reaches y1 through the direct coupling of each Cin left plate to the summing nodes, which is undone
+in the next p2. lin_p coupled 0.48 fF to vgn and 0.06 fF to vgp, because only vgn's strips passed
+over the p half's Cin units on their way to the tracks. With ota1 from its schematic, taking the
+four capacitors between lin_p or lin_n and vgp or vgn out of the extracted int1 brought those
+periods back within 7 µV of the schematic. The Cint1 units at the ends of the Cin and Cfb columns
+now put a vgp strip over one Cin column and a vgn strip over the other, so lin_p couples 0.33 fF to
+vgn and 0.21 fF to vgp (commit eb0302f). Those periods now differ from the schematic by at most
+12 µV, and the bench reads 0.27% at tt, 0.41% at ss_hot, 0.28% at ss_cold and 0.26% at ff_cold.
 
 Magic generator traps
 ---------------------

@@ -47,14 +47,17 @@ capitals, A for Cin, B for Cfb, P for Cint1, D for a dummy):
 
 ::
 
-    P N N P D N P P N
+    P N P P D N N P N
     N P b A D a B N P
     D B a B D b A b D
     N P b A D a B N P
-    P N P N D P N P N
+    P N N N D P P P N
 
 Top plates (the summing side) leave on metal 5 strips per column, bottom plates on metal 4 lines in
-the channels. The columns right of the centre use the MIM cell flipped, with their strips and
+the channels. A strip runs up from its lowest unit to the tracks above the array, so it passes over
+the units above it, and the strip couples a little into their bottom plates. Each Cin and Cfb column
+therefore has a Cint1 unit of the one half below it in one column and of the other half in the
+other, so that vgp's and vgn's strips pass over Cin units of both halves. The columns right of the centre use the MIM cell flipped, with their strips and
 channel mirrored too. The thick-oxide left-plate switches sit in one row below the array and the
 right-plate nfets in one row above it, each row mirrored about the centre with source and drain
 exchanged on the right. The cal level shifter is the one part outside the mirror, at the left end
@@ -87,7 +90,7 @@ Figures
 -------
 
 The extracted int1 below comes from `signoff run signoff/int1.toml` with layout/int1.tcl as of commit
-f34a5d0, and the pair figures from `signoff extract signoff/bordrive.toml int1`, with each net pair's wiring capacitance
+eb0302f, and the pair figures from `signoff extract signoff/bordrive.toml int1`, with each net pair's wiring capacitance
 summed over the netlist.
 
 ========================================  ================  ===============
@@ -95,7 +98,7 @@ Figure                                    first drawing     mirrored
 ========================================  ================  ===============
 Size                                      262.4 × 194.7 µm  265.0 × 189.9 µm
 Area (int1.area_um2)                      51,073 µm²        50,310 µm²
-Wiring capacitance (int1.wiring_fF)       2,247 fF          2,298 fF
+Wiring capacitance (int1.wiring_fF)       2,247 fF          2,297 fF
 Largest p to n difference of a net pair   27.7 fF           0.43 fF
 int1_ratio_error, 3σ of 10 samples        0.071% (ss_hot)   −0.058% (ss_cold)
 ========================================  ================  ===============
