@@ -57,7 +57,9 @@ G = Cin / (k_eff · Cfb) = 1.5 pF / (0.25 · 2.0 pF) = 3, so only ratios and res
      - 0.5%
      - int1.cte_max_pct at every corner (project row int1_transfer, bound 0.5%)
      - 0.24% at tt, 0.36% at ss_hot, 0.24% at ss_cold, 0.25% at ff_cold with y1 swinging
-       ±0.68 V (int1 bench on commit d43b126, schematic), after OTA1's cascode bias was mended
+       ±0.68 V (int1 bench on commit d43b126, schematic), after OTA1's cascode bias was mended;
+       0.27% at tt, 0.41% at ss_hot, 0.28% at ss_cold, 0.26% at ff_cold on the extracted int1
+       and ota1 (int1 bench on commit eb0302f)
    * - Averaging
      - The triangular window over 128 periods leaves ΔI1/N² of a step.
      - 0.2%
