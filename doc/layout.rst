@@ -55,10 +55,10 @@ capitals, A for Cin, B for Cfb, P for Cint1, D for a dummy):
 
 Top plates (the summing side) leave on metal 5 strips per column, bottom plates on metal 4 lines in
 the channels. A strip runs up from its lowest unit to the tracks above the array, so it passes over
-the units above it, and the strip couples a little into their bottom plates. Each Cin and Cfb column
-therefore has a Cint1 unit of the one half below it in one column and of the other half in the
-other, so that vgp's and vgn's strips pass over Cin units of both halves. The columns right of the centre use the MIM cell flipped, with their strips and
-channel mirrored too. The thick-oxide left-plate switches sit in one row below the array and the
+the units above it and couples a little into their bottom plates. The p half's Cin units sit in two
+columns, one with a vgn unit at its foot and the other with a vgp unit, so their bottom plates
+couple to both summing nodes nearly alike. The columns right of the centre use the MIM cell
+flipped, with their strips and channel mirrored too. The thick-oxide left-plate switches sit in one row below the array and the
 right-plate nfets in one row above it, each row mirrored about the centre with source and drain
 exchanged on the right. The cal level shifter is the one part outside the mirror, at the left end
 of the lower row.
@@ -89,9 +89,11 @@ seven capacitors where the schematic has six, so the fault check of signoff/int1
 Figures
 -------
 
-The extracted int1 below comes from `signoff run signoff/int1.toml` with layout/int1.tcl as of commit
-eb0302f, and the pair figures from `signoff extract signoff/bordrive.toml int1`, with each net pair's wiring capacitance
-summed over the netlist.
+The mirrored cell's figures come from `signoff run signoff/int1.toml` with layout/int1.tcl as of
+commit eb0302f, those of the first drawing from its script on commit 4887905 (size from its GDS,
+the ratio row from `signoff run signoff/int1.toml --only spec`). The pair differences sum the
+wiring capacitance of each net pair in the netlist of `signoff extract signoff/bordrive.toml int1`
+and compare it with the mirrored pair.
 
 ========================================  ================  ===============
 Figure                                    first drawing     mirrored
