@@ -36,8 +36,8 @@ proc vline {layer x y1 y2 {w 0.2}} {
     rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2
 }
 
-# The summing side is drawn as a mirror image about the centre column, p on the left
-# and n on the right. A net's met3 track has a level in each half, the right half's
+# The cell is drawn as a mirror image about the centre column, p on the left and n on
+# the right. A net's met3 track has a level in each half, the right half's
 # order being the left's with p and n exchanged, and a pair that lands in both halves
 # crosses over near the centre.
 set partner [dict create]
@@ -80,7 +80,7 @@ proc track_y {side net {x ""} {where ""}} {
 }
 
 # Crossover of a pair at x: the net on the lower level of the left half steps up on
-# met4 at x, and its partner steps down on met2 and met1 around it.
+# met4 at x, and its partner passes under it on met1.
 proc cross_pair {side up down x} {
     set ylo [track_y $side $up $x left]
     set yhi [track_y $side $down $x left]
