@@ -293,18 +293,18 @@ mirrored pair of net-to-net capacitances then agreed within 0.43 fF, and the ext
 0.32% at tt, 0.45% at ss_hot, 0.32% at ss_cold and 0.31% at ff_cold, against 0.24%, 0.39%, 0.24%
 and 0.25% on the schematic (commit f34a5d0).
 
-What was left showed only in the periods where the bench steps its input. A copy of the int1
-bench's deck at tt that prints every period's error and takes a 0.5 ns largest step (the bench's
-is 2 ns) gave extracted and schematic errors within 7 µV of each other in the other periods, and up
-to 34 µV apart in those. The bench reads y1 at the end of p1, so the new input
-reaches y1 through the direct coupling of each Cin left plate to the summing nodes, which is undone
-in the next p2. lin_p coupled 0.48 fF to vgn and 0.06 fF to vgp, because only vgn's strips passed
-over the p half's Cin units on their way to the tracks. With ota1 from its schematic, taking the
-four capacitors between lin_p or lin_n and vgp or vgn out of the extracted int1 brought those
-periods back within 7 µV of the schematic. The Cint1 units at the ends of the Cin and Cfb columns
-now put a vgp strip over one Cin column and a vgn strip over the other, so lin_p couples 0.33 fF to
-vgn and 0.21 fF to vgp (commit eb0302f). Those periods now differ from the schematic by at most
-12 µV, and the bench reads 0.27% at tt, 0.41% at ss_hot, 0.28% at ss_cold and 0.26% at ff_cold.
+What was left showed only in the periods where the bench steps its input. A copy of the int1 bench's
+deck at tt that prints every period's error and takes a 0.5 ns largest step (the bench's is 2 ns)
+gave extracted and schematic errors within 7 µV of each other in the other periods, and up to 34 µV
+apart in those. The bench reads y1 at the end of p1, so the new input reaches y1 through the direct
+coupling of each Cin left plate to the summing nodes, which is undone in the next p2. lin_p coupled
+0.48 fF to vgn and 0.06 fF to vgp, because only vgn's strips passed over the p half's Cin units on
+their way to the tracks. With ota1 from its schematic, taking the four capacitors between lin_p or
+lin_n and vgp or vgn out of the extracted int1 brought those periods back within 7 µV of the
+schematic. The Cint1 units at the ends of the Cin and Cfb columns now put a vgp strip over one Cin
+column and a vgn strip over the other, so lin_p couples 0.33 fF to vgn and 0.21 fF to vgp (commit
+eb0302f). Those periods now differ from the schematic by at most 12 µV, and the bench reads 0.27% at
+tt, 0.41% at ss_hot, 0.28% at ss_cold and 0.26% at ff_cold.
 
 Magic generator traps
 ---------------------
