@@ -277,3 +277,38 @@ The repairs above changed two parts of the plan: the trim DAC's units are nfet s
 common-mode returns where the plan has a pfet_01v8 DAC, and each gate driver now carries the
 clock-loss detector and the guard on its partner's decision. Neither change has had the independent
 review of the plan yet, and the DAC's polarity stands in signoff/pending (trimdac_polarity).
+
+Findings on the drawn first integrator
+--------------------------------------
+
+These rows come from simulations of the extracted ota1 and int1 inside the benches, and from the
+runs that followed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Id
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - DR29
+     - The first drawing of int1 loaded vgp's side with 64.1 fF of right-plate wiring to vss and
+       vgn's with 44.8 fF, and coupled rin_n into vgp (19.7 fF). Every period moved
+       19 fF × (vcm_ota − the OTA1 input common mode) of differential charge, so int1_transfer
+       read 1.08% at tt on the extracted cell against 0.24% on the schematic.
+     - B
+     - int1 is drawn as a mirror image about its centre column, with the tracks of each pair
+       crossing over at the centre. The largest difference between a net and its mirror partner
+       is 0.43 fF, and int1_transfer reads 0.27% (tt) to 0.41% (ss_hot) on the extracted cell.
+     - int1_transfer at every corner on the extracted cell; int1_ratio_error
+   * - DR30
+     - vcm_in is a VDD/2 divider where the plan has 0.9 V, while the audio input stays at a 0.9 V
+       common mode. Cin alone sets the summing nodes' common mode, so the OTA1 input common mode
+       sits at vcm_ota + (vcm_in − 0.9 V): 74.9 mV above vcm_ota at ff_cold in the ota1_cm bench
+       on the extracted cells (100.7 mV on the schematic), and by the same reckoning about 90 mV
+       below it at VDD 1.62 V. The loop's rows hold at every corner, so it costs margin only.
+     - M
+     - Not fixed yet. A vcm_in that stays at 0.9 V over VDD is to come with the bias cell.
+     - pending (vcm_in)
