@@ -109,8 +109,21 @@ each block's shortest bench at the corners the specification's ranges allow beyo
 (doc/crossings.rst), `make mismatch` runs the loop with ten mismatch samples at tt and ss_hot, and
 `make offsets` the comparator threshold shifts over ten samples.
 
-The project needs these tools on the machine: ngspice, Python 3 with pip (numpy and pytest are
-installed from requirements.txt by the Makefile), and `signoff`, the sign-off command. `make test`
+## Layout
+
+The first integrator's two cells, ota1 and int1, are drawn by the Magic scripts in layout/ from the
+kit's device generators (doc/layout.rst). `make layout` writes build/gds/ota1.gds and
+build/gds/int1.gds, and `make test` builds them first. Each cell has a sign-off configuration of
+its own, signoff/ota1.toml and signoff/int1.toml, whose `signoff run` takes the kit's DRC and
+Magic's full rules, LVS against the cell's SPICE netlist and one row on the cell's extracted
+netlist. signoff/bordrive.toml lists both cells with their layouts, so every whole-chip bench
+simulates their extracted netlists. `signoff extract signoff/bordrive.toml int1 --to DIR` writes an
+extracted netlist for a look at its wiring capacitance.
+
+The project needs these tools on the machine: ngspice, Magic with the kit's sky130A magicrc under
+$PDK_ROOT, Python 3 with pip (numpy and pytest are installed from requirements.txt by the
+Makefile), a Python with the klayout module for the layout plots ($KLAYOUT_PYTHON, only for
+`make layout-plots`), and `signoff`, the sign-off command. `make test`
 runs `signoff run` on each configuration in signoff/. Only its last line SIGNOFF PASS is signed off.
 While rows stay open in signoff/pending the last line reads SIGNOFF OPEN.
 
