@@ -317,3 +317,24 @@ box. Magic's MIM contact does not stack a via4, so the top plate goes up through
 beside capm. The thin device's unused lower gate pad is under metal 1's minimum area, so it gets a
 metal 1 patch. Netgen does not permute a MIM's terminals, so the schematic names the top plate
 first as drawn.
+
+Both comparators high at 0.55 V input
+-------------------------------------
+
+The loop bench at 0.55 V input (a copy of the loop deck at tt with VDDH 3.6 V, schematic summer
+and comparators, extracted first integrator) set both quantizer outputs at 78.128 µs, and the guard
+in the gate drivers kept the bridge in its zero state. Just before that strobe the summer gave
+comparator P −27.6 mV and comparator N −66.6 mV, so both should have decided 0, and the 273 other
+strobes of the run decided right wherever the input exceeded 0.3 mV. In both comparators ob won
+although xa led xb by 0.1 V at the start of the decision. Through the regeneration the integrator
+took steps of about 50 ps, against 20 to 35 ps at every other strobe of the run. The same copy with
+reltol 1e-4 ran 175 strobes with no wrong decision and no both-high period (its states took another
+path, so the strobe is not repeated exactly). The StrongARM bench decides a 1 mV input right at
+every corner with the default tolerance, so we take the event as an integration error of the loop
+benches' tolerance, not a circuit fault. The StrongARM still has a weakness here: with its inputs
+near 0.25 V its pair lifts xa and xb to VDD within about 0.1 ns, so the input acts only briefly
+and the cross-coupled pair decides most of the race, which also explains why the input-referred
+offset does not fall with a wider pair (doc/mismatch.rst). A weaker tail (2/0.15) lowered the
+offset spread by about a third at tt but slows the top of the input range past 5 ns at ss_cold.
+The same copy at VDDH 3.3 V still stalls, which the gate driver with the slewed turn-off is meant to
+cure.
