@@ -31,7 +31,7 @@ rvddh vddh_source vddh 0.01
 * clock through a buffer on VDD, as the SoC's clock tree drives it
 * The source edge is 0.1 ns so that the buffer alone shapes the clock. With a 1 ns ramp each buffer
 * switched inside the growing steps that follow the ramp's breakpoint, and at ff_cold Newton failed
-* there about twice an edge, each failure costing 100 iterations.
+* there twice a period, each failure costing 100 iterations.
 vclk clock_source 0 pulse(0 {vdd} {clock_start} 0.1n 0.1n {period/2-0.1n} {period})
 xclock_n clock_b clock_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclock_p clock_b clock_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -238,10 +238,34 @@ Whole-chip runs at ff_cold take twice the iterations
 ----------------------------------------------------
 
 In the clean-clone CI run the loop bench took 840,607 Newton iterations at ff_cold against 458,647 at
-tt, and the idle bench 621,813 against 300,613, so their cost varies by about two times with the
-corner. The clocked common-mode benches show the same ratio (154,036 against 66,428), and they do so
-with the comparators removed too, so the cause lies in the integrators, the clock generator or the
-bias, and is not found yet. It stands in signoff/pending under run_time.
+tt, and the idle bench 621,813 against 300,613. The clocked common-mode benches show the same ratio
+with the comparators removed, so the cause had to lie in the integrators, the clock generator or the
+bias.
+
+The time points themselves differ little (loop bench on commit 4887905, 88,540 accepted and 28,718
+rejected at ff_cold against 74,776 and 25,160 at tt). The difference is in Newton. We counted the
+device loads at each attempted time point through ngspice's shared library, with an external
+voltage source whose callback runs once an iteration. In 66 periods of the loop deck at ff_cold, 507
+time points failed to converge, each after about 100 iterations, and took 51,237 of the 125,744
+iterations. At tt only 7 failed. Without them ff_cold costs about 7% more than tt. Note that
+ngspice raises any iteration limit below 100 to 100, which is why itl4 changes nothing.
+
+The failures sit on the clock edges. The clock generator alone, with the harness clock buffer and
+lumped switch loads, repeats them (448 failed points in 40 periods at ff_cold, 1 at tt), and they
+follow the temperature: the same deck takes 65,398 iterations at tt, 82,721 at tt and −40 °C,
+67,006 at ff and 27 °C, and 114,440 at ff_cold. Even the harness buffer alone, two inverters after
+a 1 ns source ramp, fails twice a period at ff_cold. After the ramp's breakpoint the step doubles
+until one step spans the whole switching of both inverters, and with the steep characteristics at
+−40 °C Newton cycles instead of converging. The step is then cut by eight and goes through. No
+option removed these failures (gmin 1e-10, rshunt, abstol 1e-9, vntol 1e-4, reltol 3e-3, chgtol,
+trtol 3, maxord 1 or 3, the trapezoidal rule).
+
+The harness clock source now has a 0.1 ns edge, so the buffers switch while the steps after the
+breakpoint are still small and the buffer alone shapes the clock edge. In the 66-period loop deck
+this took ff_cold from 125,744 to 106,336 iterations and tt from 70,508 to 65,602. The failures
+left (339 in that deck) sit in the clock generator's own edges: the strobe, p1 and p2 starts, each
+driven by a slow stage (s1, e3, r1) into a fast gate. They have no fix yet and stand in
+signoff/pending under run_time.
 
 OTA1 layout lost 7° of phase margin to its wiring
 -------------------------------------------------

@@ -118,11 +118,13 @@ While rows stay open in signoff/pending the last line reads SIGNOFF OPEN.
 
 Each ngspice run uses one thread. The whole-chip benches print their Newton iterations and accepted
 and rejected time points (ngspice's rusage, the counts that `.options acct` gives) at the end of
-their logs. The counts below are those of the CI run named above, at each bench's slowest corner.
+their logs. The counts below are those of the CI run named above, at each bench's slowest corner,
+except the loop row. That row comes from `signoff sim signoff/bordrive.toml loop` at tt and ff_cold
+on commit 49db5fb, with the extracted ota1 and int1, on a machine shared with other runs.
 
 | Bench | Run | Slowest corner | Newton iterations | Accepted / rejected points | CPU at that corner |
 |---|---|---|---|---|---|
-| loop | 300 periods, Gear | ff_cold | 840,607 | 87,137 / 29,876 | 831 s (tt 458,647 and 509 s) |
+| loop | 300 periods, Gear | ff_cold | 698,631 | 86,251 / 27,895 | 841 s (tt 439,714 and 516 s) |
 | idle | 220 periods, Gear | ff_cold | 621,813 | 58,637 / 19,151 | 582 s (tt 300,613 and 344 s) |
 | trim_loop | 180 periods, one run a code | tt, code 63 | 245,064 | 38,819 / 12,699 | 257 s; code 0 stalls (below) |
 | sequence | 26 µs, one run a supply order | ff_cold, VDD first | 149,390 | 14,600 / 4,538 | 133 s |
@@ -146,10 +148,17 @@ a period about 180 of the 300 time points fall in the 20 ns after the strobe, wh
 comparators regenerate, the SR latches set and the gate drivers and bridge switch, and another 80
 around the p1 to p2 change. Gear integration, which the comparators need, costs about 40% over the
 trapezoidal rule, and the trapezoidal rule with damping (xmu = 0.4) scrambles the decisions
-(doc/failures.rst). Looser tolerances (abstol 1e-10, vntol 1e-5) and a larger Newton limit (itl4 40)
-left the iteration count within 1%, and trtol = 10 stopped the run with a time step too small in a
-gate driver. At ff_cold both benches take 1.8 to 2 times the iterations of tt, a finding recorded in
-doc/failures.rst. The trim DAC now has 50 devices where it had 124, which takes 74 devices out of every whole-chip
+(doc/failures.rst). Looser tolerances (abstol 1e-10, vntol 1e-5) and a Newton limit of itl4 = 40
+left the iteration count within 1%, because ngspice raises any limit below 100 to 100, and trtol = 10 stopped the run with a time step too small in a
+gate driver.
+
+At ff_cold the extra iterations came from time points where Newton failed to converge, each after
+100 iterations, on the clock edges (doc/failures.rst). The harness clock source now has a 0.1 ns
+edge. With it the loop bench takes 698,631 iterations at ff_cold and 439,714 at tt, against
+844,886 and 458,180 on commit 4887905 (the same command and corners). Its figures moved by at most
+0.09% for vout_dc at either corner, but the efficiency at tt read 91.17% against 89.77%, because the
+bridge's pattern of states over the window differs between the runs. The failures left sit in the
+clock generator's own edges. The trim DAC now has 50 devices where it had 124, which takes 74 devices out of every whole-chip
 run.
 
 ## Layout of the repository
