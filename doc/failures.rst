@@ -267,6 +267,20 @@ left (339 in that deck) sit in the clock generator's own edges: the strobe, p1 a
 driven by a slow stage (s1, e3, r1) into a fast gate. They have no fix yet and stand in
 signoff/pending under run_time.
 
+Idle bench crawls through the supply ramp
+-----------------------------------------
+
+The idle deck at tt on commit 49db5fb, with the extracted ota1 and int1, had not finished after 15
+minutes, where the CI run on commit d72b162 took 344 s. Run to 2.54 µs alone, it took 190,948
+iterations for 3,707 accepted and 1,187 rejected points. From about 1.9 µs, with VDD near 0.7 V
+and no clock yet, the clock generator's ok1, m2s and p1d sit near 0 V and step back and forth at
+almost every time point, and the steps fall to about 0.1 ns. The loop deck crosses the same interval
+in 81 points. Before the clock starts the two decks differ only by the input levels and two 0 V
+sources in series with the input, and the idle deck stays as slow with the loop's input, without
+its noise source, or with the clock 26 periods late (105,000 to 108,000 iterations to 2.34 µs). So
+the stall looks numerical rather than a property of the circuit. It has no fix yet and stands under
+run_time in signoff/pending.
+
 OTA1 layout lost 7° of phase margin to its wiring
 -------------------------------------------------
 
