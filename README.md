@@ -155,10 +155,13 @@ gate driver.
 At ff_cold the extra iterations came from time points where Newton failed to converge, each after
 100 iterations, on the clock edges (doc/failures.rst). The harness clock source now has a 0.1 ns
 edge. With it the loop bench takes 698,631 iterations at ff_cold and 439,714 at tt, against
-844,886 and 458,180 on commit 4887905 (the same command and corners). Its figures moved by at most
-0.09% for vout_dc at either corner, but the efficiency at tt read 91.17% against 89.77%, because the
-bridge's pattern of states over the window differs between the runs. The failures left sit in the
-clock generator's own edges. The trim DAC now has 50 devices where it had 124, which takes 74 devices out of every whole-chip
+844,886 and 458,180 on commit 4887905 (the same command and corners). vout_dc moved by 0.09% at
+either corner (1.5051 V against 1.5064 V at tt). The efficiency at tt read 91.17% against 89.77%,
+because the bridge's pattern of states over the window differs between the runs, but a run of the
+new deck at tt with tmax 5 ns and reltol 5e-4 (610,067 iterations) read 1.5066 V and 89.76%, so that
+spread is the figure's own numerical noise. The least gap (no_overlap) read 1.81, 1.83 and 1.96 ns in
+the three runs and the edge delay 4.94, 4.91 and 4.96 ns. The failures left sit in the clock
+generator's own edges, and the idle deck now stalls in the supply ramp (doc/failures.rst). The trim DAC now has 50 devices where it had 124, which takes 74 devices out of every whole-chip
 run.
 
 ## Layout of the repository
