@@ -161,7 +161,8 @@ because the bridge's pattern of states over the window differs between the runs,
 new deck at tt with tmax 5 ns and reltol 5e-4 (610,067 iterations) read 1.5066 V and 89.76%, so that
 spread is the figure's own numerical noise. The least gap (no_overlap) read 1.81, 1.83 and 1.96 ns in
 the three runs and the edge delay 4.94, 4.91 and 4.96 ns. The failures left sit in the clock
-generator's own edges, and the idle deck now stalls in the supply ramp (doc/failures.rst). The trim DAC now has 50 devices where it had 124, which takes 74 devices out of every whole-chip
+generator's own edges. The idle deck on the extracted netlists stalls in the supply ramp before the
+clock starts, so with either clock edge (doc/failures.rst). The trim DAC now has 50 devices where it had 124, which takes 74 devices out of every whole-chip
 run.
 
 ## Layout of the repository
