@@ -278,8 +278,14 @@ almost every time point, and the steps fall to about 0.1 ns. The loop deck cross
 in 81 points. Before the clock starts the two decks differ only by the input levels and two 0 V
 sources in series with the input, and the idle deck stays as slow with the loop's input, without
 its noise source, or with the clock 26 periods late (105,000 to 108,000 iterations to 2.34 µs). So
-the stall looks numerical rather than a property of the circuit. It has no fix yet and stands under
-run_time in signoff/pending.
+the stall looks numerical rather than a property of the circuit.
+
+It comes with the extracted wiring. The same deck to 2.34 µs takes 1,424 iterations with the
+schematic ota1 and int1, 1,359 without the 373 extracted wiring capacitors, and 1,276 without only
+the seven that couple one clock phase to another inside int1 and ota1 (for example 1.86 fF from p1
+to p2 and 4.2 fF from p1dh to p2dh). The sequence deck at tt, whose clock runs from the start of the
+ramp, had not finished after 9 minutes with either clock edge, where a CI run took about a minute.
+Neither has a fix yet, and both stand under run_time in signoff/pending.
 
 OTA1 layout lost 7° of phase margin to its wiring
 -------------------------------------------------
