@@ -111,8 +111,8 @@ xls_hold shift detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 * ls_off rises only once ls_gate is below about one nfet threshold (strong n, weak p)
 xsense_ln ls_off ls_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1/2 pull-up: ls_off rises slowly, about 1 ns of the dead time at ff_cold
-xsense_lp ls_off ls_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
+* 1/1 pull-up: ls_off rises slowly, about 1 ns of the dead time at ff_cold
+xsense_lp ls_off ls_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hs_on falls only once hs_gate is within about one pfet threshold of VDDH (strong p, weak n)
 xsense_hn hs_on hs_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2
@@ -121,15 +121,20 @@ xsense_hp hs_on hs_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsense_on hs_off hs_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1/2 pull-up, as on ls_off
-xsense_op hs_off hs_on vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
+* 1/1 pull-up, as on ls_off
+xsense_op hs_off hs_on vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* slow turn-on edges
+* slow edges
 * When one device switches a leg whose node sits on the other device's body diode, the node
 * swings 4.5 V and couples through Cgd into the gate that must stay off. The final turn-on
 * devices are weak, so the Miller plateau holds the node to about 5 V/ns at tt and the coupled
-* glitch near 0.2 V of drive. Turn-off and the hold of an off gate stay strong.
+* glitch near 0.2 V of drive.
+* Turn-off is weak as well. A device that turns off against the load current sits on its Miller
+* plateau while the current slews the node, so a weak turn-off sets the slew there. A strong
+* turn-off let the node rise at 20 V/ns and pushed the partner's gate 0.7 V past its rail, which
+* forward-biased the driver's drain junction and stalled the Gear integrator. The strong hold
+* joins once the partner sense sees the gate below threshold, before the partner turns on.
 
 * high side: hs_gate falls when shift is high and ls_gate is off
 * 6/4 NAND: light load on the shifter nodes
@@ -141,7 +146,6 @@ xhs_pa hs_0 shift vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhs_pb hs_0 ls_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* taper of about 4 into the 600 um pull-up
 xhs_1n hs_1 hs_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xhs_1p hs_1 hs_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
@@ -157,9 +161,41 @@ xhs_3p hs_3 hs_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8
 * 60/0.5 turns the leg's pfets on slowly
 xhs_4n hs_gate hs_3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=2
 + ad=8.7 as=17.4 pd=60.58 ps=121.16
-* 600/0.5 turns them off fast and holds about 13 pF of gate against Cgd
-xhs_4p hs_gate hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=24
-+ ad=87 as=94.25 pd=606.96 ps=657.54
+* weak turn-off: its current into the pfets' Cgd (2.4 pF a leg) sets the node's slew
+xhs_4p hs_gate hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=2
++ ad=8.7 as=17.4 pd=60.58 ps=121.16
+* replica turn-off: a diode-connected pfet of 1/37 of the leg's pfets, switched on with the weak
+* one. It pulls hard while the gate is well beyond its plateau and mirrors a share of the leg's
+* current on the plateau, so the node slews at about 2.5 to 7 V/ns over the corners at 250 to
+* 350 mA. The gate's fall to the plateau then costs little delay.
+xhs_mirror hs_gate hs_gate hs_m vddh sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=12
++ ad=43.5 as=50.75 pd=303.48 ps=354.06
+xhs_switch hs_m hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=8
++ ad=29 as=36.25 pd=202.32 ps=252.9
+
+* high-side hold: on while hs_0 asks for off and hs_off sees the gate near VDDH
+* It lets go one stage ahead of the turn-on path, so it never fights the turn-on device. The
+* 1 um inputs keep the sense node light, because its slow rise is part of the dead time.
+xhh_na hh_0 hs_0 hh_x vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhh_nb hh_x hs_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhh_pa hh_0 hs_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhh_pb hh_0 hs_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhh_1n hh_1 hh_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xhh_1p hh_1 hh_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
+xhh_2n hs_hold hh_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=4
++ ad=11.6 as=17.4 pd=81.16 ps=121.74
+xhh_2p hs_hold hh_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8
++ ad=23.2 as=29 pd=162.32 ps=202.9
+* 1000/0.5 holds about 13 pF of gate against Cgd when the partner pulls the node down, and
+* keeps the gate within 0.2 V of VDDH while the node slews up past VDDH (600 um left 0.28 V)
+xhs_5p hs_gate hs_hold vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=40
++ ad=145 as=152.25 pd=1011.6 ps=1062.18
 
 * low side: ls_gate rises when shift_b is high and hs_gate is off
 xls_na ls_0 shift_b ls_x vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
@@ -170,7 +206,6 @@ xls_pa ls_0 shift_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls_pb ls_0 hs_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* taper of about 5 into the 200 um pull-down
 xls_1n ls_1 ls_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xls_1p ls_1 ls_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
@@ -179,11 +214,33 @@ xls_2n ls_2 ls_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5
 + ad=8.7 as=8.7 pd=60.58 ps=60.58
 xls_2p ls_2 ls_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3
 + ad=11.6 as=11.6 pd=81.16 ps=81.16
-* 200/0.5 turns the leg's nfets off fast and holds about 8.5 pF of gate against Cgd
-xls_3n ls_gate ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8
-+ ad=29 as=36.25 pd=202.32 ps=252.9
+* weak turn-off: its current into the nfets' Cgd (1.7 pF a leg) sets the node's slew
+xls_3n ls_gate ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
+* replica turn-off: a diode-connected nfet of 1/40 of the leg's nfets, as on the high side
+xls_mirror ls_gate ls_gate ls_m vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=6
++ ad=21.75 as=29 pd=151.74 ps=202.32
+xls_switch ls_m ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=4
++ ad=14.5 as=21.75 pd=101.16 ps=151.74
 * 60/0.5 turns them on slowly
 xls_3p ls_gate ls_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=2
 + ad=8.7 as=17.4 pd=60.58 ps=121.16
+
+* low-side hold: on while ls_0 asks for off and ls_off sees the gate below threshold
+xlh_na lh_0 ls_0 lh_x vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlh_nb lh_x ls_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlh_pa lh_0 ls_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlh_pb lh_0 ls_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlh_1n ls_hold lh_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
+xlh_1p ls_hold lh_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=2
++ ad=6.96 as=13.92 pd=48.58 ps=97.16
+* 200/0.5 holds about 8.5 pF of gate against Cgd when the partner pulls the node up
+xls_4n ls_gate ls_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8
++ ad=29 as=36.25 pd=202.32 ps=252.9
 
 .ends gatedrive
