@@ -130,11 +130,11 @@ xsense_op hs_off hs_on vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 * swings 4.5 V and couples through Cgd into the gate that must stay off. The final turn-on
 * devices are weak, so the Miller plateau holds the node to about 5 V/ns at tt and the coupled
 * glitch near 0.2 V of drive.
-* Turn-off is weak as well. A device that turns off against the load current sits on its Miller
-* plateau while the current slews the node, so a weak turn-off sets the slew there. A strong
-* turn-off let the node rise at 20 V/ns and pushed the partner's gate 0.7 V past its rail, which
-* forward-biased the driver's drain junction and stalled the Gear integrator. The strong hold
-* joins once the partner sense sees the gate below threshold, before the partner turns on.
+* Turn-off is slewed too. A device turning off against the load current sits on its plateau
+* while that current moves the node, so the turn-off current sets the node's slew. A 200 or
+* 600 um turn-off slewed it at 20 V/ns, pushed the partner's gate 0.7 V past its rail through
+* Cgd and stalled the Gear integrator. The strong clamp joins only once the partner sense sees
+* the gate below threshold, which is before the partner can turn on.
 
 * high side: hs_gate falls when shift is high and ls_gate is off
 * 6/4 NAND: light load on the shifter nodes
@@ -164,37 +164,37 @@ xhs_4n hs_gate hs_3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=2
 * weak turn-off: its current into the pfets' Cgd (2.4 pF a leg) sets the node's slew
 xhs_4p hs_gate hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=2
 + ad=8.7 as=17.4 pd=60.58 ps=121.16
-* replica turn-off: a diode-connected pfet of 1/37 of the leg's pfets, switched on with the weak
-* one. It pulls hard while the gate is well beyond its plateau and mirrors a share of the leg's
-* current on the plateau, so the node slews at about 2.5 to 7 V/ns over the corners at 250 to
-* 350 mA. The gate's fall to the plateau then costs little delay.
+* replica turn-off: a diode-connected pfet of 1/37 of the leg's pfets, switched in with the weak
+* one. It pulls hard while the gate is far from its plateau and mirrors a share of the leg's
+* current on it, so the fall to the plateau costs little delay and the node still slews at 4 to
+* 7 V/ns over the corners against 250 to 350 mA.
 xhs_mirror hs_gate hs_gate hs_m vddh sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=12
 + ad=43.5 as=50.75 pd=303.48 ps=354.06
 xhs_switch hs_m hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=8
 + ad=29 as=36.25 pd=202.32 ps=252.9
 
-* high-side hold: on while hs_0 asks for off and hs_off sees the gate near VDDH
+* high-side clamp: on while hs_0 asks for off and hs_off sees the gate near VDDH
 * It lets go one stage ahead of the turn-on path, so it never fights the turn-on device. The
 * 1 um inputs keep the sense node light, because its slow rise is part of the dead time.
-xhh_na hh_0 hs_0 hh_x vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+xhc_na hc_0 hs_0 hc_x vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhh_nb hh_x hs_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xhc_nb hc_x hs_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhh_pa hh_0 hs_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xhc_pa hc_0 hs_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhh_pb hh_0 hs_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+xhc_pb hc_0 hs_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhh_1n hh_1 hh_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5
+xhc_1n hc_1 hc_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
-xhh_1p hh_1 hh_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5
+xhc_1p hc_1 hc_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
-xhh_2n hs_hold hh_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=4
+xhc_2n hs_clamp hc_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=4
 + ad=11.6 as=17.4 pd=81.16 ps=121.74
-xhh_2p hs_hold hh_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8
+xhc_2p hs_clamp hc_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8
 + ad=23.2 as=29 pd=162.32 ps=202.9
 * 1000/0.5 holds about 13 pF of gate against Cgd when the partner pulls the node down, and
 * keeps the gate within 0.2 V of VDDH while the node slews up past VDDH (600 um left 0.28 V)
-xhs_5p hs_gate hs_hold vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=40
+xhs_5p hs_gate hs_clamp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=40
 + ad=145 as=152.25 pd=1011.6 ps=1062.18
 
 * low side: ls_gate rises when shift_b is high and hs_gate is off
@@ -226,21 +226,21 @@ xls_switch ls_m ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=4
 xls_3p ls_gate ls_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=2
 + ad=8.7 as=17.4 pd=60.58 ps=121.16
 
-* low-side hold: on while ls_0 asks for off and ls_off sees the gate below threshold
-xlh_na lh_0 ls_0 lh_x vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+* low-side clamp: on while ls_0 asks for off and ls_off sees the gate below threshold
+xlc_na lc_0 ls_0 lc_x vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlh_nb lh_x ls_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xlc_nb lc_x ls_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlh_pa lh_0 ls_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xlc_pa lc_0 ls_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlh_pb lh_0 ls_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+xlc_pb lc_0 ls_off vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlh_1n ls_hold lh_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5
+xlc_1n ls_clamp lc_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
-xlh_1p ls_hold lh_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=2
+xlc_1p ls_clamp lc_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=2
 + ad=6.96 as=13.92 pd=48.58 ps=97.16
 * 200/0.5 holds about 8.5 pF of gate against Cgd when the partner pulls the node up
-xls_4n ls_gate ls_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8
+xls_4n ls_gate ls_clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8
 + ad=29 as=36.25 pd=202.32 ps=252.9
 
 .ends gatedrive
