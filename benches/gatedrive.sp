@@ -66,7 +66,9 @@ lload load_mid outn 20u
 xdivider outp outn fbp fbn 0 divider
 
 * The coupled glitch on the off device's gate lasts about 0.3 ns, so the step is held to 0.1 ns.
-.options acct
+* Gear, as in the whole-chip benches, so that a leg switching against the load current would stall
+* here too.
+.options acct klu method=gear
 .tran 0.1n {stop} 0 0.1n
 .save v(in_a) v(in_b) v(outp) v(outn) v(hs_a) v(ls_a) v(hs_b) v(ls_b) v(vdd) v(vddh)
 + i(vtop_a) i(vbottom_a) i(vtop_b) i(vbottom_b) i(lload)

@@ -165,8 +165,85 @@ stays with a 2 Ω gate resistor (gone at tt, not at ff_cold), a slower turn-off 
 tt only), a 900 µm pull-up, an ideal diode from the gate node to VDDH, reltol 1e-4, abstol 1e-7 or
 gmin 1e-10. A 1,200 µm pull-up ran through at both corners, but the junction is still 0.6 V
 forward, so that is not taken as a fix. A forward-biased drain junction on VDDH also injects into
-the substrate in silicon. The cure is to limit the node's slew on these edges, so that the Miller
-current stays small, and that gate driver is not built yet.
+the substrate in silicon. The mirror case, a pfet turning off against current out of the node,
+ran through but slewed the node down at 13.4 V/ns and pulled the nfets' gate 0.39 V below vss
+(ss_hot).
+
+The cure limits the node's slew where it starts, in the turn-off of the device that carries the
+current. The gate driver now turns each bridge device off in two steps. A weak device (24 µm nfet,
+60 µm pfet) and a diode-connected replica of 1/40 of the leg's nfets (1/37 of its pfets) pull the
+gate down to its Miller plateau and across it. The replica pulls hard while the gate is far from
+the plateau and, on the plateau, carries a fixed share of the leg's current, so the node moves at a
+few V/ns. The strong clamp (200 µm nfet, 1000 µm pfet) joins only once the partner sense sees the
+gate below threshold, which is always before the partner turns on, so the off gate is still held
+hard against the partner's own edge. The partner senses, the break-before-make, the VDD-absent hold,
+the clock-loss detector and the guard on both-high decisions are unchanged.
+
+The leg bench is that one-leg deck with both cases side by side, under Gear: an nfet turning off
+against current flowing into the node, and a pfet turning off against current flowing out, each
+followed by the edge back. Its figures (leg bench at every corner, schematic, runs in
+/tmp/slew/leg_final on commit 9f0d8c2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - load current at the hard edge (mA)
+     - 313 to 320
+     - 250 to 258
+     - 255 to 262
+     - 346 to 352
+   * - node slew, nfet turning off (V/ns)
+     - 5.6
+     - 3.9
+     - 4.7
+     - 6.8
+   * - node slew, pfet turning off (V/ns)
+     - 4.1
+     - 2.7
+     - 3.2
+     - 5.2
+   * - fastest slew of any edge (V/ns)
+     - 6.7
+     - 3.9
+     - 5.3
+     - 8.9
+   * - pfets' gate above VDDH (V)
+     - 0.20
+     - 0.17
+     - 0.21
+     - 0.19
+   * - nfets' gate below vss (V)
+     - 0.12
+     - 0.12
+     - 0.13
+     - 0.12
+   * - least dead time (ns)
+     - 1.98
+     - 3.79
+     - 3.09
+     - 1.13
+   * - largest input-to-node delay (ns)
+     - 7.7
+     - 12.3
+     - 10.1
+     - 5.6
+   * - Newton iterations
+     - 8,895
+     - 8,325
+     - 8,554
+     - 10,092
+
+The same deck with the previous driver did not finish in 10 minutes at tt. The fastest edge
+(8.9 V/ns at ff_cold) is a pfet turning on against the current with the node on the nfets' body
+diode, which the slow turn-on edges already set. The slower turn-off costs delay: the largest
+input-to-node delay at ss_hot went from 7.0 ns to 9.2 ns on that edge. The project's rows hold the
+gate excursion to 0.3 V, the slew to 10 V/ns (half the slew that stalled) and the run to 30,000
+Newton iterations at every corner.
 
 Trapezoidal rule with damping is no cure
 ----------------------------------------
