@@ -198,10 +198,10 @@ The figures in the failing cases come from schematic simulations of the landed n
        about 30 s and carries 281 to 410 mA. Each gate driver takes its leg's decision only while
        the partner's is low, so a both-high pair gives state 0. With that guard the 0.55 V loop run
        took 445 s with no both-high period. Why both comparators fired was not found. A leg's
-       nfet turning off against 250 mA, with its node on the pfet's body diode, still stalls the
-       Gear and backward-Euler integrators, and no circuit fix is in yet (doc/failures.rst).
-     - the [[fault]] on supply_loss_current; both_legs_switch_gap on the gatedrive bench; the
-       Gear stall is an open item in signoff/pending
+       nfet turning off against 250 mA, with its node on the pfet's body diode, still stalled the
+       Gear and backward-Euler integrators (the fix is DR29).
+     - the [[fault]] on supply_loss_current; both_legs_switch_gap on the gatedrive bench, now
+       under Gear
    * - DR21
      - int1_transfer ran at ss_cold only, and read 1.05% at ss_hot against 0.5%. OTA1's PMOS
        cascode bias had collapsed (its diode could not carry the mirror's 10 µA), so with y1 at
@@ -272,6 +272,20 @@ The figures in the failing cases come from schematic simulations of the landed n
      - Decks carry no .lib line (the sign-off supplies the models), CI sets no kit path, and the
        whole-chip benches share benches/harness.inc. Each figure in the documents names one run.
      - reading
+   * - DR29
+     - A leg's nfet turning off against 250 to 350 mA let the node rise onto the pfets' body
+       diode at about 20 V/ns. The pfets' Miller current pushed their gate 0.74 V above VDDH,
+       forward-biasing the pull-up's drain junction, and Gear stalled with a step of 1e-22 s.
+       The whole loop at trim code 0 stopped there at 8.6 µs. The mirror case, a pfet turning off
+       against current out of the node, slewed at 13.4 V/ns and took the nfets' gate 0.39 V
+       below vss.
+     - B
+     - Each bridge device is turned off by a weak device and a switched diode-connected replica
+       of 1/40 of the leg, which holds the gate on its Miller plateau, so the node moves at 2.7
+       to 6.8 V/ns on these edges. The strong clamp joins once the partner sense sees the gate
+       below threshold. Both gates stay within 0.21 V of their rails at every corner.
+     - leg_gate_overshoot, leg_node_slew and leg_newton_iterations on the leg bench at every
+       corner; trim_direction_neg on the whole loop at code 0
 
 The repairs above changed two parts of the plan: the trim DAC's units are nfet sinks with pfet
 common-mode returns where the plan has a pfet_01v8 DAC, and each gate driver now carries the

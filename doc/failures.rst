@@ -167,7 +167,7 @@ gmin 1e-10. A 1,200 µm pull-up ran through at both corners, but the junction is
 forward, so that is not taken as a fix. A forward-biased drain junction on VDDH also injects into
 the substrate in silicon. The mirror case, a pfet turning off against current out of the node,
 ran through but slewed the node down at 13.4 V/ns and pulled the nfets' gate 0.39 V below vss
-(ss_hot).
+(the leg bench's deck at ss_hot with the nfet case left without current).
 
 The cure limits the node's slew where it starts, in the turn-off of the device that carries the
 current. The gate driver now turns each bridge device off in two steps. A weak device (24 µm nfet,
@@ -181,8 +181,8 @@ the clock-loss detector and the guard on both-high decisions are unchanged.
 
 The leg bench is that one-leg deck with both cases side by side, under Gear: an nfet turning off
 against current flowing into the node, and a pfet turning off against current flowing out, each
-followed by the edge back. Its figures (leg bench at every corner, schematic, runs in
-/tmp/slew/leg_final on commit 9f0d8c2):
+followed by the edge back. Its figures come from ``signoff sim signoff/bordrive.toml leg`` at each
+corner on commit 26a1ff1 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -240,10 +240,39 @@ followed by the edge back. Its figures (leg bench at every corner, schematic, ru
 
 The same deck with the previous driver did not finish in 10 minutes at tt. The fastest edge
 (8.9 V/ns at ff_cold) is a pfet turning on against the current with the node on the nfets' body
-diode, which the slow turn-on edges already set. The slower turn-off costs delay: the largest
-input-to-node delay at ss_hot went from 7.0 ns to 9.2 ns on that edge. The project's rows hold the
-gate excursion to 0.3 V, the slew to 10 V/ns (half the slew that stalled) and the run to 30,000
-Newton iterations at every corner.
+diode, which the slow turn-on edges already set. The slower turn-off costs delay. An nfet turning
+off with current flowing out of the node, then the pfet turning on, reached the node's midpoint
+9.2 ns after the input at ss_hot, where the previous driver took 7.0 ns. The project's rows hold
+the gate excursion to 0.3 V, the slew to 10 V/ns (half the slew that stalled) and the run to
+30,000 Newton iterations at every corner.
+
+In the whole loop (``signoff sim signoff/bordrive.toml loop --corner tt`` on commit 26a1ff1, ota1
+and int1 extracted) the slower edges cost 1.1 points of efficiency and 1.5 ns of edge delay:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop bench at tt
+     - Previous driver
+     - Slewed turn-off
+   * - efficiency (%)
+     - 89.77
+     - 88.63
+   * - latest edge delay (ns)
+     - 4.94
+     - 6.47
+   * - Newton iterations
+     - 458,180
+     - 461,190
+
+The same run gave a mean output of 1.5058 V, a least dead time of 1.91 ns and 76,156 accepted and
+25,537 rejected time points.
+
+At ss_hot (the same command with ``--corner ss_hot``, commit 1c4d4d6, whose partner senses had 1/1
+pull-ups) the loop read 84.7% efficiency and an edge delay of 8.8 ns. The gatedrive bench now runs
+under Gear (``signoff sim signoff/bordrive.toml gatedrive`` at each corner on commit 30eb341). Its
+both-legs case gives a least gap of 1.12 ns at ff_cold to 3.8 ns at ss_hot in 275,599 to 276,415
+Newton iterations, about what the trapezoidal rule took.
 
 Trapezoidal rule with damping is no cure
 ----------------------------------------
