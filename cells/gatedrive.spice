@@ -166,7 +166,7 @@ xhs_4p hs_gate hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=2
 + ad=8.7 as=17.4 pd=60.58 ps=121.16
 * replica turn-off: a diode-connected pfet of 1/37 of the leg's pfets, switched in with the weak
 * one. It pulls hard while the gate is far from its plateau and mirrors a share of the leg's
-* current on it, so the fall to the plateau costs little delay and the node still slews at 4 to
+* current on it, so the fall to the plateau costs little delay and the node still slews at 3 to
 * 7 V/ns over the corners against 250 to 350 mA.
 xhs_mirror hs_gate hs_gate hs_m vddh sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=12
 + ad=43.5 as=50.75 pd=303.48 ps=354.06
@@ -174,8 +174,8 @@ xhs_switch hs_m hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=8
 + ad=29 as=36.25 pd=202.32 ps=252.9
 
 * high-side clamp: on while hs_0 asks for off and hs_off sees the gate near VDDH
-* It lets go one stage ahead of the turn-on path, so it never fights the turn-on device. The
-* 1 um inputs keep the sense node light, because its slow rise is part of the dead time.
+* It lets go in step with the turn-on path, stage for stage. The 1 um inputs keep the sense node
+* light, because its slow rise is part of the dead time.
 xhc_na hc_0 hs_0 hc_x vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhc_nb hc_x hs_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
