@@ -337,8 +337,13 @@ tt) stopped advancing at 8.6 µs, where the time step fell to about 1e-19 s. The
 and outn at -0.08 V, so leg A was turning high against the load current with its node on the
 pfet's body diode, the case of the Gear stall above. The same bench at code 63 takes 255 CPU-seconds,
 and the old DAC's code 0 ran through, so the stall depends on where the loop's states fall, not on
-the DAC. The bench's limit is now 12 minutes, about three times what the code-63 run takes, so a stalled run ends early, and the row stands open
-until the leg's turn-on is mended.
+the DAC. The bench's limit is now 12 minutes, about three times what the code-63 run takes, so a
+stalled run ends early.
+
+With the slewed turn-off of the gate driver (Gear stalls on a leg turning off against 250 mA, above)
+the code-0 run goes through. ``signoff sim signoff/bordrive.toml trim_loop --corner tt`` on commit
+30eb341 (ota1 and int1 extracted) read −158.4 mV at code 0 in 245,185 Newton iterations and
++160.8 mV at code 63 in 243,539, each in about 350 CPU-seconds.
 
 Whole-chip runs at ff_cold take twice the iterations
 ----------------------------------------------------
