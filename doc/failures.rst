@@ -151,8 +151,8 @@ A gatedrive bench replay of the loop's both-high event (state 0 carrying +250 mA
 high) completes in about 3 ns under the trapezoidal rule, but stalls under Gear and under backward
 Euler, with a largest step of 10 ns or 1 ns. A single leg's nfet turning off against 260 mA, with
 its node on the pfet's body diode at VDDH + 1.25 V and the pfet's gate pulled to VDDH + 0.68 V,
-stalls as well. The both_legs_switch_gap row runs under the trapezoidal rule and so does not catch
-it. The guard keeps the loop out of the both-high state, but the stall has no circuit fix yet.
+stalls as well. The both_legs_switch_gap row ran under the trapezoidal rule and so did not catch
+it. The guard keeps the loop out of the both-high state.
 
 A one-leg deck (one gate driver and one leg, the 20 µH speaker pulled to VDDH, the leg turned high
 after 0.32 A has built up) repeats it at tt and ff_cold: the run stops 2 ns after the input edge
@@ -171,10 +171,10 @@ ran through but slewed the node down at 13.4 V/ns and pulled the nfets' gate 0.3
 
 The cure limits the node's slew where it starts, in the turn-off of the device that carries the
 current. The gate driver now turns each bridge device off in two steps. A weak device (24 µm nfet,
-60 µm pfet) and a diode-connected replica of 1/40 of the leg's nfets (1/37 of its pfets) pull the
-gate down to its Miller plateau and across it. The replica pulls hard while the gate is far from
+60 µm pfet) and a diode-connected replica of 1/40 of the leg's nfets (1/37 of its pfets) take the
+gate to its Miller plateau and across it. The replica pulls hard while the gate is far from
 the plateau and, on the plateau, carries a fixed share of the leg's current, so the node moves at a
-few V/ns. The strong clamp (200 µm nfet, 1000 µm pfet) joins only once the partner sense sees the
+few V/ns. The strong clamp (200 µm nfet, 1,000 µm pfet) joins only once the partner sense sees the
 gate below threshold, which is always before the partner turns on, so the off gate is still held
 hard against the partner's own edge. The partner senses, the break-before-make, the VDD-absent hold,
 the clock-loss detector and the guard on both-high decisions are unchanged.
