@@ -270,10 +270,10 @@ The same run gave a mean output of 1.5058 V, a least dead time of 1.91 ns and 76
 
 At ss_hot (the same command with ``--corner ss_hot``, same commit) the loop read 85.0% efficiency,
 an edge delay of 10.3 ns, a least dead time of 3.85 ns and a mean output of 1.5230 V in 445,832
-Newton iterations. The gatedrive bench now runs
-under Gear (``signoff sim signoff/bordrive.toml gatedrive`` at each corner on commit 30eb341). Its
-both-legs case gives a least gap of 1.12 ns at ff_cold to 3.8 ns at ss_hot in 275,599 to 276,415
-Newton iterations, about what the trapezoidal rule took.
+Newton iterations. The gatedrive bench now runs under Gear (``signoff sim signoff/bordrive.toml
+gatedrive`` at each corner on commit 30eb341). Its both-legs case gives a least gap of 1.12 ns at
+ff_cold to 3.8 ns at ss_hot in 275,599 to 276,415 Newton iterations, about what the trapezoidal rule
+took.
 
 Trapezoidal rule with damping is no cure
 ----------------------------------------
