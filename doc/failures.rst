@@ -151,8 +151,8 @@ A gatedrive bench replay of the loop's both-high event (state 0 carrying +250 mA
 high) completes in about 3 ns under the trapezoidal rule, but stalls under Gear and under backward
 Euler, with a largest step of 10 ns or 1 ns. A single leg's nfet turning off against 260 mA, with
 its node on the pfet's body diode at VDDH + 1.25 V and the pfet's gate pulled to VDDH + 0.68 V,
-stalls as well. The both_legs_switch_gap row runs under the trapezoidal rule and so does not catch
-it. The guard keeps the loop out of the both-high state, but the stall has no circuit fix yet.
+stalls as well. The both_legs_switch_gap row ran under the trapezoidal rule and so did not catch
+it. The guard keeps the loop out of the both-high state.
 
 A one-leg deck (one gate driver and one leg, the 20 µH speaker pulled to VDDH, the leg turned high
 after 0.32 A has built up) repeats it at tt and ff_cold: the run stops 2 ns after the input edge
@@ -165,8 +165,115 @@ stays with a 2 Ω gate resistor (gone at tt, not at ff_cold), a slower turn-off 
 tt only), a 900 µm pull-up, an ideal diode from the gate node to VDDH, reltol 1e-4, abstol 1e-7 or
 gmin 1e-10. A 1,200 µm pull-up ran through at both corners, but the junction is still 0.6 V
 forward, so that is not taken as a fix. A forward-biased drain junction on VDDH also injects into
-the substrate in silicon. The cure is to limit the node's slew on these edges, so that the Miller
-current stays small, and that gate driver is not built yet.
+the substrate in silicon. The mirror case, a pfet turning off against current out of the node,
+ran through but slewed the node down at 13.4 V/ns and pulled the nfets' gate 0.39 V below vss
+(the leg bench's deck at ss_hot with the nfet case left without current).
+
+The cure limits the node's slew where it starts, in the turn-off of the device that carries the
+current. The gate driver now turns each bridge device off in two steps. A weak device (24 µm nfet,
+60 µm pfet) and a diode-connected replica of 1/40 of the leg's nfets (1/37 of its pfets) take the
+gate to its Miller plateau and across it. The replica pulls hard while the gate is far from
+the plateau and, on the plateau, carries a fixed share of the leg's current, so the node moves at a
+few V/ns. The strong clamp (200 µm nfet, 1,000 µm pfet) joins only once the partner sense sees the
+gate below threshold, which is always before the partner turns on, so the off gate is still held
+hard against the partner's own edge. The partner senses, the break-before-make, the VDD-absent hold,
+the clock-loss detector and the guard on both-high decisions are unchanged.
+
+The leg bench is that one-leg deck with both cases side by side, under Gear: an nfet turning off
+against current flowing into the node, and a pfet turning off against current flowing out, each
+followed by the edge back. Its figures come from ``signoff sim signoff/bordrive.toml leg`` at each
+corner on commit 26a1ff1 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - load current at the hard edge (mA)
+     - 313 to 320
+     - 250 to 258
+     - 255 to 262
+     - 346 to 352
+   * - node slew, nfet turning off (V/ns)
+     - 5.6
+     - 3.9
+     - 4.7
+     - 6.8
+   * - node slew, pfet turning off (V/ns)
+     - 4.1
+     - 2.7
+     - 3.2
+     - 5.2
+   * - fastest slew of any edge (V/ns)
+     - 6.7
+     - 3.9
+     - 5.3
+     - 8.9
+   * - pfets' gate above VDDH (V)
+     - 0.20
+     - 0.17
+     - 0.21
+     - 0.19
+   * - nfets' gate below vss (V)
+     - 0.12
+     - 0.12
+     - 0.13
+     - 0.12
+   * - least dead time (ns)
+     - 1.98
+     - 3.79
+     - 3.09
+     - 1.13
+   * - largest input-to-node delay (ns)
+     - 7.7
+     - 12.3
+     - 10.1
+     - 5.6
+   * - Newton iterations
+     - 8,895
+     - 8,325
+     - 8,554
+     - 10,092
+
+The same deck with the previous driver did not finish in 10 minutes at tt. The fastest edge
+(8.9 V/ns at ff_cold) is a pfet turning on against the current with the node on the nfets' body
+diode, which the slow turn-on edges already set. The slower turn-off costs delay. An nfet turning
+off with current flowing out of the node, then the pfet turning on, reached the node's midpoint
+9.2 ns after the input at ss_hot, where the previous driver took 7.0 ns. The project's rows hold
+the gate excursion to 0.3 V, the slew to 10 V/ns (half the slew that stalled) and the run to
+30,000 Newton iterations at every corner.
+
+In the whole loop (``signoff sim signoff/bordrive.toml loop --corner tt`` on commit 26a1ff1, ota1
+and int1 extracted) the slower edges cost 1.1 points of efficiency and 1.5 ns of edge delay:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop bench at tt
+     - Previous driver
+     - Slewed turn-off
+   * - efficiency (%)
+     - 89.77
+     - 88.63
+   * - latest edge delay (ns)
+     - 4.94
+     - 6.47
+   * - Newton iterations
+     - 458,180
+     - 461,190
+
+The same run gave a mean output of 1.5058 V, a least dead time of 1.91 ns and 76,156 accepted and
+25,537 rejected time points.
+
+At ss_hot (the same command with ``--corner ss_hot``, same commit) the loop read 85.0% efficiency,
+an edge delay of 10.3 ns, a least dead time of 3.85 ns and a mean output of 1.5230 V in 445,832
+Newton iterations. The gatedrive bench now runs under Gear (``signoff sim signoff/bordrive.toml
+gatedrive`` at each corner on commit 30eb341). Its both-legs case gives a least gap of 1.12 ns at
+ff_cold to 3.8 ns at ss_hot in 275,599 to 276,415 Newton iterations, about what the trapezoidal rule
+took.
 
 Trapezoidal rule with damping is no cure
 ----------------------------------------
@@ -231,8 +338,13 @@ tt) stopped advancing at 8.6 µs, where the time step fell to about 1e-19 s. The
 and outn at -0.08 V, so leg A was turning high against the load current with its node on the
 pfet's body diode, the case of the Gear stall above. The same bench at code 63 takes 255 CPU-seconds,
 and the old DAC's code 0 ran through, so the stall depends on where the loop's states fall, not on
-the DAC. The bench's limit is now 12 minutes, about three times what the code-63 run takes, so a stalled run ends early, and the row stands open
-until the leg's turn-on is mended.
+the DAC. The bench's limit is now 12 minutes, about three times what the code-63 run takes, so a
+stalled run ends early.
+
+With the slewed turn-off of the gate driver (Gear stalls on a leg turning off against 250 mA, above)
+the code-0 run goes through. ``signoff sim signoff/bordrive.toml trim_loop --corner tt`` on commit
+30eb341 (ota1 and int1 extracted) read −158.4 mV at code 0 in 245,185 Newton iterations and
++160.8 mV at code 63 in 243,539, each in about 350 CPU-seconds.
 
 Whole-chip runs at ff_cold take twice the iterations
 ----------------------------------------------------
