@@ -307,7 +307,7 @@ runs that followed them.
      - Sev
      - Fix
      - Covered by
-   * - DR29
+   * - DR30
      - The first drawing of int1 loaded vgp's side with 64.1 fF of right-plate wiring to vss and
        vgn's with 44.8 fF, and coupled rin_n into vgp (19.7 fF). Every period moved
        19 fF × (vcm_ota − the OTA1 input common mode) of differential charge, so int1_transfer
@@ -317,7 +317,7 @@ runs that followed them.
        crossing over at the centre. The largest difference between a net and its mirror partner
        is 0.43 fF, and int1_transfer reads 0.27% (tt) to 0.41% (ss_hot) on the extracted cell.
      - int1_transfer at every corner on the extracted cell; int1_ratio_error
-   * - DR30
+   * - DR31
      - vcm_in is a VDD/2 divider where the plan has 0.9 V, while the audio input stays at a 0.9 V
        common mode. Cin alone sets the summing nodes' common mode, so the OTA1 input common mode
        sits at vcm_ota + (vcm_in − 0.9 V): 74.9 mV above vcm_ota at ff_cold in the ota1_cm bench
