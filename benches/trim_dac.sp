@@ -57,8 +57,7 @@ rinn sinn inn 1k
 rcal cal vdd 10k
 
 * Taps held equal through the divider's Thevenin resistance, so the loop is open and
-* y1 ramps by about 13 mV a period at the end codes. The Cfb left plates start at the
-* tap level to avoid a large kick into vcm_ota in the first p1.
+* y1 ramps by about 13 mV a period at the end codes.
 vtap stap 0 {0.125*vddh}
 rfbp stap fbp 5.6k
 rfbn stap fbn 5.6k
@@ -86,14 +85,6 @@ xcfb1 cfa vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcfb2 cfa vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcfb3 cfa vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcfb4 cfa vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-
-* estimated wire loads
-cw_vgp vgp vss 15f
-cw_vgn vgn vss 15f
-cw_y1p y1p vss 40f
-cw_y1n y1n vss 40f
-
-.ic v(xint1.lfb_p)={0.125*vddh} v(xint1.lfb_n)={0.125*vddh} v(xota1.cmc)=0.75 v(vgp)=0.3 v(vgn)=0.3 v(y1p)={vdd/2} v(y1n)={vdd/2}
 
 .options acct
 .control
