@@ -46,15 +46,6 @@ xmsrn san p1dh vcm_in vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xcsap sap vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcsan san vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
-* estimated wire loads
-cw_vgp vgp vss 15f
-cw_vgn vgn vss 15f
-cw_y1p y1p vss 40f
-cw_y1n y1n vss 40f
-
-* The Cfb left plates start at the tap level to avoid a large kick into vcm_ota in the first p1.
-.ic v(xint1.lfb_p)={0.125*vddh} v(xint1.lfb_n)={0.125*vddh} v(xota1.cmc)=0.75 v(vgp)=0.3 v(vgn)=0.3 v(y1p)={vdd/2} v(y1n)={vdd/2}
-
 .options acct
 .control
 save v(y1p) v(y1n) v(p2) v(vdd)
