@@ -29,7 +29,10 @@ rt3 trim3 0 10k
 rt4 trim4 0 10k
 rt5 trim5 vdd 10k
 
-.options klu method=gear
+* ngspice's default solver, not KLU: with the extracted int1 and ota1, KLU crawls through the
+* supply ramp near VDD 0.7 V at about 0.1 ns a step, and the default solver crosses it in a few
+* hundred points.
+.options method=gear
 .tran 1n {(settle+4*segment)*period} 0 10n
 .save v(outp) v(outn) v(vddh) i(vvdd) i(vvddh)
 

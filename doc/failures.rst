@@ -397,7 +397,12 @@ schematic ota1 and int1, 1,359 without the 373 extracted wiring capacitors, and 
 the seven that couple one clock phase to another inside int1 and ota1 (for example 1.86 fF from p1
 to p2 and 4.2 fF from p1dh to p2dh). The sequence deck at tt, whose clock runs from the start of the
 ramp, had not finished after 9 minutes with either clock edge, where a CI run took about a minute.
-Neither has a fix yet, and both stand under run_time in signoff/pending.
+The crawl comes from the KLU solver. The idle deck to 2.6 µs with ngspice's default sparse solver
+took 1,269 iterations for 307 accepted points, where reltol 1e-4, maxord 1, abstol 1e-10, vntol
+1e-4, trtol 1, gmin 1e-10 or cshunt 1e-15 with KLU had not reached it after four minutes. The idle
+and sequence decks now use the default solver: the whole idle run at tt took 291,673 iterations
+(49,924 accepted, 16,531 rejected points), and the two sequence cases 72,560 and 24,743. The loop,
+trim loop, supervisor, gate driver and leg benches keep KLU, which crosses the ramp in them.
 
 OTA1 layout lost 7° of phase margin to its wiring
 -------------------------------------------------
