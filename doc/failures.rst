@@ -328,7 +328,7 @@ Comparator offset deck too coarse
 ---------------------------------
 
 With reltol 1e-3 the measured flip point of a comparator moved by 0.05 step, and a first ramp of
-±0.125 step missed 5 of 10 samples. The deck keeps reltol 1e-4 and ramps from 0.1 to 0.9 step.
+±0.125 step missed 5 of 10 samples. The deck keeps reltol 1e-4. Its staircase now runs from 0.2 to 0.8 step in steps of 0.025.
 
 Trim loop at code 0 stalls
 --------------------------
@@ -338,13 +338,13 @@ tt) stopped advancing at 8.6 µs, where the time step fell to about 1e-19 s. The
 and outn at -0.08 V, so leg A was turning high against the load current with its node on the
 pfet's body diode, the case of the Gear stall above. The same bench at code 63 takes 255 CPU-seconds,
 and the old DAC's code 0 ran through, so the stall depends on where the loop's states fall, not on
-the DAC. The bench's limit is now 12 minutes, about three times what the code-63 run takes, so a
-stalled run ends early.
+the DAC. The bench's time limit was cut to 12 minutes so that a stalled run ended early.
 
 With the slewed turn-off of the gate driver (Gear stalls on a leg turning off against 250 mA, above)
 the code-0 run goes through. ``signoff sim signoff/bordrive.toml trim_loop --corner tt`` on commit
 30eb341 (ota1 and int1 extracted) read −158.4 mV at code 0 in 245,185 Newton iterations and
-+160.8 mV at code 63 in 243,539, each in about 350 CPU-seconds.
++160.8 mV at code 63 in 243,539, each in about 350 CPU-seconds. The time limit is back at 30
+minutes, room for a slower machine.
 
 Whole-chip runs at ff_cold take twice the iterations
 ----------------------------------------------------
