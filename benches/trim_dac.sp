@@ -7,7 +7,7 @@ Trim DAC: bit currents, output-referred span, mid-code step and the OTA1 input c
 .param vdd=1.8
 .param vddh=3.3
 .param period=390.625n
-.param tcode0={28*period+120n} tcode63={34*period+120n}
+.param tcode0={68*period+120n} tcode63={74*period+120n}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -194,19 +194,20 @@ echo "i_bit4_na = $bit4"
 echo "i_bit5_na = $bit5"
 
 * OTA1 input common mode at the end of p2 and the y1 step per period. The summing-node
-* common mode settles with a time constant of about 8 periods, so code 32 runs for 28
-* periods before it is read, then code 0 and code 63 follow for 6 periods each. A second
-* run with the DAC current cut gives the reference over the same 28 periods.
+* common mode settles with a time constant of 8 to 10 periods from an operating point that
+* can sit a volt away, so code 32 runs for 68 periods before it is read, then code 0 and
+* code 63 follow for 6 periods each. A second run with the DAC current cut gives the
+* reference over the same 68 periods.
 save v(vgp) v(vgn) v(y1p) v(y1n) v(p2)
 alter rvgp = 1e12
 alter rvgn = 1e12
 let half = v(vdd)/2
 set th = $&half
 
-tran 1n 15.7u 0 5n
+tran 1n 31.3u 0 5n
 let icm = (v(vgp) + v(vgn))/2
 let y1 = v(y1p) - v(y1n)
-foreach first 26 32 38
+foreach first 66 72 78
   let cmsum = 0
   foreach offset 0 1 2 3
     let n = $first + $offset
@@ -216,17 +217,17 @@ foreach first 26 32 38
     let cmsum = cmsum + cmk
   end
   let cmmean = cmsum/4
-  if $first = 26
+  if $first = 66
     set cm32 = $&cmmean
   end
-  if $first = 32
+  if $first = 72
     set cm0 = $&cmmean
   end
-  if $first = 38
+  if $first = 78
     set cm63 = $&cmmean
   end
 end
-foreach first 30 36
+foreach first 70 76
   let n = $first + 5
   meas tran tstart when v(p2)=$th fall=$first
   meas tran tend when v(p2)=$th fall=$&n
@@ -235,19 +236,19 @@ foreach first 30 36
   meas tran ystart find y1 at=$&tsa
   meas tran yend find y1 at=$&tsb
   let step = 1e3*(yend - ystart)/5
-  if $first = 30
+  if $first = 70
     set step0 = $&step
   end
-  if $first = 36
+  if $first = 76
     set step63 = $&step
   end
 end
 
 alter rdac = 1e12
-tran 1n 11.0u 0 5n
+tran 1n 26.6u 0 5n
 let icm = (v(vgp) + v(vgn))/2
 let cmsum = 0
-foreach n 26 27 28 29
+foreach n 66 67 68 69
   meas tran tk when v(p2)=$th fall=$n
   let tsk = tk - 2n
   meas tran cmk find icm at=$&tsk
