@@ -44,36 +44,37 @@ shows the output offset. The trim code moves the output by about 5.5 mV a step a
 ## Results
 
 The results table in the README lists every row of the specification with its figure, its corner
-and the run that made it. All figures so far come from the schematic. The block figures below come
-from the same clean-clone CI run, on commit d72b162.
+and the run that made it. The block figures below come from the same clean-clone CI run, on commit
+126bd86. OTA1 and int1 are simulated from their extracted layouts, the other blocks from the
+schematic.
 
 ![loop bench at tt](loop_tt.png)
 
-The plot shows the loop bench at tt with 0.5 V DC input, from the schematic. The bridge sits in
-state +1 or 0 for whole periods, and the 128-period triangular mean holds 1.50 V. The clock arrives at
-10.2 µs, and the load current builds to about 190 mA within 5 µs of it. It was drawn by
-tools/plot_loop.py (`make plots`) from the loop run at tt of the clean-clone CI run on commit
-d72b162.
+The plot shows the loop bench at tt with 0.5 V DC input. The bridge sits in state +1 or 0 for whole
+periods, and the 128-period triangular mean holds 1.50 V. The clock arrives at 10.2 µs, and the load
+current builds to about 190 mA within 5 µs of it. It was drawn by tools/plot_loop.py (`make plots`)
+from the loop run at tt of the clean-clone CI run on commit 126bd86.
 
 | Block | Figure | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| OTA1 | phase margin, lower of p1 and p2 | 85.8° | 79.6° at ff_cold | ota1 |
-| OTA1 | common-mode settling after a charge step, overshoot | 23.0 ns, 0.69% | 26.3 ns at ss_hot, 0.86% at ss_cold | ota1_cm |
-| OTA1 | input offset referred to the output, mean and 3σ of 10 samples | −19.9 to +14.6 mV | | ota1_offset |
+| OTA1 | phase margin, lower of p1 and p2, extracted | 84.8° | 81.5° at ff_cold | ota1 |
+| OTA1 | common-mode settling after a charge step, overshoot | 28.9 ns, 0.41% | 32.7 ns at ss_hot, 0.98% at ss_cold | ota1_cm |
+| OTA1 | input offset referred to the output, mean and 3σ of 10 samples | −24.3 to +25.6 mV | | ota1_offset |
 | OTA2 | phase margin | 85.9° | 85.3° at ff_cold | ota2 |
-| OTA2 | common-mode settling, input common mode less vcm_ota | 4.7 ns, −27.9 mV | 5.0 ns at ss_hot, −28.3 mV at ff_cold | ota2_cm |
-| int1 | largest charge-transfer error | 0.24% | 0.39% at ss_hot | int1 |
+| OTA2 | common-mode settling, input common mode less vcm_ota | 4.5 ns, −25.6 mV | 4.7 ns at ss_hot; −10.4 to −25.6 mV over the corners | ota2_cm |
+| int1 | largest charge-transfer error, extracted | 0.27% | 0.41% at ss_hot | int1 |
 | quantizer | thresholds in feedback steps | 0.502 | 0.494 at ff_cold, 0.510 at ss_cold | summer |
 | quantizer | StrongARM decision with 1 mV | 0.59 ns | 1.19 ns at ss_cold | strongarm |
 | clocks | least non-overlap gap | 4.78 ns | 3.05 ns at ff_cold | clockgen |
 | bridge | path resistance at 187.5 mA | | 1.48 Ω at ss_hot | bridge |
-| bridge | latest edge after the strobe | 4.9 ns | 27.1 ns at ss_hot | loop |
+| bridge | latest edge after the strobe | 6.5 ns | 10.2 ns at ss_hot | loop |
+| bridge | fastest node slew, one leg switched against 250 to 350 mA | 6.7 V/ns | 8.9 V/ns at ff_cold | leg |
 | trim DAC | span at code 63 / code 0 | +174.6 / −169.1 mV | +135.6 / −131.4 mV at ss_cold | trim_dac |
-| trim DAC | σ of the step from code 31 to 32, 10 samples | 0.101 LSB | 0.129 LSB at ss_cold | trim_dac |
+| trim DAC | σ of the step from code 31 to 32, 10 samples | 0.114 LSB | 0.145 LSB at ss_cold | trim_dac |
 | trim DAC | settling after power-up | 13.9 µs | 15.5 µs at ss_cold | trim_start |
-| supervision | clock stopped to both legs low | 0.74 µs | 1.01 µs at ss_hot | supervisor |
-| supervision | VDD dropped to both legs low | 0.25 µs | 0.26 µs at ff_cold | supervisor |
-| noise | in-band output noise (estimate from .noise) | 118.4 µVrms | 127.7 µVrms at ss_hot | noise |
+| supervision | clock stopped to both legs low | 0.74 µs | 1.02 µs at ss_hot | supervisor |
+| supervision | VDD dropped to both legs low | 0.26 µs | 0.26 µs at ff_cold | supervisor |
+| noise | in-band output noise (estimate from .noise) | 115.0 µVrms | 122.7 µVrms at ss_hot | noise |
 
 Offsets before and after trim come from the model and the trim search, which are not built yet. The
 schematic's own output offset at mid-code, with the DAC's half-LSB current, is not measured as a
