@@ -10,7 +10,7 @@ def block_offsets():
     comparators = spice_run.run("benches/comparator_offset.sp", "comparator_offset",
                                 expect=["cmp_p_offset_step", "cmp_n_offset_step"])
     codes = [f"i_code_{code}_na" for code in range(64)]
-    dac = spice_run.run("benches/trimdac_codes.sp", "trimdac_codes", expect=codes)
+    dac = spice_run.run("benches/trim_dac_codes.sp", "trim_dac_codes", expect=codes)
     return {
         "ota1_vos_mv": ota1["vos_mv"],
         "ota1_vos_out_mv": ota1["vos_out_mv"],
