@@ -499,3 +499,15 @@ offset does not fall with a wider pair (doc/mismatch.rst). A weaker tail (2/0.15
 offset spread by about a third at tt but slows the top of the input range past 5 ns at ss_cold.
 The same copy at VDDH 3.3 V still stalls, which the gate driver with the slewed turn-off is meant to
 cure.
+
+A sign search cannot end within half a step
+-------------------------------------------
+
+The first trim search was the plain 6-bit successive approximation on the sign of the sinc²
+output. On a stand-in loop with the DAC's half-LSB offset current it always stopped on the low side
+of zero, with the residue anywhere from 0 to −1 step, and seven of fifteen cases of the logic bench
+failed (a residue of −0.6 step where −0.4 step was one code away). The half-LSB current is part of
+every code's output, so it moves the codes and the zero crossing together and the search still
+ends one step wide. The search now takes one more window at the other neighbour of the last trial
+code and keeps whichever of the two codes gives the smaller filtered output, so the residue stays
+within half a step wherever the offset falls. The extra window costs 576 periods (225 µs).

@@ -1,9 +1,10 @@
 // Offset trim search of bordrive.
 // With the input shorted (cal), we filter the quantizer bitstream qp - qn through a sinc-squared
 // (triangular) window and set the 6-bit trim code by successive approximation on the sign of the
-// filtered output. Each trial code gets SETTLE_PERIODS of settling before its window opens.
-// The power-on reset clears cal and sets mid-scale, a rise of trim_en starts one search, and the
-// code is held at all other times.
+// filtered output. A sign search always stops on the same side of zero, so one more window at the
+// other neighbour of the last trial code picks whichever of the two leaves the smaller output.
+// Every code gets SETTLE_PERIODS of settling before its window opens. The power-on reset clears
+// cal and sets mid-scale, a rise of trim_en starts one search, and the code is held otherwise.
 module trim_search #(
   parameter int SETTLE_PERIODS = 64,
   parameter int WINDOW_LOG2 = 8
@@ -53,9 +54,8 @@ module trim_search #(
   assign window_done = count == COUNT_BITS'(COUNT_END);
 
   // Rising half 1..HALF, falling half HALF-1..0, so the last sample of a window carries no weight.
-  always_comb
-    if (!offset_in_window[WINDOW_LOG2]) weight = offset_in_window + 1'b1;
-    else weight = {1'b0, ~offset_in_window[WINDOW_LOG2-1:0]};
+  assign weight = offset_in_window[WINDOW_LOG2] ? {1'b0, ~offset_in_window[WINDOW_LOG2-1:0]}
+                                                : offset_in_window + 1'b1;
 
   // filtered bitstream
   logic signed [SUM_BITS-1:0] sum;
@@ -70,9 +70,31 @@ module trim_search #(
 
   // search state
   logic [2:0] bit_index;
+  logic       rounding;
+  logic [5:0] trial_code;
+  logic       trial_high;
+  logic [SUM_BITS-1:0] trial_size;
   logic       high;
+  logic [SUM_BITS-1:0] size;
 
   assign high = sum > 0;
+  assign size = sum < 0 ? -sum : sum;
+
+  // choice between the last trial code and its neighbour
+  logic       neighbour_nearer;
+  logic [5:0] final_code;
+  logic [SUM_BITS-1:0] near_size, far_size;
+  logic       end_unresolved;
+
+  assign neighbour_nearer = size < trial_size;
+  assign final_code = neighbour_nearer ? trim : trial_code;
+  assign near_size = neighbour_nearer ? size : trial_size;
+  assign far_size = neighbour_nearer ? trial_size : size;
+
+  // Both codes on one side of zero only happens at an end of the span. The far code's output is
+  // then the near one's plus a step, so 3 near > far means more than half a step is left.
+  assign end_unresolved = high == trial_high && (final_code == 6'd0 || final_code == 6'd63) &&
+                          (SUM_BITS + 2)'(near_size) * 3 > (SUM_BITS + 2)'(far_size);
 
   always_ff @(posedge clk or negedge reset_b)
     if (!reset_b) begin
@@ -81,6 +103,10 @@ module trim_search #(
       busy <= 1'b0;
       saturated <= 1'b0;
       bit_index <= 3'd5;
+      rounding <= 1'b0;
+      trial_code <= '0;
+      trial_high <= 1'b0;
+      trial_size <= '0;
       count <= '0;
       sum <= '0;
     end else if (!busy) begin
@@ -90,6 +116,7 @@ module trim_search #(
         busy <= 1'b1;
         saturated <= 1'b0;
         bit_index <= 3'd5;
+        rounding <= 1'b0;
         count <= '0;
         sum <= '0;
       end
@@ -100,16 +127,24 @@ module trim_search #(
       count <= '0;
       sum <= '0;
 
-      // A high output asks for a lower code.
-      if (high) trim[bit_index] <= 1'b0;
-
-      if (bit_index != 3'd0) begin
+      if (rounding) begin
+        trim <= final_code;
+        saturated <= end_unresolved;
+        cal <= 1'b0;
+        busy <= 1'b0;
+      end else if (bit_index != 3'd0) begin
+        // a high output asks for a lower code
+        if (high) trim[bit_index] <= 1'b0;
         trim[bit_index - 1'b1] <= 1'b1;
         bit_index <= bit_index - 1'b1;
       end else begin
-        cal <= 1'b0;
-        busy <= 1'b0;
-        saturated <= (trim == 6'd63 && !high) || (trim == 6'd1 && high);
+        rounding <= 1'b1;
+        trial_code <= trim;
+        trial_high <= high;
+        trial_size <= size;
+        if (high) trim <= trim - 1'b1;
+        else if (trim == 6'd63) trim <= 6'd62;
+        else trim <= trim + 1'b1;
       end
     end
 
