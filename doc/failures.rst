@@ -511,3 +511,15 @@ every code's output, so it moves the codes and the zero crossing together and th
 ends one step wide. The search now takes one more window at the other neighbour of the last trial
 code and keeps whichever of the two codes gives the smaller filtered output, so the residue stays
 within half a step wherever the offset falls. The extra window costs 576 periods (225 µs).
+
+The sinc² window of 512 periods is too short on the model
+---------------------------------------------------------
+
+With a window of two 256-period halves the trim search put two of the eight boundary cases of the
+logic bench on the far code (a residue of 0.58 step, model at its typical figures, where a step is
+2.09 mV). The estimate is not limited by the window's own 1/N² error. Near zero output the loop
+makes a sparse pattern of +1 and −1 pulses whose volt-seconds depend on the load current, and the
+spread of one window's estimate falls only as about 1/√N: 0.30, 0.20 and 0.15 mV at the output
+for halves of 256, 512 and 1024 periods (24 windows each at a fixed offset). Halves of 512 periods
+still failed one case (0.60 step). The search now uses halves of 1024 periods, which passes every
+case, and a search takes 7 × 2112 periods, 5.8 ms.

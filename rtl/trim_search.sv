@@ -7,7 +7,7 @@
 // cal and sets mid-scale, a rise of trim_en starts one search, and the code is held otherwise.
 module trim_search #(
   parameter int SETTLE_PERIODS = 64,
-  parameter int WINDOW_LOG2 = 8
+  parameter int WINDOW_LOG2 = 10
 ) (
   input  logic       clk,
   input  logic       por_b,

@@ -37,7 +37,8 @@ module trim_search_tb;
 
   int failures = 0;
 
-  // mean output at one code, triangular window of two 512-period halves
+  // Mean output at one code, triangular window of two 2048-period halves: twice the search's own
+  // window, so the bench reads the residue more closely than the search does.
   task automatic measure(input logic [5:0] code, output real mean);
     real total, weight_sum;
     int  weight;
@@ -46,10 +47,10 @@ module trim_search_tb;
     repeat (64) @(posedge clk);
     total = 0.0;
     weight_sum = 0.0;
-    for (int n = 0; n < 1023; n++) begin
+    for (int n = 0; n < 4095; n++) begin
       @(posedge clk);
       #1;
-      weight = n < 512 ? n + 1 : 1023 - n;
+      weight = n < 2048 ? n + 1 : 4095 - n;
       total += weight * vout;
       weight_sum += weight;
     end
