@@ -18,6 +18,7 @@ module bordrive_model (
   // first integrator and OTA1
   real cin = 1.567e-12;
   real cfb = 2.090e-12;
+  real cfb_plate = 2.19e-12;  // all capacitance on one Cfb left plate, which loads the tap in p1
   real cint1 = 6.27e-12;
   real c_node1 = 0.2e-12;
   real ota1_gain = 3000;
@@ -70,6 +71,7 @@ module bordrive_model (
   // figures a bench reads
   real supply_current;
   real load_current;
+  real load_mean;
   real y1, y2;
 
   logic strobe, p1, p2;
@@ -104,7 +106,7 @@ module bordrive_model (
 
   bridge output_stage (
     .drive_a, .drive_b, .strobe, .p1, .vddh, .ron_hs, .ron_ls, .diode, .load_r, .load_l, .div_ratio,
-    .div_r_total, .tap_tau, .cfb, .tap_sample, .vout, .vddh_current, .load_current
+    .div_r_total, .tap_tau, .cfb(cfb_plate), .tap_sample, .vout, .vddh_current, .load_mean, .load_current
   );
 
   // parameter file
@@ -132,6 +134,7 @@ module bordrive_model (
   task automatic set(input string name, input real value, input string path, input int number);
     if (name == "cin") cin = value;
     else if (name == "cfb") cfb = value;
+    else if (name == "cfb_plate") cfb_plate = value;
     else if (name == "cint1") cint1 = value;
     else if (name == "c_node1") c_node1 = value;
     else if (name == "ota1_gain") ota1_gain = value;

@@ -21,6 +21,7 @@ module bridge (
   output real        tap_sample,
   output real        vout,        // mean of outp - outn over the last period, V
   output real        vddh_current, // mean over the last period, A
+  output real        load_mean,    // mean load current over the last period, A
   output real        load_current
 );
   localparam logic [1:0] LOW = 2'd0, HIGH = 2'd1, OFF = 2'd2;
@@ -32,10 +33,11 @@ module bridge (
   );
 
   logic [1:0] state_a = LOW, state_b = LOW;
-  real supply = 0, last_time = 0, period_start = 0, area = 0, charge = 0;
+  real supply = 0, last_time = 0, period_start = 0, area = 0, charge = 0, flow = 0;
 
   initial begin
     load_current = 0;
+    load_mean = 0;
     vout = 0;
     vddh_current = 0;
   end
@@ -92,6 +94,7 @@ module bridge (
         w_b = r_b * (load_current - i_final);
         tap.advance(u_a, w_a, u_b, w_b, tau, piece);
         area += (e_a - e_b) * piece - (r_a + r_b) * i_integral;
+        flow += i_integral;
 
         // supply charge: through a high-side device or body diode, and the divider strings
         if (state_a == HIGH || (state_a == OFF && e_a > supply)) charge += i_integral;
@@ -118,8 +121,10 @@ module bridge (
     if (strobe && now > period_start) begin
       vout = area / (now - period_start);
       vddh_current = charge / (now - period_start);
+      load_mean = flow / (now - period_start);
       area = 0;
       charge = 0;
+      flow = 0;
       period_start = now;
     end
   end

@@ -1,0 +1,76 @@
+"""Spectral and window measures of the model bench, on one sample a clock period."""
+import math
+
+import numpy as np
+
+
+class AnalysisError(Exception):
+    pass
+
+
+def _samples(values, least=16):
+    data = np.asarray(values, dtype=float)
+    if data.ndim != 1 or len(data) < least:
+        raise AnalysisError(f"need at least {least} samples, got {data.size}")
+    if not np.all(np.isfinite(data)):
+        raise AnalysisError("the samples hold nan or inf")
+    return data
+
+
+def thdn_pct(values, rate, tone, low=20.0, high=20e3):
+    """THD+N of a tone in percent: everything in the band but the tone's own bin, over the tone.
+
+    The record must hold a whole number of the tone's periods, so the tone falls in one bin and
+    no window is needed."""
+    data = _samples(values)
+    count = len(data)
+    cycles = tone * count / rate
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise AnalysisError(f"the record holds {cycles:.6f} periods of the tone, not a whole number")
+    if not 0 < low < tone < high <= rate / 2:
+        raise AnalysisError("the tone must lie inside a band below half the sample rate")
+    spectrum = np.abs(np.fft.rfft(data)) ** 2
+    frequencies = np.arange(len(spectrum)) * rate / count
+    band = (frequencies >= low) & (frequencies <= high)
+    tone_bin = int(round(cycles))
+    band[tone_bin] = False
+    signal = spectrum[tone_bin]
+    if signal <= 0:
+        raise AnalysisError("the tone is absent")
+    return 100 * math.sqrt(spectrum[band].sum() / signal)
+
+
+def tone_amplitude(values, rate, frequency):
+    """Peak amplitude of one frequency by a least-squares fit of a sine, a cosine and a constant,
+    so the record need not hold a whole number of its periods. The fit is weighted by a Hann
+    window to keep other tones from leaking into it."""
+    data = _samples(values)
+    if not 0 < frequency < rate / 2:
+        raise AnalysisError("the frequency must lie below half the sample rate")
+    phase = 2 * np.pi * frequency * np.arange(len(data)) / rate
+    if len(data) * frequency / rate < 1:
+        raise AnalysisError("the record holds less than one period of the frequency")
+    weight = np.sqrt(np.hanning(len(data)))[:, None]
+    basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
+    (sine, cosine, _), *_ = np.linalg.lstsq(weight * basis, weight[:, 0] * data, rcond=None)
+    return math.hypot(sine, cosine)
+
+
+def psrr_db(output, rate, frequency, ripple):
+    """Supply rejection in dB: the ripple's peak on the supply over its peak at the output."""
+    if not ripple > 0:
+        raise AnalysisError("the ripple amplitude must be positive")
+    amplitude = tone_amplitude(output, rate, frequency)
+    if amplitude <= 0:
+        raise AnalysisError("no ripple at all reaches the output")
+    return 20 * math.log10(ripple / amplitude)
+
+
+def switch_share_pct(states):
+    """Share of periods whose bridge state differs from the period before, in percent."""
+    data = np.asarray(states)
+    if data.ndim != 1 or len(data) < 2:
+        raise AnalysisError("need at least two states")
+    if not np.all(np.isin(data, (-1, 0, 1))):
+        raise AnalysisError("a state is not -1, 0 or +1")
+    return 100 * float(np.mean(data[1:] != data[:-1]))
