@@ -6,7 +6,7 @@ CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all deps layout layout-plots test unit signoff sim plots clean crossings mismatch offsets
+.PHONY: all deps layout layout-plots test unit signoff sim plots clean crossings mismatch offsets model-speed
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -67,3 +67,7 @@ mismatch: all
 # comparator threshold shifts over ten mismatch samples at tt, once (doc/mismatch.rst)
 offsets: all
 	signoff sim sweeps/offsets.toml comparator_offset --corner tt --out build/offsets
+
+# CPU time of the model and of the transistor loop over the same 300 periods at tt (not a test)
+model-speed: all
+	$(PYTHON) model/model_speed.py

@@ -17,24 +17,36 @@ def _samples(values, least=16):
     return data
 
 
-def thdn_pct(values, rate, tone, low=20.0, high=20e3):
-    """THD+N of a tone in percent: everything in the band but the tone's own bin, over the tone.
+def blackman_harris(count):
+    phase = 2 * np.pi * np.arange(count) / count
+    return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
 
-    The record must hold a whole number of the tone's periods, so the tone falls in one bin and
-    no window is needed."""
+
+LOBE = 4
+
+
+def thdn_pct(values, rate, tone, low=20.0, high=20e3):
+    """THD+N of a tone in percent: everything in the band but the tone, over the tone.
+
+    The record must hold a whole number of the tone's periods. A sigma-delta output carries far
+    more noise above the band than in it, which a plain record leaks into the band through its
+    sidelobes, so the record is weighted by a four-term Blackman-Harris window. The tone is the
+    power in its main lobe, and the lobes of the tone and of DC are left out of the noise."""
     data = _samples(values)
     count = len(data)
     cycles = tone * count / rate
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise AnalysisError(f"the record holds {cycles:.6f} periods of the tone, not a whole number")
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 2 * LOBE:
+        raise AnalysisError(f"the record holds {cycles:.6f} periods of the tone, not a whole number of at least {2 * LOBE}")
     if not 0 < low < tone < high <= rate / 2:
         raise AnalysisError("the tone must lie inside a band below half the sample rate")
-    spectrum = np.abs(np.fft.rfft(data)) ** 2
+    spectrum = np.abs(np.fft.rfft(data * blackman_harris(count))) ** 2
     frequencies = np.arange(len(spectrum)) * rate / count
-    band = (frequencies >= low) & (frequencies <= high)
     tone_bin = int(round(cycles))
-    band[tone_bin] = False
-    signal = spectrum[tone_bin]
+    lobe = np.zeros(len(spectrum), dtype=bool)
+    lobe[tone_bin - LOBE + 1:tone_bin + LOBE] = True
+    band = (frequencies >= low) & (frequencies <= high) & ~lobe
+    band[:LOBE] = False
+    signal = spectrum[lobe].sum()
     if signal <= 0:
         raise AnalysisError("the tone is absent")
     return 100 * math.sqrt(spectrum[band].sum() / signal)

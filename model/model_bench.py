@@ -519,10 +519,11 @@ def loop_deck(spice):
         stream.write("\n".join(text) + "\n")
     _, output = spice.simulate("loop")
     counts = {}
-    for key in ("totiter", "accept", "rejected", "trantime"):
-        match = re.search(rf"^\s*{key}\s*=\s*(\S+)", output, re.M | re.I)
+    for key, label in (("totiter", "Total iterations"), ("accept", "Accepted timepoints"),
+                       ("rejected", "Rejected timepoints"), ("trantime", "Transient analysis time")):
+        match = re.search(rf"^\s*{label}\s*=\s*(\S+)", output, re.M)
         if not match:
-            raise BenchError(f"the loop deck's log holds no {key} count")
+            raise BenchError(f"the loop deck's log holds no '{label}'")
         counts[key] = float(match.group(1))
     figures = loop_post.figures(os.path.join(spice.folder, "loop.txt"))
     d = read_wrdata(os.path.join(spice.folder, "loop_vdd.txt"), ["ivdd"])
@@ -642,17 +643,19 @@ def main():
     model_vout = triangular_mean(t, v, t[-1], loop_post.WINDOW)
     agreement = 100 * (model_vout - loop["vout_mean_v"]) / loop["vout_mean_v"]
 
-    # THD+N at 1 kHz and 100 mW, on the voltage across the speaker's resistance over eight tone
-    # periods after two. The circuit's own noise is on, as it would be in silicon.
+    # THD+N at 1 kHz and 100 mW, on the voltage across the speaker's resistance over 16 tone periods
+    # after two. The circuit's own noise is on, as it would be in silicon.
     tone = 1e3
-    per_tone = RATE / tone
+    per_tone = int(round(RATE / tone))
     amplitude = math.sqrt(2 * 0.1 * load_r) / 3
     sine = model.run("sine", amplitude=amplitude, frequency=tone, vddh=vddh, noise=noise, seed=seed,
-                     periods=int(round(10 * per_tone)))
-    thdn = thdn_pct(load_r * sine["load"][-int(round(8 * per_tone)):], RATE, tone)
-    load_mw = 1e3 * load_r * float(np.mean(sine["load"][-int(round(8 * per_tone)):] ** 2))
+                     periods=18 * per_tone)
+    speaker_voltage = load_r * sine["load"][-16 * per_tone:]
+    thdn = thdn_pct(speaker_voltage, RATE, tone)
+    load_mw = 1e3 * float(np.mean(speaker_voltage ** 2)) / load_r
 
-    # PSRR: 100 mV peak at 217 Hz on VDDH, zero input with the circuit's own noise
+    # PSRR: 100 mV peak at 217 Hz on VDDH, zero input with the circuit's own noise, five ripple
+    # periods after 2,000 clock periods. The noise sets a floor near 90 dB at tt.
     ripple = 0.1
     psrr_run = model.run("psrr", ripple=ripple, ripple_frequency=217, vddh=vddh, noise=noise, seed=seed, periods=61000)
     psrr = psrr_db(psrr_run["vout"][2000:], RATE, 217, ripple)
