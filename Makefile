@@ -6,7 +6,7 @@ CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all deps layout layout-plots test unit signoff sim plots clean crossings mismatch offsets efficiency
+.PHONY: all deps layout layout-plots test unit signoff sim plots clean crossings mismatch offsets efficiency model-speed
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -72,3 +72,7 @@ offsets: all
 efficiency: all
 	signoff sim sweeps/efficiency.toml loop --corner tt --out build/efficiency
 	$(PYTHON) tools/efficiency_csv.py doc/efficiency_tt.csv build/efficiency/spec/values.csv
+
+# CPU time of the model and of the transistor loop over the same 300 periods at tt (not a test)
+model-speed: all
+	$(PYTHON) model/model_speed.py
