@@ -262,9 +262,12 @@ echo "gain = $&gain"
 
 
 def comparator_offsets(spice):
-    """Each StrongARM's input offset from a 0.5 mV staircase, one step a period."""
+    """Each StrongARM's input offset from a staircase of 2 mV steps over +-80 mV, one step a period.
+
+    Mismatch moves the threshold by up to about 50 mV (a StrongARM without preamplifier), and one
+    mV is about a hundredth of a feedback step at the comparator input."""
     steps = 81
-    levels = [-0.02 + 0.0005 * k for k in range(steps)]
+    levels = [-0.08 + 0.002 * k for k in range(steps)]
     points = " ".join(f"{(k + 4) * PERIOD + 0.5 * PERIOD:.6e} {level:.6e} {(k + 5) * PERIOD + 0.5 * PERIOD - 1e-9:.6e} {level:.6e}"
                       for k, level in enumerate(levels))
     body = SUPPLIES + BIAS + f"""xml1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -608,32 +611,41 @@ def idle_window(run, vddh):
     return idle_post.figures(path)
 
 
+def block_parameters(spice, timing=True):
+    """The model's figures from this corner's block decks. Without the timing deck, edge delay and
+    dead time stay at the model's design values."""
+    netlist_caps = capacitor_values(spice, spice.netlist)
+    ota1_gain, ota1_vos = ota_figures(spice, "ota1")
+    ota2_gain, ota2_vos = ota_figures(spice, "ota2")
+    cmp_p_vos, cmp_n_vos = comparator_offsets(spice)
+    ron_hs, ron_ls, diode, ladder_current, vth_ratio = bridge_figures(spice)
+    if timing:
+        edge_delay, dead_time, _ = timing_figures(spice)
+    div_ratio, div_r_total, tap_tau = divider_figures(spice)
+    trim_bits, trim_half = trim_figures(spice)
+    load_r, load_l = speaker()
+    parameters = dict(netlist_caps, ota1_gain=ota1_gain, ota1_vos=ota1_vos, ota2_gain=ota2_gain, ota2_vos=ota2_vos,
+                      cmp_p_vos=cmp_p_vos, cmp_n_vos=cmp_n_vos, ron=ron_hs + ron_ls, ron_ls=ron_ls, diode=diode,
+                      div_ratio=div_ratio, div_r_total=div_r_total, tap_tau=tap_tau, vth_ratio=vth_ratio,
+                      load_r=load_r, load_l=load_l, vddh_static_current=ladder_current, trim_half=trim_half,
+                      **{f"trim_bit{k}": value for k, value in enumerate(trim_bits)})
+    if timing:
+        parameters.update(edge_delay=edge_delay, dead_time=dead_time)
+    return parameters
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     vddh = float(environment("SIGNOFF_VDDH"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     spice = Spice(folder)
 
-    # block decks
-    netlist_caps = capacitor_values(spice, spice.netlist)
-    ota1_gain, ota1_vos = ota_figures(spice, "ota1")
-    ota2_gain, ota2_vos = ota_figures(spice, "ota2")
-    cmp_p_vos, cmp_n_vos = comparator_offsets(spice)
-    ron_hs, ron_ls, diode, ladder_current, vth_ratio = bridge_figures(spice)
-    edge_delay, dead_time, timing_current = timing_figures(spice)
-    div_ratio, div_r_total, tap_tau = divider_figures(spice)
-    trim_bits, trim_half = trim_figures(spice)
+    parameters = block_parameters(spice)
 
     # transistor loop
     loop, vdd_current, counts = loop_deck(spice)
+    parameters["vdd_current"] = vdd_current
 
-    load_r, load_l = speaker()
-    parameters = dict(netlist_caps, ota1_gain=ota1_gain, ota1_vos=ota1_vos, ota2_gain=ota2_gain, ota2_vos=ota2_vos,
-                      cmp_p_vos=cmp_p_vos, cmp_n_vos=cmp_n_vos, ron=ron_hs + ron_ls, ron_ls=ron_ls, diode=diode,
-                      edge_delay=edge_delay, dead_time=dead_time, div_ratio=div_ratio, div_r_total=div_r_total,
-                      tap_tau=tap_tau, vth_ratio=vth_ratio, load_r=load_r, load_l=load_l, vdd_current=vdd_current,
-                      vddh_static_current=ladder_current, trim_half=trim_half,
-                      **{f"trim_bit{k}": value for k, value in enumerate(trim_bits)})
     model = Model(folder, parameters)
     noise = 340e-6
 
@@ -647,6 +659,7 @@ def main():
     # after two. The circuit's own noise is on, as it would be in silicon.
     tone = 1e3
     per_tone = int(round(RATE / tone))
+    load_r = parameters["load_r"]
     amplitude = math.sqrt(2 * 0.1 * load_r) / 3
     sine = model.run("sine", amplitude=amplitude, frequency=tone, vddh=vddh, noise=noise, seed=seed,
                      periods=18 * per_tone)
@@ -683,16 +696,16 @@ def main():
         "idle_window_switch_pct": window["switch_pct"],
         "idle_supply_difference_ma": abs(window["supply_ma"] - long_supply),
         "idle_switch_difference_pct": abs(window["switch_pct"] - long_switch),
-        "ota1_gain_db": 20 * math.log10(ota1_gain),
-        "ota2_gain_db": 20 * math.log10(ota2_gain),
-        "ota1_vos_uv": 1e6 * ota1_vos,
-        "cmp_p_vos_mv": 1e3 * cmp_p_vos,
-        "cmp_n_vos_mv": 1e3 * cmp_n_vos,
-        "ron_ohm": ron_hs + ron_ls,
-        "edge_delay_ns": 1e9 * edge_delay,
-        "dead_time_ns": 1e9 * dead_time,
-        "tap_tau_ns": 1e9 * tap_tau,
-        "cfb_pf": 1e12 * netlist_caps["cfb"],
+        "ota1_gain_db": 20 * math.log10(parameters["ota1_gain"]),
+        "ota2_gain_db": 20 * math.log10(parameters["ota2_gain"]),
+        "ota1_vos_uv": 1e6 * parameters["ota1_vos"],
+        "cmp_p_vos_mv": 1e3 * parameters["cmp_p_vos"],
+        "cmp_n_vos_mv": 1e3 * parameters["cmp_n_vos"],
+        "ron_ohm": parameters["ron"],
+        "edge_delay_ns": 1e9 * parameters["edge_delay"],
+        "dead_time_ns": 1e9 * parameters["dead_time"],
+        "tap_tau_ns": 1e9 * parameters["tap_tau"],
+        "cfb_pf": 1e12 * parameters["cfb"],
         "loop_newton_iterations": counts["totiter"],
         "loop_accepted_points": counts["accept"],
         "loop_rejected_points": counts["rejected"],

@@ -51,7 +51,9 @@ def main():
         vddh = float(environment("SIGNOFF_VDDH"))
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         spice = Spice(folder)
-        parameters, blocks = model_bench.block_parameters(spice)
+        # Edge delay and dead time set where in the period the bridge switches, which the offset
+        # with the input shorted does not depend on, so the 40-period timing deck is left out.
+        parameters = model_bench.block_parameters(spice, timing=False)
         # The trim runs with the input shorted, where the VDD draw plays no part.
         parameters["vdd_current"] = 0.0
         figures = search(folder, parameters, vddh, seed)
