@@ -6,7 +6,7 @@ CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all deps layout layout-plots test unit signoff sim plots clean crossings mismatch offsets efficiency model-speed
+.PHONY: all deps layout layout-plots test unit signoff sim plots clean crossings mismatch offsets efficiency model-speed datasheet
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -76,3 +76,10 @@ efficiency: all
 # CPU time of the model and of the transistor loop over the same 300 periods at tt (not a test)
 model-speed: all
 	$(PYTHON) model/model_speed.py
+
+# datasheet curves from the model at tt (MODEL_RUN: a model bench run folder, by default a fresh one)
+MODEL_RUN ?= build/sim/model-tt/spec/model/tt
+datasheet: deps
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	test -f $(MODEL_RUN)/model_params.txt || signoff sim signoff/bordrive.toml model --corner tt --out build/sim/model-tt
+	$(PYTHON) tools/datasheet_plots.py $(MODEL_RUN) doc/efficiency_tt.csv doc
