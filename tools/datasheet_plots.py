@@ -81,7 +81,7 @@ def main():
         sys.exit(__doc__)
     folder, efficiency_csv, out = sys.argv[1:]
     parameters = read_parameters(os.path.join(folder, "model_params.txt"))
-    work = os.path.join("build", "datasheet")
+    work = os.path.abspath(os.path.join("build", "datasheet"))
     os.makedirs(work, exist_ok=True)
     model = Model(work, parameters)
 
