@@ -6,13 +6,13 @@ CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all deps layout layout-plots test unit signoff sim plots clean crossings mismatch offsets
+.PHONY: all deps layout layout-plots cosim test unit signoff sim plots clean crossings mismatch offsets
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: deps layout
-	@for tool in ngspice signoff magic; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+all: deps layout cosim
+	@for tool in ngspice signoff magic iverilog yosys openroad; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # drawn blocks: one Magic script a cell, GDS in build/gds
 layout: $(LAYOUTS)
@@ -29,6 +29,16 @@ layout-plots: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
 
 doc/%_layout.png: build/gds/%.gds tools/layout_png.py
 	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
+
+# trim logic for the sequence deck's d_cosim: the flow's synthesised gates with the kit's cell models
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+cosim: build/cosim/trim_logic.vvp
+
+build/cosim/trim_logic.vvp: rtl/trim_search.sv rtl/trim_cosim.sv flow/config.mk flow/trim_search.sdc flow/synth.sh
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	flow/synth.sh build/cosim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s trim_cosim -o $@ $(CELL_MODELS)/primitives.v \
+	  $(CELL_MODELS)/sky130_fd_sc_hd.v build/cosim/trim_search.v rtl/trim_cosim.sv
 
 deps: export PIP_ROOT_USER_ACTION = ignore
 deps:

@@ -1,0 +1,129 @@
+Trim logic and power-on reset
+=============================
+
+The output offset of bordrive is trimmed once after power-up by trim_search, a small synchronous
+block on sky130_fd_sc_hd clocked by the 2.56 MHz loop clock. It asserts cal, which shorts the
+input inside the first integrator, so the loop's mean output is its own offset plus the trim DAC's
+output. It then looks at the quantizer bitstream qp − qn and sets the 6-bit code so that this mean
+ends as close to zero as the DAC's step allows.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - loop clock; qp and qn are sampled at its rising edge
+   * - por_b
+     - in
+     - from the power-on reset cell, low while VDD comes up; the block's only reset
+   * - trim_en
+     - in
+     - a rising edge starts one search; the level is otherwise ignored
+   * - qp, qn
+     - in
+     - quantizer decisions, +1 when qp is high, −1 when qn is high
+   * - cal
+     - out
+     - high during a search
+   * - trim[5:0]
+     - out
+     - trim code, 32 after reset, held between searches
+   * - busy
+     - out
+     - high during a search
+   * - saturated
+     - out
+     - the last search ended at code 0 or 63 with more than half a step left
+
+Search
+------
+
+On a rise of trim_en (after a two-stage synchroniser) the block asserts cal, sets code 32 and runs
+seven measurement windows. Each window first waits 64 periods, so the loop's integrators settle
+after the code change, and then accumulates qp − qn for 2048 periods with triangular weights
+(1, 2, ... 1024, 1023, ... 0), which is a sinc² filter of two 1024-period boxcars. Only the sign and
+size of this sum are used. The first six windows are a plain successive approximation from the
+MSB: a positive sum (output high) clears the bit under trial, since a higher code raises the
+output.
+
+A search on the sign alone always stops on the same side of zero, one step wide, whatever constant
+the DAC adds. The seventh window therefore measures the other neighbour of the last trial code
+(one code lower if the last sum was positive, one higher otherwise, and 62 when the last trial was
+63), and the code whose sum is smaller in size is kept. The residue then stays within half a step
+for any offset inside the span. When both sums have the same sign, the search has hit an end of the
+span. The far code's output is then the near one's plus a step, so saturated is set when three
+times the near sum exceeds the far one, that is when more than half a step is left at the end code.
+
+For example, with the model at its typical figures (2.09 mV a step) and an output offset of
++21.7 mV, the successive approximation ends at trial code 21 with a negative sum. Code 22 is then
+measured, gives the smaller sum, and is kept with a residue of +0.83 mV (0.40 step).
+
+A search takes 7 × 2112 periods, 5.8 ms. The window length is set by the spread of the estimate,
+not by the filter's own error: near zero output the loop makes a sparse pattern of +1 and −1
+pulses, and one window's estimate spreads by about 0.30, 0.20 and 0.15 mV at the output for halves
+of 256, 512 and 1024 periods (model at its typical figures). With 1024-period halves every case of
+the logic bench lands on the nearer code.
+
+Reset and timing
+----------------
+
+por_b clears the two synchroniser flops of the reset asynchronously, and their output, released
+on the second clock edge after por_b rises, resets every other flop. The reset acts without a
+clock. A second power-on reset during a search returns the block to cal low and code 32. trim_en
+is synchronised and por_b is false-pathed in the constraints. qp and qn are constrained to arrive
+between 0.5 ns and 30 ns after the clock edge, which covers the comparators' decision and the SR
+latches.
+
+Power-on reset cell
+-------------------
+
+The cell por (ports vdd, vss, por_b) charges 3.6 pF of MIM capacitance from VDD through about
+2.2 MΩ of res_high_po. A Schmitt trigger with long channels reads the capacitor, and an inverter
+drives por_b, which stays low until the capacitor passes the trigger's upper threshold. A MIM
+capacitor from the trigger's output to VDD keeps that output with VDD while the supply is too low
+for the trigger to decide, so por_b does not float up at low VDD. A pfet with its gate on VDD
+empties the capacitor into VDD when the supply falls.
+
+The cell has no VDDH pin, so the supply order reaches it only through VDD's own ramp. It reads
+time, not level: a VDD ramp much slower than the 5 µs of the benches would release por_b before
+VDD is up.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Value
+     - Run
+   * - logic bench failures, unknown outputs
+     - 0, 0
+     - ``signoff sim signoff/bordrive.toml logic`` on commit 729d8dc (model at its typical figures,
+       RTL, and reset test on the synthesised gates too)
+   * - routing violations
+     - 0
+     - ``signoff sim signoff/bordrive.toml flow`` on commit c28bbc9
+   * - worst slack, slow corner (ss, 100 °C, 1.60 V, 5% derate)
+     - 0.867 ns (hold; setup 350.1 ns)
+     - same run
+   * - worst slack, fast corner (ff, −40 °C, 1.95 V, 5% derate)
+     - 0.103 ns (hold; setup 357.3 ns)
+     - same run
+   * - cells after synthesis
+     - 1038, 8243 µm²
+     - same run
+   * - por_b release after VDD reaches 90%
+     - 5.4 µs at tt, 3.7 to 7.7 µs over the corners
+     - ``signoff sim signoff/bordrive.toml por --corner C`` on commit 24c8c6c, schematic
+   * - highest por_b while VDD ramps
+     - 25 to 33 mV
+     - same runs

@@ -47,7 +47,9 @@ have no figure yet.
 | trim_span_neg | at most −120 mV | −169.1 mV | −131.4 mV at ss_cold | met |
 | noise (stretch, estimate) | at most 100 µVrms | 115.0 µVrms | 122.7 µVrms at ss_hot | missed, gates nothing |
 | thd_n, model_agreement, offset_trimmed, psrr | | | | no model yet, open |
-| logic_bench, logic_reset, flow rows | | | | no trim logic yet, open |
+| logic_bench, failures of the logic bench | 0 | 0 | | met on the model at its typical figures (`signoff sim signoff/bordrive.toml logic`, commit 729d8dc) |
+| logic_reset, unknown outputs after the power-on reset | 0 | 0 | | met on the RTL and on the synthesised gates (same run) |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, 0.867 ns, 0.103 ns | | met (`signoff sim signoff/bordrive.toml flow`, commit c28bbc9) |
 
 The rows of the project's own hold the repairs of the reviews and the figures they cite.
 
@@ -100,7 +102,9 @@ make sim BENCH=loop CORNER=tt
 make test
 ```
 
-`make sim` takes any bench and corner of signoff/bordrive.toml, and stops with a list of the valid
+`make all` also runs `make cosim`, which synthesises the trim logic through the stock flow and
+compiles the gates with the kit's cell models into build/cosim/trim_logic.vvp, the image that the
+sequence bench loads through ngspice's d_cosim. `make sim` takes any bench and corner of signoff/bordrive.toml, and stops with a list of the valid
 names when either is wrong. Its logs and waveforms are left under build/sim/BENCH-CORNER. The
 whole-chip benches (loop, idle, trim_loop, sequence) share their supplies, clock, bias and speaker
 through benches/harness.inc.
@@ -121,8 +125,9 @@ netlist. signoff/bordrive.toml lists both cells with their layouts, so every who
 simulates their extracted netlists. `signoff extract signoff/bordrive.toml int1 --to DIR` writes an
 extracted netlist for a look at its wiring capacitance.
 
-The project needs these tools on the machine: ngspice, Magic with the kit's sky130A magicrc under
-$PDK_ROOT, Python 3 with pip (numpy and pytest are installed from requirements.txt by the
+The project needs these tools on the machine: ngspice with XSPICE's d_cosim for Icarus, Icarus
+Verilog, Yosys and OpenROAD with the stock OpenROAD flow under $FLOW_HOME (for the trim logic), Magic
+with the kit's sky130A magicrc under $PDK_ROOT, Python 3 with pip (numpy and pytest are installed from requirements.txt by the
 Makefile), a Python with the klayout module for the layout plots ($KLAYOUT_PYTHON, only for
 `make layout-plots`), and `signoff`, the sign-off command. `make test`
 runs `signoff run` on each configuration in signoff/. Only its last line SIGNOFF PASS is signed off.
@@ -183,6 +188,8 @@ the summing nodes settle for 68 periods from their own operating point, which do
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file, the top cell bordrive.spice |
+| rtl/ | the trim logic in SystemVerilog and its testbenches (doc/trim_logic.rst) |
+| flow/ | the trim logic's run through the stock OpenROAD flow: configuration, constraints, timing script |
 | benches/ | ngspice decks, one for each bench of signoff/bordrive.toml, and the scripts that measure their waveforms |
 | signoff/ | the locked limits, the configuration and the pending list |
 | sweeps/ | configurations of the runs made once outside CI (make crossings, make mismatch, make offsets) |
