@@ -6,7 +6,7 @@ CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all deps layout layout-plots cosim test unit signoff sim plots clean crossings mismatch offsets
+.PHONY: all deps layout layout-plots cosim logic-loop test unit signoff sim plots clean crossings mismatch offsets
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -77,3 +77,12 @@ mismatch: all
 # comparator threshold shifts over ten mismatch samples at tt, once (doc/mismatch.rst)
 offsets: all
 	signoff sim sweeps/offsets.toml comparator_offset --corner tt --out build/offsets
+
+# The trim search on the transistor loop at tt through d_cosim, once (doc/trim_logic.rst). The
+# gates come from a synthesis with 32-period halves and 32 periods of settling, so the seven windows
+# take about 700 periods of the whole chip instead of 14,800.
+logic-loop: all
+	VERILOG_TOP_PARAMS="WINDOW_LOG2 5 SETTLE_PERIODS 32" flow/synth.sh build/logic_loop
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s trim_cosim -o build/logic_loop/trim_logic.vvp \
+	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v build/logic_loop/trim_search.v rtl/trim_cosim.sv
+	signoff sim sweeps/logic_loop.toml logic_loop --corner tt --out build/logic_loop/sim
