@@ -31,14 +31,4 @@ run search rtl/tb/trim_search_tb.sv failures rtl/trim_search.sv
 run reset rtl/tb/trim_reset_tb.sv unknown_outputs rtl/trim_search.sv
 run reset_gates rtl/tb/trim_reset_tb.sv unknown_outputs "${gates[@]}"
 
-count() {
-  local value
-  value=$(sed -n "s/^$2 = \([0-9]*\)$/\1/p" "$out/$1.log")
-  test -n "$value" || { echo "logic bench: $1 gave no $2" >&2; exit 1; }
-  echo "$value"
-}
-failures=$(( $(count search failures) + $(count reset reset_failures) + $(count reset_gates reset_failures) ))
-unknown=$(( $(count reset unknown_outputs) + $(count reset_gates unknown_outputs) ))
-
-echo "failures = $failures"
-echo "unknown_outputs = $unknown"
+python3 tools/logic_counts.py --search "$out/search.log" --reset "$out/reset.log" "$out/reset_gates.log"
