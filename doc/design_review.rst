@@ -82,8 +82,12 @@ First review of the plan
      - Successive approximation on the sign of the filtered bitstream stops with the residue in
        [0, 1 LSB), up to 5.4 mV at ff_cold.
      - B
-     - A half-LSB offset current in trimdac.
-     - offset_trimmed on the model (not built yet, pending)
+     - A half-LSB offset current in trimdac. That current moves every code's output alike, so
+       alone it leaves the residue one step wide; the trim search's last window, at the other
+       neighbour of the last trial code, keeps the nearer code (Design failures, "A sign search
+       cannot end within half a step").
+     - logic_bench, boundary cases at ±0.1 step on both signs; offset_trimmed on the model
+       (pending)
    * - DR10
      - Quantization noise at VDDH 3.6 V with a2 = 0.2 takes 0.078% of the 0.1% THD+N.
      - M
@@ -133,7 +137,8 @@ These cases came from a later reading of the plan and the specification.
      - B
      - A power-on reset sets cal to 0 and the code to mid-scale. A rise of trim_en starts one
        search, and trim_en low keeps the code.
-     - trim logic not built yet (pending); its reset test must drive no reset the IP lacks
+     - logic_bench (a held trim_en starts no second search, trim_en low keeps the code) and
+       logic_reset, whose test drives no reset but por_b, on the RTL and on the synthesised gates
    * - DR16
      - The trim search runs on the model with even DAC steps, so a wide step at mid-code (5% high
        MSB gives 2.6 LSB) passes both span rows but leaves 6.2 mV after trim.
@@ -263,8 +268,11 @@ The figures in the failing cases come from schematic simulations of the landed n
      - The trim logic relies on a power-on reset that no cell provides, and the IP has no reset
        pin.
      - B
-     - Not built yet. The power-on reset cell comes with the trim logic.
-     - pending (trim_logic)
+     - The cell por: an RC delay from VDD into a Schmitt trigger, which holds por_b low through
+       the ramp and releases it 3.7 to 7.7 µs after VDD reaches 90%.
+     - por_held, por_release and por_high at every corner (schematic); sequence_reset_released,
+       sequence_cal_after_reset and sequence_code_after_reset with the synthesised logic through
+       d_cosim, both supply orders
    * - DR28
      - Decks and CI named the kit's install path. Documents gave different figures for one row.
        Four whole-chip benches repeated one harness.
