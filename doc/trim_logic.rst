@@ -128,7 +128,8 @@ Results
      - 25 to 33 mV
      - same runs
    * - sequence bench, state at the end of the run: por_b, cal, code
-     - por_b at VDD, cal below 1.2 µV, code 32, each supply 20 µs late in turn at every corner
+     - por_b at VDD, cal within 1.2e-6 of VDD from ground, code 32, each supply 20 µs late in
+       turn at every corner
      - ``signoff sim signoff/bordrive.toml sequence --corner C --at vddh_first=N`` on commit
        20b30d4, extracted ota1 and int1, gates from the flow's synthesis through d_cosim
 
@@ -137,4 +138,4 @@ the flow's synthesis compiled in Icarus with the kit's cell models (``make cosim
 output reaches its pin through two inverters on VDD. With VDDH first, VDD is up at 24.5 µs and
 por_b lets go several microseconds later, so that case runs for 38 µs instead of 26 µs. The
 power-on reset and the logic cost about a quarter more Newton iterations in the VDD-first case
-(141,848 at ff_cold against 112,382 before).
+(141,848 at ff_cold, against 112,382 in the clean-clone CI run on commit 126bd86).
