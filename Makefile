@@ -6,7 +6,7 @@ CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all deps layout layout-plots cosim logic-loop test unit signoff sim plots clean crossings mismatch offsets
+.PHONY: all deps layout layout-plots cosim logic-loop test unit signoff sim plots clean crossings mismatch offsets model-speed
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -86,3 +86,7 @@ logic-loop: all
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s trim_cosim -o build/logic_loop/trim_logic.vvp \
 	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v build/logic_loop/trim_search.v rtl/trim_cosim.sv
 	signoff sim sweeps/logic_loop.toml logic_loop --corner tt --out build/logic_loop/sim
+
+# CPU time of the model and of the transistor loop over the same 300 periods at tt (not a test)
+model-speed: all
+	$(PYTHON) model/model_speed.py
