@@ -107,7 +107,7 @@ Results
      - Run
    * - logic bench failures, unknown outputs
      - 0, 0
-     - ``signoff sim signoff/bordrive.toml logic`` on commit 729d8dc (model at its typical figures,
+     - ``signoff sim signoff/bordrive.toml logic`` on commit ab97763 (model at its typical figures,
        RTL, and reset test on the synthesised gates too)
    * - routing violations
      - 0

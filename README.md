@@ -47,7 +47,7 @@ have no figure yet.
 | trim_span_neg | at most −120 mV | −169.1 mV | −131.4 mV at ss_cold | met |
 | noise (stretch, estimate) | at most 100 µVrms | 115.0 µVrms | 122.7 µVrms at ss_hot | missed, gates nothing |
 | thd_n, model_agreement, offset_trimmed, psrr | | | | no model yet, open |
-| logic_bench, failures of the logic bench | 0 | 0 | | met on the model at its typical figures (`signoff sim signoff/bordrive.toml logic`, commit 729d8dc) |
+| logic_bench, failures of the logic bench | 0 | 0 | | met on the model at its typical figures (`signoff sim signoff/bordrive.toml logic`, commit ab97763) |
 | logic_reset, unknown outputs after the power-on reset | 0 | 0 | | met on the RTL and on the synthesised gates (same run) |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, 0.867 ns, 0.103 ns | | met (`signoff sim signoff/bordrive.toml flow`, commit c28bbc9) |
 
