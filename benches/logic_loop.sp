@@ -2,9 +2,10 @@ bordrive trim search on transistors: the synthesised trim logic with short windo
 .include harness.inc
 .include ../cells/por.spice
 
-* zero input at the common mode through 1 kohm a side
+* zero input at the common mode through 1 kohm a side, with the idle bench's seeded noise
 vin input 0 {vcm}
-rinp input inp 1k
+vnoise input input_noisy trrandom(2 {period} {period/4} {noise_sigma} 0)
+rinp input_noisy inp 1k
 rinn input inn 1k
 
 * Power-on reset and the trim logic through d_cosim. make logic-loop builds this image with
@@ -68,7 +69,8 @@ end
 
 * output offset after trim, 64 whole periods with cal low
 let start = 320u - 64 * 390.625n
-meas tran vout_after avg v(outp,outn) from=$&start to=320u
+let vdiff = v(outp) - v(outn)
+meas tran vout_after avg vdiff from=$&start to=320u
 let vout_after_mv = 1000 * vout_after
 
 echo "busy_end = $&busy_end"

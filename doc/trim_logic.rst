@@ -139,3 +139,21 @@ output reaches its pin through two inverters on VDD. With VDDH first, VDD is up 
 por_b lets go several microseconds later, so that case runs for 38 µs instead of 26 µs. The
 power-on reset and the logic cost about a quarter more Newton iterations in the VDD-first case
 (141,848 at ff_cold, against 112,382 in the clean-clone CI run on commit 126bd86).
+
+Search on the transistor loop
+-----------------------------
+
+``make logic-loop`` runs the gates of a synthesis with 32-period halves and 32 periods of settling
+(seven windows in 672 periods) on the whole chip at tt, with extracted ota1 and int1, the power-on
+reset cell and trim_en rising at 16 µs. A full-length search is 14,800 periods, about 15 hours of
+simulation at the 3.7 s a period that this run took.
+
+One run was made, on commit 00f8cf9 (50 CPU-minutes, 2,021,895 Newton iterations). The search ran
+to completion on transistors: busy rose at 17.2 µs and fell at 279.7 µs, cal then fell, and the
+code stayed at 27 with saturated low. The code is not a trimmed one. The deck had no input noise,
+so near zero output the loop made an isolated −1 pulse about every 60 periods, and one 64-period
+window then read either about +2 mV or about −48 mV whatever the code (+1.2 mV at code 32, +2.9 mV
+at 24, −50.4 mV at 28 in the third window and +1.6 mV at 28 in the seventh, read afterwards from
+the run's waveform). The deck's measure of the offset after trim failed on a vector name, so that
+figure was not printed. Both are corrected in the deck (the idle bench's seeded input noise, and
+the output difference as its own vector), and the run has not been repeated.
