@@ -86,6 +86,10 @@ The rows of the project's own hold the repairs of the reviews and the figures th
 | clock_gap | at least 2 ns | 4.78 ns | 3.05 ns at ff_cold | met |
 | summer and comparator flags | 1 (0 for sign_neg) | right | right at every corner | met |
 | bias_startup, vcm_in after the supply ramp starts | at most 10 µs | 5.96 µs | 6.37 µs at ss_hot | met |
+| por_held, por_b while VDD ramps to 90% | at most 0.2 V | 25 mV | 33 mV at ss_cold | met, schematic (`signoff sim ... por`, commit 24c8c6c) |
+| por_release, after VDD reaches 90% | 1 to 10 µs | 5.4 µs | 3.7 µs at ff_cold, 7.7 µs at ss_cold | met, same runs |
+| por_high, por_b after release | at least 0.95 of VDD | 0.999 | 0.997 at ss_cold | met, same runs |
+| sequence_reset_released, sequence_cal_after_reset, sequence_code_after_reset | por_b high, cal low, code 32 | met | met at every corner, both supply orders | extracted, gates through d_cosim (commit 20b30d4) |
 
 The planted faults were caught. tests/faults/gatedrive_no_hold.patch fails the supervisor bench's
 VDD-drop case at every corner, and tests/faults/int1_layout_cfb_on_cin.patch fails int1's LVS. The
