@@ -263,8 +263,8 @@ echo "gain = $&gain"
 
 def comparator_offsets(spice):
     """Each StrongARM's input offset from a 0.5 mV staircase, one step a period."""
-    steps = 81
-    levels = [-0.02 + 0.0005 * k for k in range(steps)]
+    steps, step = 81, 0.0005
+    levels = [-0.02 + step * k for k in range(steps)]
     points = " ".join(f"{(k + 4) * PERIOD + 0.5 * PERIOD:.6e} {level:.6e} {(k + 5) * PERIOD + 0.5 * PERIOD - 1e-9:.6e} {level:.6e}"
                       for k, level in enumerate(levels))
     body = SUPPLIES + BIAS + f"""xml1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -296,17 +296,28 @@ wrdata comparators.txt v(strobe) v(qp) v(qn) v(stair) v(vdd)
     strobes = crossings(t, d["v(strobe)"], half, True)
     offsets = []
     for node in ("v(qp)", "v(qn)"):
-        decided = []
+        decided = {}
         for edge in strobes:
             if edge + PERIOD / 2 > t[-1]:
                 break
-            decided.append((np.interp(edge - 2e-9, t, d["v(stair)"]), np.interp(edge + PERIOD / 2, t, d[node]) > half))
-        lows = [level for level, high in decided if not high]
-        highs = [level for level, high in decided if high]
-        if not lows or not highs or max(lows) > min(highs):
-            raise BenchError(f"comparators: {node} does not flip once within the staircase")
-        offsets.append(-(max(lows) + min(highs)) / 2)
+            level = round(float(np.interp(edge - 2e-9, t, d["v(stair)"])) / step) * step
+            decided.setdefault(level, []).append(np.interp(edge + PERIOD / 2, t, d[node]) > half)
+        offsets.append(-threshold(decided, step, node))
     return offsets
+
+
+def threshold(decided, step, name):
+    """Input at which a comparator decides high half the time, from its decisions at each level of
+    a staircase. Near its threshold a comparator in ngspice can decide either way over a millivolt
+    or so, so the lows are counted rather than the first high sought."""
+    levels = sorted(decided)
+    shares = [float(np.mean(decided[level])) for level in levels]
+    if shares[0] != 0 or shares[-1] != 1:
+        raise BenchError(f"comparators: {name} does not go from low to high over the staircase")
+    spread = max(level for level in levels if not all(decided[level])) - min(level for level in levels if any(decided[level]))
+    if spread > 10 * step:
+        raise BenchError(f"comparators: {name} decides either way over more than {10 * step * 1e3:g} mV")
+    return levels[0] - step / 2 + step * sum(1 - share for share in shares)
 
 
 def bridge_figures(spice):
