@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: deps layout
-	@for tool in ngspice signoff magic; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice signoff magic iverilog vvp; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # drawn blocks: one Magic script a cell, GDS in build/gds
 layout: $(LAYOUTS)

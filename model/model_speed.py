@@ -30,14 +30,15 @@ def model_cpu(folder):
 
 
 def loop_cpu(folder):
-    subprocess.run(["signoff", "sim", "signoff/bordrive.toml", "loop", "--corner", "tt", "--out", folder], check=True)
-    logs = glob.glob(os.path.join(folder, "spec", "loop", "tt", "*.log"))
-    for path in logs:
+    # VDDH at the corner's own value, so the bench runs one deck and not the vout_vddh pair
+    subprocess.run(["signoff", "sim", "signoff/bordrive.toml", "loop", "--corner", "tt", "--at", "vddh=3.3", "--out",
+                    folder], check=True)
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "loop", "tt*", "run.log"))):
         with open(path) as stream:
-            match = re.search(r"^\s*trantime\s*=\s*(\S+)", stream.read(), re.M | re.I)
+            match = re.search(r"^\s*Transient analysis time\s*=\s*(\S+)", stream.read(), re.M)
         if match:
             return float(match.group(1))
-    sys.exit(f"no trantime in the loop deck's logs under {folder}")
+    sys.exit(f"no transient analysis time in the loop deck's log under {folder}")
 
 
 def main():

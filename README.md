@@ -46,7 +46,8 @@ have no figure yet.
 | trim_span_pos | at least 120 mV | 174.6 mV | 135.6 mV at ss_cold | met |
 | trim_span_neg | at most −120 mV | −169.1 mV | −131.4 mV at ss_cold | met |
 | noise (stretch, estimate) | at most 100 µVrms | 115.0 µVrms | 122.7 µVrms at ss_hot | missed, gates nothing |
-| thd_n, model_agreement, offset_trimmed, psrr | | | | no model yet, open |
+| thd_n, model_agreement, psrr (stretch) | | | | met at every corner in runs of the model bench outside this CI run (Model) |
+| offset_trimmed | | | | no trim search yet, open |
 | logic_bench, logic_reset, flow rows | | | | no trim logic yet, open |
 
 The rows of the project's own hold the repairs of the reviews and the figures they cite.
@@ -122,11 +123,132 @@ simulates their extracted netlists. `signoff extract signoff/bordrive.toml int1 
 extracted netlist for a look at its wiring capacitance.
 
 The project needs these tools on the machine: ngspice, Magic with the kit's sky130A magicrc under
-$PDK_ROOT, Python 3 with pip (numpy and pytest are installed from requirements.txt by the
-Makefile), a Python with the klayout module for the layout plots ($KLAYOUT_PYTHON, only for
+$PDK_ROOT, Icarus Verilog (iverilog and vvp, for the model), Python 3 with pip (numpy and pytest
+are installed from requirements.txt by the Makefile), a Python with the klayout module for the layout plots ($KLAYOUT_PYTHON, only for
 `make layout-plots`), and `signoff`, the sign-off command. `make test`
 runs `signoff run` on each configuration in signoff/. Only its last line SIGNOFF PASS is signed off.
 While rows stay open in signoff/pending the last line reads SIGNOFF OPEN.
+
+## Model
+
+model/ holds a real-number SystemVerilog model of the loop as built, one module a block, for the
+records that are too long for transistors (THD+N, PSRR, the long idle run and the trim search). It
+runs in Icarus (`iverilog -g2012`). The top module is bordrive_model, with the ports of the chip's
+own loop:
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | 2.56 MHz clock; the comparators decide at its rising edge |
+| vin | in (real) | differential input, V |
+| vddh | in (real) | bridge supply, V, which a bench may ripple |
+| cal | in | shorts the first integrator's input, as during trim |
+| trim[5:0] | in | trim DAC code, 32 is mid-scale |
+| qp, qn | out | quantizer decisions, held for one period |
+| vout | out (real) | outp − outn averaged over the last period, V |
+
+Each block follows its cell:
+
+| Module | What it does |
+|---|---|
+| clockgen | strobe at the clock's rise, p1 in the high half and p2 in the low half, with 3 ns gaps |
+| int1 | Cin samples the input (zero with cal) and Cfb the tap at the end of p1, both go onto Cint1 in p2, with OTA1's finite gain and offset; the trim current adds its charge of one period |
+| int2 | Cs2 samples y1 in p1 and integrates it onto Cint2 in p2, with OTA2's gain and offset |
+| summer | Ca1 y1 + Ca2 y2 + Cx x less twice Cth times the VDDH/12 tap, over all the capacitance on a comparator input |
+| quantizer | both StrongARMs with their input offsets, at the strobe |
+| gatedrive | a leg that changes opens its conducting device edge_delay after the strobe and closes the other dead_time later |
+| bridge | both legs and the 8 Ω + 20 µH speaker; the current is an exact exponential between events, and an open leg conducts through its body diode until the current reaches zero |
+| divider | the 26:9 res_high_po string and its tap filter; Cfb's left plate shares charge with the tap when p1 connects it and leaves at the common mode of the last sample, which is the 2.8% loading that the ratio makes good |
+| trimdac | the sum of the six steered bit currents and the half-LSB unit |
+
+y1 and y2 are taken in the sense that the summer sees them, so both rise with the input. Every
+corner- or sample-dependent figure is a real variable in bordrive_model with a typical default. A
+bench sets it by hierarchical assignment (`dut.ota1_vos = 2e-3;`) or loads a file of `name value`
+lines with `+model_params=FILE`, where an unknown name or a line that is not a name and a number
+stops the run with $fatal. The offsets follow these signs: ota1_vos and ota2_vos are vgp − vgn at
+the OTA's balance (OTA1's moves the mean output by about +7 ota1_vos), cmp_p_vos and cmp_n_vos are
+added to each comparator's input in volts, and the trim current is the current into vgn less the
+current into vgp (positive moves the output up).
+
+### The model bench
+
+The command bench `model` (model/model_bench.py) runs at each corner through the corner's
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, so ota1 and int1 are their extracted netlists. It first runs
+short block decks of its own and takes every parameter from them:
+
+| Deck | Parameters |
+|---|---|
+| capacitors | each MIM size at 1 MHz, then Cin, Cfb, Cint1 and the summing-node load from int1's netlist with its wiring capacitance, Cs2 and Cint2 from int2, the summer's capacitors |
+| ota1_dc, ota2_dc | DC gain in p2 with the CMFB node searched, input offset in unity feedback |
+| comparators | each StrongARM's input offset from a 0.5 mV staircase at vcm_ota |
+| bridge | on-resistance of each device at 187.5 mA, body-diode drop, the threshold ladder's ratio and draw |
+| timing | strobe to the conducting gate crossing VDDH/2, and on to the other gate, leg A toggling against the load current |
+| divider | tap ratio, string resistance and tap time constant |
+| trimdac | code-0 current and each bit's steered current, summing nodes held at vcm_ota |
+
+It then runs benches/loop.sp at the corner with the drawn cells from the netlist, and reads it with
+benches/loop_post.py, and the model over the same 300 periods and the same triangular 128-period
+window. The VDD current of that transistor run, over its window, is the model's VDD draw. It prints:
+
+| Figure | Run |
+|---|---|
+| agreement_pct | magnitude of 100 (model − transistor) / transistor on the mean output at 0.5 V (agreement_signed_pct keeps the sign) |
+| thdn_pct | 1 kHz at 100 mW, 16 tone periods after two, voltage across the speaker's resistance, 20 Hz to 20 kHz through a four-term Blackman-Harris window |
+| psrr_db | 100 mV peak at 217 Hz on VDDH, zero input, five ripple periods by a weighted sine fit |
+| idle_supply_ma, idle_switch_pct | zero input for 4,000 periods after 100 |
+| idle_window_supply_ma, idle_window_switch_pct | the idle deck's 60 + 4 × 40 periods with its three quarter-step kicks, read by benches/idle_post.py |
+
+Every zero-input and THD+N run carries the circuit's own input-referred noise of 340 µV a period
+(benches/harness.inc), seeded. The noise matters: without it the 1.5-bit loop puts odd harmonics
+of the tone near 17 and 19 kHz that dithering breaks up, and the idle bridge never leaves state 0.
+The speaker is read from benches/harness.inc and VDDH from the corner, and SIGNOFF_LOAD_OHM and
+SIGNOFF_LOAD_UH override the speaker for another configuration. The THD+N of one record moves with the noise
+seed: six seeds of 32 tone periods with the tt parameters gave 0.075% to 0.095% (the model run by
+hand with the bench's parameter file, outside the bench).
+
+### Figures
+
+Each corner below is one run of `signoff sim signoff/bordrive.toml model --corner CORNER`, with the
+extracted ota1 and int1. tt, ss_hot and ff_cold ran on commit 80a88d5 and ss_cold on 8ce152c, which
+changed only how the comparator staircase is read (it gives the same offsets at the other three
+corners). The transistor figure is the loop deck's own run inside the bench.
+
+| Corner | thdn_pct | Mean output, model / transistor | agreement_signed_pct | psrr_db | Idle current, 4,000 periods / idle window | Switching share, 4,000 periods / idle window |
+|---|---|---|---|---|---|---|
+| tt | 0.0715% | 1.4996 / 1.5052 V | −0.37% | 91.1 dB | 1.597 / 1.536 mA | 12.75 / 13.33% |
+| ss_hot | 0.0669% | 1.5164 / 1.5238 V | −0.49% | 92.3 dB | 1.301 / 1.364 mA | 11.45 / 10.00% |
+| ss_cold | 0.0764% | 1.5121 / 1.5221 V | −0.66% | 91.3 dB | 1.352 / 1.327 mA | 12.30 / 13.33% |
+| ff_cold | 0.0940% | 1.4862 / 1.4899 V | −0.25% | 93.5 dB | 1.740 / 1.681 mA | 13.55 / 14.17% |
+
+THD+N is met at every corner, with the least margin at ff_cold, where VDDH = 3.6 V makes the
+largest step. The second integrator samples y1 in p1, before int1's update in p2, so it integrates
+one period late. Leaving the tap filter aside, with a1 = 0.55 and a2 = 0.15 (in feedback steps) that
+puts the noise transfer function's poles at |z| = 0.77, where a second integrator that took the new
+y1 would have them at 0.67. In the tt spectrum the quantization noise between 15 and 20 kHz makes up
+most of the THD+N. PSRR sits at the run's noise floor: a run with
+no ripple reads 2.4 µV at 217 Hz against 2.8 µV with it, so 91 dB is a lower bound. The model takes its VDD
+draw from the loop deck at 0.5 V input (0.284 mA at tt), not from an idle run. Its idle current of
+1.60 mA at tt is above the transistor idle deck's 1.45 mA (CI run on 126bd86), and the difference
+is not traced yet.
+
+The block figures of the same runs, as the model takes them:
+
+| Corner | OTA1 / OTA2 gain | Path resistance | Edge delay / dead time | Tap tau | Cfb |
+|---|---|---|---|---|---|
+| tt | 71.4 / 61.1 dB | 0.984 Ω | 2.51 / 5.17 ns | 175.0 ns | 2.087 pF |
+| ss_hot | 70.7 / 60.8 dB | 1.484 Ω | 4.09 / 7.16 ns | 226.6 ns | 2.344 pF |
+| ss_cold | 71.8 / 61.8 dB | 1.016 Ω | 3.76 / 5.46 ns | 216.5 ns | 2.344 pF |
+| ff_cold | 71.4 / 60.5 dB | 0.712 Ω | 1.87 / 3.90 ns | 131.0 ns | 1.846 pF |
+
+The OTA and comparator offsets read zero to within the decks' resolution at every corner (under
+1 µV and ±0.25 mV), as they must without mismatch. A run with mismatch samples gives each sample
+its own offsets, DAC currents and capacitors.
+
+### Cost
+
+The loop deck dominates the bench. At its slowest corner, ff_cold, it took 694,741 Newton
+iterations, 87,488 accepted and 28,752 rejected time points and 928 s of CPU time (ngspice's rusage,
+the counts of `.options acct`), against 544 s at tt. The block decks and the model's six runs take about 90 s of CPU together at
+each corner, 12 to 15 s of it the model.
 
 ## Bench run times
 
@@ -139,6 +261,7 @@ runs sharing the eight cores.
 | Bench | Run | Slowest corner | Newton iterations | Accepted / rejected points | Time at that corner, all runs |
 |---|---|---|---|---|---|
 | loop | 300 periods, Gear, KLU | ff_cold | 694,741 (tt 438,443) | 87,488 / 28,752 | 916 s; 3,940 s over six runs |
+| model | block decks, the loop deck's 300 periods and six model runs | ff_cold | 694,741 (tt 438,443) | 87,488 / 28,752 | 928 s of CPU for its loop deck, in `signoff sim` outside the CI run |
 | idle | 220 periods, Gear, default solver | ff_cold | 473,138 (tt 291,673) | 56,587 / 17,430 | 874 s; 2,492 s over four |
 | trim_dac | DC and 80 clocked periods, 10 samples at tt and ss_cold | ff_cold | 365,110 | 32,242 / 6,632 | 247 s; 2,156 s over 24 |
 | sequence | 26 µs, one run a supply order, default solver | ff_cold, VDD first | 112,382 | 14,167 / 4,120 | 207 s; 851 s over eight |
@@ -186,5 +309,6 @@ the summing nodes settle for 68 periods from their own operating point, which do
 | benches/ | ngspice decks, one for each bench of signoff/bordrive.toml, and the scripts that measure their waveforms |
 | signoff/ | the locked limits, the configuration and the pending list |
 | sweeps/ | configurations of the runs made once outside CI (make crossings, make mismatch, make offsets) |
-| tests/ | unit tests of the measurement scripts, and planted faults under tests/faults |
+| model/ | the real-number SystemVerilog model, its testbench under model/tb, the model bench and its measures |
+| tests/ | unit tests of the measurement scripts and the model, and planted faults under tests/faults |
 | doc/ | datasheet, error budget, design review, design failures, crossing corners |
