@@ -499,3 +499,20 @@ offset does not fall with a wider pair (doc/mismatch.rst). A weaker tail (2/0.15
 offset spread by about a third at tt but slows the top of the input range past 5 ns at ss_cold.
 The same copy at VDDH 3.3 V still stalls, which the gate driver with the slewed turn-off is meant to
 cure.
+
+THD+N of the model read through a plain record
+----------------------------------------------
+
+The model bench first took THD+N from a plain 8-period record, and six noise seeds at tt gave 0.072%
+to 0.162%, each 1 kHz period of a record reading anywhere from 0.06% to 0.46%. A sigma-delta output
+carries far more noise above 20 kHz than in band, and the sidelobes of a plain record leak it into
+the band bins. The measure now weights the record with a four-term Blackman-Harris window and
+leaves out the main lobes of the tone and DC. With it the same records read 0.062% to 0.097%.
+
+Comparator decisions near zero at ss_cold
+-----------------------------------------
+
+The comparator deck of the model bench at ss_cold decided high at −1.0 and −0.5 mV, low at 0 to
+1.0 mV and high again from 1.5 mV on, identically in both StrongARMs, so the first high was not a
+threshold and the bench stopped. The offset is now the staircase level below which the share of
+low decisions lies, and a spread of the undecided levels wider than 5 mV fails the deck.
