@@ -250,6 +250,12 @@ iterations, 87,488 accepted and 28,752 rejected time points and 928 s of CPU tim
 the counts of `.options acct`), against 544 s at tt. The block decks and the model's six runs take about 90 s of CPU together at
 each corner, 12 to 15 s of it the model.
 
+`make model-speed` runs the model and the transistor loop deck over the same 300 periods at tt and
+prints the CPU time of each per simulated millisecond. On commit c11d785, with other runs sharing
+the machine, the model took 0.37 s and the transistor loop 4,976 s (583 s of ngspice transient time
+for 117 µs), about 13,000 times as long. The model's figure is the mean of 20 runs, because one run
+of 300 periods is shorter than the clock's resolution.
+
 ## Bench run times
 
 Each ngspice run uses one thread. The whole-chip benches print their Newton iterations and accepted
