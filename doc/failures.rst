@@ -523,3 +523,20 @@ spread of one window's estimate falls only as about 1/√N: 0.30, 0.20 and 0.15 
 for halves of 256, 512 and 1024 periods (24 windows each at a fixed offset). Halves of 512 periods
 still failed one case (0.60 step). The search now uses halves of 1024 periods, which passes every
 case, and a search takes 7 × 2112 periods, 5.8 ms.
+
+THD+N of the model read through a plain record
+----------------------------------------------
+
+The model bench first took THD+N from a plain 8-period record, and six noise seeds at tt gave 0.072%
+to 0.162%, each 1 kHz period of a record reading anywhere from 0.06% to 0.46%. A sigma-delta output
+carries far more noise above 20 kHz than in band, and the sidelobes of a plain record leak it into
+the band bins. The measure now weights the record with a four-term Blackman-Harris window and
+leaves out the main lobes of the tone and DC. With it the same records read 0.062% to 0.097%.
+
+Comparator decisions near zero at ss_cold
+-----------------------------------------
+
+The comparator deck of the model bench at ss_cold decided high at −1.0 and −0.5 mV, low at 0 to
+1.0 mV and high again from 1.5 mV on, identically in both StrongARMs, so the first high was not a
+threshold and the bench stopped. The offset is now the staircase level below which the share of
+low decisions lies, and a spread of the undecided levels wider than 5 mV fails the deck.
