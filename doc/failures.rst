@@ -539,4 +539,10 @@ Comparator decisions near zero at ss_cold
 The comparator deck of the model bench at ss_cold decided high at −1.0 and −0.5 mV, low at 0 to
 1.0 mV and high again from 1.5 mV on, identically in both StrongARMs, so the first high was not a
 threshold and the bench stopped. The offset is now the staircase level below which the share of
-low decisions lies, and a spread of the undecided levels wider than 5 mV fails the deck.
+low decisions lies, and a spread of the undecided levels wider than 8 mV fails the deck.
+
+The staircase first ran over ±20 mV in 0.5 mV steps. In the trim bench's mismatch samples half the
+StrongARMs at tt and two of ten at ff_cold had their threshold outside it (up to 27 mV at the input
+of comparator N), and the bench stopped. The staircase now runs over ±80 mV in 4 mV steps, 41
+periods, because a few millivolts at the comparator are about 5% of a feedback step and the loop
+shapes them.

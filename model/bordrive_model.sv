@@ -55,13 +55,13 @@ module bordrive_model (
   real tap_tau = 175e-9;
 
   // trim DAC, the steered current of each bit and the half-LSB unit
-  real trim_bit0 = 1.4e-9;
-  real trim_bit1 = 2.8e-9;
-  real trim_bit2 = 5.6e-9;
-  real trim_bit3 = 11.2e-9;
-  real trim_bit4 = 22.4e-9;
-  real trim_bit5 = 44.8e-9;
-  real trim_half = 1.4e-9;
+  real trim_bit0 = 3.49e-9;
+  real trim_bit1 = 6.97e-9;
+  real trim_bit2 = 13.95e-9;
+  real trim_bit3 = 27.89e-9;
+  real trim_bit4 = 55.78e-9;
+  real trim_bit5 = 111.6e-9;
+  real trim_half = 3.49e-9;
 
   // clock phases and the supply currents other than the bridge's
   real phase_gap = 3e-9;

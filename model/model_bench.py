@@ -262,11 +262,12 @@ echo "gain = $&gain"
 
 
 def comparator_offsets(spice):
-    """Each StrongARM's input offset from a staircase of 2 mV steps over +-80 mV, one step a period.
+    """Each StrongARM's input offset from a staircase of 4 mV steps over +-80 mV, one step a period.
 
     Mismatch moves the threshold by up to about 50 mV (a StrongARM without preamplifier), and one
-    mV is about a hundredth of a feedback step at the comparator input."""
-    steps, step = 81, 0.002
+    mV is about a hundredth of a feedback step at the comparator input. The share of low decisions
+    places the threshold within a step, and the loop shapes what is left."""
+    steps, step = 41, 0.004
     levels = [-0.08 + step * k for k in range(steps)]
     points = " ".join(f"{(k + 4) * PERIOD + 0.5 * PERIOD:.6e} {level:.6e} {(k + 5) * PERIOD + 0.5 * PERIOD - 1e-9:.6e} {level:.6e}"
                       for k, level in enumerate(levels))
@@ -318,8 +319,8 @@ def threshold(decided, step, name):
     if shares[0] != 0 or shares[-1] != 1:
         raise BenchError(f"comparators: {name} does not go from low to high over the staircase")
     spread = max(level for level in levels if not all(decided[level])) - min(level for level in levels if any(decided[level]))
-    if spread > 0.005:
-        raise BenchError(f"comparators: {name} decides either way over more than 5 mV")
+    if spread > 0.008:
+        raise BenchError(f"comparators: {name} decides either way over more than 8 mV")
     return levels[0] - step / 2 + step * sum(1 - share for share in shares)
 
 
