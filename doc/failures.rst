@@ -545,4 +545,6 @@ The staircase first ran over ±20 mV in 0.5 mV steps. In the trim bench's mismat
 StrongARMs at tt and two of ten at ff_cold had their threshold outside it (up to 27 mV at the input
 of comparator N), and the bench stopped. The staircase now runs over ±80 mV in 4 mV steps, 41
 periods, because a few millivolts at the comparator are about 5% of a feedback step and the loop
-shapes them.
+shapes them. In one sample at tt and ss_hot, comparator N alternated its decision from one period to
+the next over 8 mV of the 2 mV staircase (−12 to −4 mV at tt), which the first spread bound of
+5 mV refused. The StrongARM keeps some memory of its last decision, about a tenth of a step.

@@ -187,7 +187,7 @@ short block decks of its own and takes every parameter from them:
 |---|---|
 | capacitors | each MIM size at 1 MHz, then Cin, Cfb, Cint1 and the summing-node load from int1's netlist with its wiring capacitance, Cs2 and Cint2 from int2, the summer's capacitors |
 | ota1_dc, ota2_dc | DC gain in p2 with the CMFB node searched, input offset in unity feedback |
-| comparators | each StrongARM's input offset from a 0.5 mV staircase at vcm_ota |
+| comparators | each StrongARM's input offset from a staircase of 4 mV steps over ±80 mV at vcm_ota |
 | bridge | on-resistance of each device at 187.5 mA, body-diode drop, the threshold ladder's ratio and draw |
 | timing | strobe to the conducting gate crossing VDDH/2, and on to the other gate, leg A toggling against the load current |
 | divider | tap ratio, string resistance and tap time constant |
