@@ -49,8 +49,21 @@ test: all unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once, each into a log of its own, so that one configuration's last long
+# runs overlap the other's. The logs are printed in turn when all have ended.
 signoff:
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/signoff-logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff-logs/$$name.log 2>&1 & echo $$! > build/signoff-logs/$$name.pid; \
+	done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$(cat build/signoff-logs/$$name.pid) || status=1; \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	done; \
+	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=loop CORNER=tt
 sim: all
