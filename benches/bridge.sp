@@ -1,6 +1,5 @@
 bordrive bridge path resistance at full load current
 .include ../cells/bridge_unit.spice
-.include ../cells/bridge_leg.spice
 .param vdd=1.8
 .param vddh=3.3
 
@@ -17,16 +16,18 @@ rls_b gate_high ls_b 100
 xleg_a gate_high_a ls_a outp vddh 0 bridge_leg
 xleg_b hs_b ls_b outn vddh 0 bridge_leg
 
-* load, with the bench sink setting 280 mW in 8 ohm
-rload outp load_mid 8
+* load, with the bench sink setting the current of 1.5 V in the speaker (280 mW in 8 ohm)
+.param load_current={1.5/speaker_ohm}
+.csparam load_current={load_current}
+rload outp load_mid {speaker_ohm}
 lload load_mid load_end 20u
-iforce load_end outn 187.5m
+iforce load_end outn {load_current}
 
 .control
 op
-let ron = (v(vddh) - v(outp) + v(outn)) / 0.1875
-let rp = (v(vddh) - v(outp)) / 0.1875
-let rn = v(outn) / 0.1875
+let ron = (v(vddh) - v(outp) + v(outn)) / load_current
+let rp = (v(vddh) - v(outp)) / load_current
+let rn = v(outn) / load_current
 echo "ron_ohm = $&ron"
 echo "rp_ohm = $&rp"
 echo "rn_ohm = $&rn"

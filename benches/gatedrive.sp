@@ -1,7 +1,6 @@
 bordrive gate drivers on the bridge, hard and soft edges with load current each way
 .include ../cells/gatedrive.spice
 .include ../cells/bridge_unit.spice
-.include ../cells/bridge_leg.spice
 .include ../cells/divider.spice
 .param vdd=1.8
 .param vddh=3.3
@@ -61,7 +60,7 @@ xleg_a hs_a ls_a outp top_a bottom_a bridge_leg
 xleg_b hs_b ls_b outn top_b bottom_b bridge_leg
 
 * load and feedback divider
-rload outp load_mid 8
+rload outp load_mid {speaker_ohm}
 lload load_mid outn 20u
 xdivider outp outn fbp fbn 0 divider
 

@@ -10,7 +10,6 @@
 .include ../cells/trimdac.spice
 .include ../cells/gatedrive.spice
 .include ../cells/bridge_unit.spice
-.include ../cells/bridge_leg.spice
 .include ../cells/divider.spice
 .include ../cells/bordrive.spice
 
@@ -46,7 +45,7 @@ xdut inp inn clk ibias cal trim0 trim1 trim2 trim3 trim4 trim5 qp qn outp outn v
 
 * speaker, its current read by vspeaker
 lspeaker outp speaker 20u
-rspeaker speaker speaker_end 8
+rspeaker speaker speaker_end {speaker_ohm}
 vspeaker speaker_end outn 0
 cqp qp 0 20f
 cqn qn 0 20f

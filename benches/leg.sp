@@ -1,7 +1,6 @@
 bordrive one bridge leg switched against the speaker current each way
 .include ../cells/gatedrive.spice
 .include ../cells/bridge_unit.spice
-.include ../cells/bridge_leg.spice
 .param vdd=1.8
 .param vddh=3.3
 
@@ -47,9 +46,9 @@ xleg_down hs_down ls_down out_down vddh_down 0 bridge_leg
 * The up case's far end steps to VDDH at build_start, while its leg is low and the current is 0.
 vfar_up far_up 0 pwl(0 0 {build_start} 0 {build_start+10n} {vddh})
 lspeaker_up out_up speaker_up 20u
-rspeaker_up speaker_up far_up 8
+rspeaker_up speaker_up far_up {speaker_ohm}
 lspeaker_down out_down speaker_down 20u
-rspeaker_down speaker_down 0 8
+rspeaker_down speaker_down 0 {speaker_ohm}
 
 .options acct klu method=gear
 .tran 1n {stop} 0 10n

@@ -3,7 +3,6 @@ bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up, c
 .include ../cells/strongarm.spice
 .include ../cells/gatedrive.spice
 .include ../cells/bridge_unit.spice
-.include ../cells/bridge_leg.spice
 .include ../cells/divider.spice
 
 .param vddh=3.3
@@ -17,7 +16,7 @@ bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up, c
 .param clock_low={case == 1 ? vdd : 0} clock_high={case == 1 ? 0 : vdd}
 .param vdd_fall={case == 2 ? event : 2*stop}
 .param clock_start={case == 3 ? 2*stop : 0.6u}
-.csparam event={event} case={case} stop={stop}
+.csparam event={event} case={case} stop={stop} speaker_ohm={speaker_ohm}
 
 * supplies from zero; case 2 removes VDD in 0.5 us
 vsupply_l supply_l 0 pwl(0 0 0.5u {vdd} {vdd_fall} {vdd} {vdd_fall+0.5u} 0)
@@ -69,7 +68,7 @@ xdriveb qn qp clk hsb lsb outn vdd vddh 0 gatedrive
 xlega hsa lsa outp vddh 0 bridge_leg
 xlegb hsb lsb outn vddh 0 bridge_leg
 xdiv outp outn fbp fbn 0 divider
-rload outp load_mid 8
+rload outp load_mid {speaker_ohm}
 lload load_mid outn 20u
 
 .options acct klu method=gear
@@ -112,7 +111,7 @@ let last_up = vecmax(time * (1 - both_low))
 let latency = last_up - event_time
 
 * load current after the latency bound plus five L/R
-let late = event_time + 1.56u + 5 * 20u / 8
+let late = event_time + 1.56u + 5 * 20u / speaker_ohm
 let load_abs = abs(i(lload))
 meas tran late_load max load_abs from=$&late to=$&stop
 

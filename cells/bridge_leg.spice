@@ -1,4 +1,4 @@
-* Bridge leg of 15 units
+* Bridge leg of 15 units, the 8 ohm load
 
 .subckt bridge_leg hs_gate ls_gate out vddh vss
 

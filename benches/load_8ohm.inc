@@ -1,0 +1,3 @@
+* bordrive load: 8 ohm speaker and the bridge leg of 15 units
+.param speaker_ohm=8
+.include ../cells/bridge_leg.spice
