@@ -23,7 +23,7 @@ rt5 trim5 vdd 10k
 * trapezoidal rule rings through the comparators' regeneration and scrambles their decisions.
 .options klu method=gear
 .tran 1n {300*period} 0 10n
-.save v(outp) v(outn) v(speaker) v(vdd) v(vddh) v(vdd_source) v(vddh_source) i(vvdd) i(vvddh) v(clk) v(xdut.strobe)
+.save v(outp) v(outn) v(speaker) i(vspeaker) v(vdd) v(vddh) v(vdd_source) v(vddh_source) i(vvdd) i(vvddh) v(clk) v(xdut.strobe)
 + v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)
 
 .control
@@ -33,6 +33,6 @@ run
 rusage totiter traniter tranpoints accept rejected trantime loadtime
 let vload = v(speaker) - v(outn)
 let psupply = -(v(vdd_source)*i(vvdd) + v(vddh_source)*i(vvddh))
-wrdata loop.txt v(outp) v(outn) vload psupply v(vdd) v(vddh) v(clk) v(xdut.strobe) v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)
+wrdata loop.txt v(outp) v(outn) vload i(vspeaker) psupply v(vdd) v(vddh) v(clk) v(xdut.strobe) v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)
 .endc
 .end

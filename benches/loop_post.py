@@ -5,12 +5,11 @@ import numpy as np
 
 from measure import PERIOD, MeasureError, boxcar_mean, crossings, least_gap, main, read_wrdata, report, settle_time, supplies_up, triangular_mean
 
-LOAD_OHM = 8.0
 WINDOW = 128
 
 
 def figures(path):
-    names = ["v(outp)", "v(outn)", "vload", "psupply", "v(vdd)", "v(vddh)", "v(clk)", "v(xdut.strobe)",
+    names = ["v(outp)", "v(outn)", "vload", "i(vspeaker)", "psupply", "v(vdd)", "v(vddh)", "v(clk)", "v(xdut.strobe)",
              "v(xdut.hsa)", "v(xdut.lsa)", "v(xdut.hsb)", "v(xdut.lsb)", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.v2p)", "v(xdut.v2n)",
              "v(xdut.vcm_ota)"]
     d = read_wrdata(path, names)
@@ -20,7 +19,8 @@ def figures(path):
     bridge = d["v(outp)"] - d["v(outn)"]
     vout = triangular_mean(t, bridge, stop, WINDOW)
 
-    load_power = boxcar_mean(t, d["vload"] ** 2 / LOAD_OHM, start, stop)
+    # the speaker resistor's own voltage and current, so the figure holds for either load
+    load_power = boxcar_mean(t, d["vload"] * d["i(vspeaker)"], start, stop)
     supply_power = boxcar_mean(t, d["psupply"], start, stop)
     if supply_power <= 0:
         raise MeasureError("the supplies deliver no power")

@@ -152,7 +152,7 @@ def test_read_wrdata_rejects_bad_input(tmp_path):
         read_wrdata(str(good), ["b"])
 
 
-LOOP_COLUMNS = ["time", "v(outp)", "v(outn)", "vload", "psupply", "v(vdd)", "v(vddh)", "v(clk)", "v(xdut.strobe)",
+LOOP_COLUMNS = ["time", "v(outp)", "v(outn)", "vload", "i(vspeaker)", "psupply", "v(vdd)", "v(vddh)", "v(clk)", "v(xdut.strobe)",
                 "v(xdut.hsa)", "v(xdut.lsa)", "v(xdut.hsb)", "v(xdut.lsb)", "v(xdut.vgp)", "v(xdut.vgn)",
                 "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vcm_ota)"]
 
@@ -172,11 +172,11 @@ def leg(phase, start, width, on_gap, off_gap, vddh):
     return np.where(high, vddh, 0.0), np.where(high, 0.0, vddh), np.where(low_off, 0.0, vddh)
 
 
-def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), first=100, clock=26):
+def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), first=100, clock=26, load_ohm=8):
     """Leg a high for 187 samples from 16 after the strobe (24 in odd periods), leg b high for 62
     from sample 320, both from period `first` on; gaps in samples of 0.625 ns; supplies ramp linearly
     from zero over ramps_us. Supply power is 5 W before the last 128 periods, then 0.4 W and 0.6 W in
-    its two halves, and the load sees 0.8 and then 0.7 of the bridge voltage."""
+    its two halves, and the load sees 0.8 and then 0.7 of the bridge voltage across load_ohm."""
     vddh = 3.3
     sample = np.arange(300 * STEPS)
     t = sample * STEP
@@ -195,7 +195,8 @@ def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), fi
     vddh_ramp = vddh * np.clip(t / (ramps_us[1] * 1e-6), 0, 1)
     constant = np.ones_like(t)
     load_share = np.where(index < 236, 0.8, 0.7)
-    columns = [t, outp, outn, load_share * (outp - outn), psupply, vdd, vddh_ramp, clk, strobe, hsa, lsa, hsb, lsb,
+    vload = load_share * (outp - outn)
+    columns = [t, outp, outn, vload, vload / load_ohm, psupply, vdd, vddh_ramp, clk, strobe, hsa, lsa, hsb, lsb,
                0.30 * constant, 0.32 * constant, 0.40 * constant, 0.44 * constant, 0.30 * constant]
     np.savetxt(folder / "loop.txt", np.array(columns).T, header=" ".join(LOOP_COLUMNS), comments="")
 
@@ -229,6 +230,15 @@ def test_loop_post_known_answer(tmp_path):
     assert values["ota2_cm_v"] == pytest.approx(0.42, abs=0.001)
     assert values["ota1_cm_offset_mv"] == pytest.approx(10, abs=0.5)
     assert values["ota2_cm_offset_mv"] == pytest.approx(120, abs=0.5)
+
+
+def test_loop_post_load_power_follows_the_speaker(tmp_path):
+    # the same bridge voltage into 4 ohm carries twice the power
+    synthetic_loop(tmp_path, load_ohm=4)
+    values = post_values("loop_post.py", tmp_path)
+    load_mw = 1e3 * 249 / 625 * (2.64 ** 2 + 2.31 ** 2) / 2 / 4
+    assert values["load_mw"] == pytest.approx(load_mw, rel=0.005)
+    assert values["efficiency_pct"] == pytest.approx(load_mw / 5, rel=0.005)
 
 
 def test_loop_post_worst_in_either_order(tmp_path):

@@ -12,7 +12,7 @@ from measure import PERIOD, boxcar_mean, read_wrdata, triangular_mean  # noqa: E
 
 
 def main(folder, out):
-    d = read_wrdata(f"{folder}/loop.txt", ["v(outp)", "v(outn)", "vload"])
+    d = read_wrdata(f"{folder}/loop.txt", ["v(outp)", "v(outn)", "i(vspeaker)"])
     t = d["time"]
     bridge = d["v(outp)"] - d["v(outn)"]
     count = int(t[-1] / PERIOD)
@@ -27,7 +27,7 @@ def main(folder, out):
     top.axhline(1.5, color="grey", linewidth=0.5)
     top.set_ylabel("bridge voltage (V)")
     top.legend(loc="lower right", fontsize=8)
-    bottom.plot(t * 1e6, 1e3 * d["vload"] / 8.0, linewidth=0.5)
+    bottom.plot(t * 1e6, 1e3 * d["i(vspeaker)"], linewidth=0.5)
     bottom.set_ylabel("load current (mA)")
     bottom.set_xlabel("time (us)")
     figure.suptitle("bordrive loop bench, 0.5 V DC input, schematic")
