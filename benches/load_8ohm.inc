@@ -1,3 +1,6 @@
 * bordrive load: 8 ohm speaker and the bridge leg of 15 units
 .param speaker_ohm=8
 .include ../cells/bridge_leg.spice
+
+* gate driver's partner-sense length, in um
+.param sense_length=2

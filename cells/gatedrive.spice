@@ -111,18 +111,19 @@ xls_hold shift detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 * ls_off rises only once ls_gate is below about one nfet threshold (strong n, weak p)
 xsense_ln ls_off ls_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1/4 pull-up: ls_off rises slowly, which holds the dead time at VDDH 4.95 V with the 30-unit leg
-xsense_lp ls_off ls_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+* 1 um pull-up of sense_length (2 um, 4 um for the 30-unit leg): ls_off rises slowly, about 1 ns
+* of the dead time at ff_cold
+xsense_lp ls_off ls_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l={sense_length}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hs_on falls only once hs_gate is within about one pfet threshold of VDDH (strong p, weak 0.5/4 n)
-xsense_hn hs_on hs_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4
+* hs_on falls only once hs_gate is within about one pfet threshold of VDDH (strong p, weak n)
+xsense_hn hs_on hs_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l={sense_length}
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsense_hp hs_on hs_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsense_on hs_off hs_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1/4 pull-up, as on ls_off
-xsense_op hs_off hs_on vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+* weak pull-up, as on ls_off
+xsense_op hs_off hs_on vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l={sense_length}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slow edges
