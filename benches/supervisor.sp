@@ -11,7 +11,8 @@ bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up, c
 * case 3: no clock from power-up
 .param case=0
 .param sign={case == 1 ? -1 : 1}
-.param event=7u stop=23u
+* The run ends 1.94 us after the late window opens, 1.56 us plus five L/R after the event.
+.param event=7u stop={event + 3.5u + 5*20u/speaker_ohm}
 .param pulses={case == 2 ? 100 : 17}
 .param clock_low={case == 1 ? vdd : 0} clock_high={case == 1 ? 0 : vdd}
 .param vdd_fall={case == 2 ? event : 2*stop}
