@@ -499,3 +499,26 @@ offset does not fall with a wider pair (doc/mismatch.rst). A weaker tail (2/0.15
 offset spread by about a third at tt but slows the top of the input range past 5 ns at ss_cold.
 The same copy at VDDH 3.3 V still stalls, which the gate driver with the slewed turn-off is meant to
 cure.
+
+Dead time of the 30-unit leg at VDDH 4.5 V
+------------------------------------------
+
+The 4 ohm configuration's first loop run at tt (30 units a leg, VDDH 4.5 V, gate driver as in the
+8 ohm part) read dead_min_ns −0.20 ns, and the gatedrive bench with both legs switching at once
+read 0.31 ns. The leg bench split the cause in two: the 8 ohm leg at VDDH 4.5 V kept 1.06 ns of
+dead time and the 30-unit leg at VDDH 3.3 V kept 1.23 ns, against 1.98 ns for the 8 ohm part at tt.
+A higher VDDH strengthens the weak devices of the partner sense, so the sense trips farther from
+the rail, and twice the gate load leaves the turned-off gate longer between its sense threshold and
+0.5 V. The partner-sense devices of the 4 ohm configuration are 4 µm long instead of 2 µm, which
+gave 1.88 ns at tt, 1.10 ns at ff_cold and 2.82 ns at ss_hot on the leg bench. The same lengths in
+the 8 ohm part cost it its both-legs row (−0.26 ns at tt, with a 1.28 V glitch on the gate that
+should stay off), because the clamp on the turned-off gate joins only once its sense trips. The
+length is therefore a parameter of each configuration's load file, and the 8 ohm part keeps 2 µm.
+
+Loop efficiency with the load resistance typed in
+-------------------------------------------------
+
+The loop bench's script took the load power as the speaker voltage squared over 8 Ω, so the first
+4 ohm run at tt read 45.4% where the load took twice the power it reported. The script now takes
+the power as the resistor's own voltage times its current (i(vspeaker)), and a unit test feeds it
+the same bridge voltage into 4 Ω and 8 Ω.
