@@ -1,0 +1,215 @@
+4 Ω variant
+===========
+
+The 4 Ω variant drives a speaker of 4 Ω in series with 20 µH from VDDH 4.05 to 4.95 V (4.5 V
+typical). The loop, the divider, the clock generator and the trim DAC are those of the 8 Ω part.
+Each bridge leg has 30 units instead of 15, so the on-resistance halves with the load and the
+conduction loss keeps its share of the load power. Its sign-off configuration is
+signoff/bordrive_4ohm.toml, which includes the locked signoff/bordrive_4ohm.limits.toml.
+
+What differs from the 8 Ω part
+------------------------------
+
+Both configurations run the same decks. Each one includes a load file of its own through
+``[spice] include``, and the decks take the speaker from it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load file
+     - speaker_ohm
+     - Bridge leg
+     - sense_length
+   * - benches/load_8ohm.inc
+     - 8
+     - cells/bridge_leg.spice, 15 units
+     - 2 µm
+   * - benches/load_4ohm.inc
+     - 4
+     - cells/bridge_leg_4ohm.spice, 30 units
+     - 4 µm
+
+The bridge bench forces the current of 1.5 V in the speaker (375 mA for 4 Ω), and the supervisor
+bench runs long enough for its late window, which opens five L/R after the event. A command bench
+can read speaker_ohm from the load file of its configuration, which is a plain ``.param`` line.
+The leg file is chosen by the load file and not by an ngspice ``.if`` block, because any ``.if`` in
+the netlist left the kit's own parameters undefined (rrdl, cp1f and others) at every corner.
+
+The gate driver is the 8 Ω part's, except for the length of its three weak partner-sense devices,
+which the load file sets. At VDDH 4.5 V with twice the gate load, the 2 µm devices let the dead
+time fall to −0.20 ns in the loop at tt (doc/failures.rst). The 4 µm devices trip nearer the rails
+and later. The 8 Ω part keeps 2 µm, and its leg and gatedrive benches at tt read as before the
+change (leg: 0.196 V, 6.74 V/ns, 8,891 iterations; both legs at once: 1.96 ns).
+
+Ratings at VDDH 4.95 V
+----------------------
+
+Every device on a VDDH net is a g5v0d10v5 device, whose name gives a 5.0 V gate and a 10.5 V drain.
+The divider tap reaches 1.273 V at ff_cold (divider bench), and the left-plate switches of Cfb
+that pass it have their gates at VDDH, so they see at most 4.95 V. In the leg bench at ff_cold
+the bridge devices' gate-to-source voltage reaches 4.99 V. A node on a body diode stands 1.34 V
+above VDDH or 1.05 V below vss while the partner turns on, so the off device's gate-to-drain
+voltage reaches 6.2 V for a few nanoseconds, within the drain rating but above the gate's 5.0 V.
+Whether that transient is inside the kit's rating is open.
+
+Figures
+-------
+
+Each figure comes from ``signoff sim signoff/bordrive_4ohm.toml BENCH --corner CORNER`` on the
+commit named, with the extracted ota1 and int1 and every other block as its schematic. Commit
+eb138d6 had the 4 µm sense lengths typed into the gate driver; its 4 Ω netlist is the same as that
+of 8effff4, where the load file sets them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Commit
+   * - bridge_ron
+     - at most 1.25 Ω
+     - 0.515 Ω (0.397 Ω at tt)
+     - ss_hot
+     - 9888804
+   * - vout_dc
+     - 1.455 to 1.545 V
+     - 1.5068 V
+     - tt
+     - eb138d6
+   * - vout_vddh, VDDH 4.05 V
+     - 1.455 to 1.545 V
+     - 1.5044 V
+     - tt
+     - eb138d6
+   * - efficiency
+     - at least 75%
+     - 90.8% (89.7% at VDDH 4.05 V)
+     - tt
+     - eb138d6
+   * - no_overlap
+     - at least 0.5 ns
+     - 1.46 ns (2.11 ns at VDDH 4.05 V)
+     - tt
+     - eb138d6
+   * - startup
+     - at most 50 µs
+     - 5.27 µs
+     - tt
+     - eb138d6
+   * - clock_restart
+     - at most 50 µs
+     - 0 µs
+     - tt
+     - eb138d6
+   * - edge_delay
+     - at most 30 ns
+     - 16.9 ns (8.7 ns at VDDH 4.05 V)
+     - tt
+     - eb138d6
+   * - ota2_input_cm_loop
+     - within ±50 mV
+     - −28.6 mV
+     - tt
+     - eb138d6
+   * - idle_current
+     - at most 2 mA
+     - 2.48 mA, missed
+     - tt
+     - 04d4746
+   * - idle_state
+     - at most 25%
+     - 25%
+     - tt
+     - 04d4746
+   * - sequence_current
+     - at most 10 mA
+     - 0.26 mA (VDDH first)
+     - tt
+     - 8effff4
+   * - clock_loss_latency, clock_loss_trip, clock_loss_current
+     - 1.56 µs, 0.39 µs, 10 mA
+     - 0.746 µs, 0.728 µs, 2.71 mA
+     - tt
+     - 04d4746
+   * - supply_loss_latency, supply_loss_current
+     - 1.56 µs, 10 mA
+     - 0.250 µs, 2.32 mA
+     - tt
+     - 04d4746
+   * - clock_absent_current
+     - at most 10 mA
+     - 0.30 mA
+     - tt
+     - 04d4746
+   * - both_legs_switch_gap
+     - at least 0.5 ns
+     - 1.88 ns (gate glitch 0.33 V)
+     - tt
+     - eb138d6
+   * - leg_gate_overshoot, leg_node_slew, leg_newton_iterations
+     - 0.3 V, 10 V/ns, 30,000
+     - 0.175 V, 5.74 V/ns, 9,207
+     - tt
+     - eb138d6
+   * - tap_tau, tap_ratio
+     - 117 to 234 ns, 0.2564 to 0.2579
+     - 175.0 ns, 0.25714 (131.0 ns at ff_cold on 04d4746)
+     - tt
+     - eb138d6
+   * - threshold_pos, threshold_neg, summer flags
+     - 0.45 to 0.55 step
+     - 0.501, flags right
+     - tt
+     - eb138d6
+   * - clock_gap
+     - at least 2 ns
+     - 4.80 ns
+     - tt
+     - eb138d6
+   * - trim_span_pos, trim_span_neg, ota1_input_cm
+     - ±120 mV, 30 mV
+     - 174.6 mV, −169.1 mV, 0.83 mV
+     - tt
+     - 04d4746
+
+The quantizer's thresholds are a fixed share of the feedback step, which the summer takes from
+VDDH, so they read 0.501 step at 4.5 V as at 3.3 V. The trim span does not depend on VDDH and reads
+exactly as in the 8 Ω part. The 16.9 ns edge delay at tt is one edge of 59, where comparator N
+decided late from a small input. The median is 7.9 ns.
+
+The idle current misses its 2 mA. In the idle bench the four segments drew 0.97 to 3.35 mA, in step
+with the number of state changes in each (4 to about 12 in 31 periods). Each idle pulse puts 4.5 V
+across 20 µH for a period, so it draws more charge and energy than at 3.3 V, and the idle pattern
+changed state in 25% of the periods against 12.5% for the 8 Ω part.
+
+Run cost
+--------
+
+The loop and idle decks at tt, from ngspice's own counts (one thread, four to eight runs sharing
+the machine's eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Newton iterations
+     - Accepted / rejected points
+     - Transient analysis time
+   * - loop, tt
+     - 478,486
+     - 78,922 / 26,806
+     - 637 s
+   * - loop, tt at VDDH 4.05 V
+     - 449,347
+     -
+     - 693 s
+   * - idle, tt
+     - 333,790
+     - 54,034 / 17,988
+     - 698 s
+
+The 8 Ω loop took 438,443 iterations at tt, so the 30-unit bridge adds about 9%. The configuration
+repeats every locked deck of the 8 Ω part, so it adds about as much CPU time again to CI as the
+8 Ω part takes.
