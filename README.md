@@ -105,6 +105,10 @@ names when either is wrong. Its logs and waveforms are left under build/sim/BENC
 whole-chip benches (loop, idle, trim_loop, sequence) share their supplies, clock, bias and speaker
 through benches/harness.inc.
 
+The 4 Ω variant at VDDH 4.5 V has a configuration of its own, signoff/bordrive_4ohm.toml, which runs
+the same decks with its own load file (doc/variant_4ohm.rst). `signoff sim signoff/bordrive_4ohm.toml
+BENCH --corner tt` runs one of its benches, and `make test` signs it off with the others.
+
 Three longer sweeps run outside CI, and their results are recorded in doc/: `make crossings` runs
 each block's shortest bench at the corners the specification's ranges allow beyond the locked ones
 (doc/crossings.rst), `make mismatch` runs the loop with ten mismatch samples at tt and ss_hot, and
