@@ -57,8 +57,79 @@ Figures
 
 Each figure comes from ``signoff sim signoff/bordrive_4ohm.toml BENCH --corner CORNER`` on the
 commit named, with the extracted ota1 and int1 and every other block as its schematic. Commit
-eb138d6 had the 4 µm sense lengths typed into the gate driver; its 4 Ω netlist is the same as that
-of 8effff4, where the load file sets them.
+eb138d6 had the 4 µm sense lengths typed into the gate driver. Its 4 Ω netlists are the same as
+those of 04d4746, where the load file sets them, except for the supervisor bench's length.
+
+The loop bench ran at tt on commit eb138d6 and at ss_hot and ff_cold on 04d4746. The run at ss_hot is the vout_vddh case at VDDH 4.05 V, which is
+the corner's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - tt, VDDH 4.05 V
+     - tt, VDDH 4.95 V
+     - ss_hot
+     - ff_cold
+   * - vout_dc, vout_vddh
+     - 1.455 to 1.545 V
+     - 1.5068 V
+     - 1.5044 V
+     - 1.5029 V
+     - 1.5223 V
+     - 1.4915 V
+   * - efficiency
+     - at least 75%
+     - 90.8%
+     - 89.7%
+     - 90.4%
+     - 89.0%
+     - 93.4%
+   * - no_overlap
+     - at least 0.5 ns
+     - 1.46 ns
+     - 2.11 ns
+     - 0.95 ns
+     - 2.87 ns
+     - 0.149 ns, missed
+   * - startup
+     - at most 50 µs
+     - 5.27 µs
+     - 5.27 µs
+     - 5.66 µs
+     - 5.27 µs
+     - 5.27 µs
+   * - clock_restart
+     - at most 50 µs
+     - 0 µs
+     - 0 µs
+     - 0 µs
+     - 0 µs
+     - 0 µs
+   * - edge_delay
+     - at most 30 ns
+     - 16.9 ns
+     - 8.7 ns
+     - 20.3 ns
+     - 10.6 ns
+     - 6.2 ns
+   * - ota2_input_cm_loop
+     - within ±50 mV
+     - −28.6 mV
+     - −28.1 mV
+     - −29.7 mV
+     - −27.9 mV
+     - −29.1 mV
+
+The least gap at ff_cold falls in the first periods after the clock arrives, while the load current
+is still small: 0.149 ns at 92 mA, then 0.63, 0.89 and 0.99 ns as the current grows to 265 mA.
+With little current the turned-off pfet's gate crosses its Miller plateau quickly and its last
+0.5 V is slow, while the partner's turn-on is fast at ff_cold. The leg and gatedrive benches switch
+against 470 to 680 mA only, where the gaps read 1.07 to 1.09 ns at ff_cold.
+
+The other benches:
 
 .. list-table::
    :header-rows: 1
@@ -73,46 +144,6 @@ of 8effff4, where the load file sets them.
      - 0.515 Ω (0.397 Ω at tt)
      - ss_hot
      - 9888804
-   * - vout_dc
-     - 1.455 to 1.545 V
-     - 1.5068 V
-     - tt
-     - eb138d6
-   * - vout_vddh, VDDH 4.05 V
-     - 1.455 to 1.545 V
-     - 1.5044 V
-     - tt
-     - eb138d6
-   * - efficiency
-     - at least 75%
-     - 90.8% (89.7% at VDDH 4.05 V)
-     - tt
-     - eb138d6
-   * - no_overlap
-     - at least 0.5 ns
-     - 1.46 ns (2.11 ns at VDDH 4.05 V)
-     - tt
-     - eb138d6
-   * - startup
-     - at most 50 µs
-     - 5.27 µs
-     - tt
-     - eb138d6
-   * - clock_restart
-     - at most 50 µs
-     - 0 µs
-     - tt
-     - eb138d6
-   * - edge_delay
-     - at most 30 ns
-     - 16.9 ns (8.7 ns at VDDH 4.05 V)
-     - tt
-     - eb138d6
-   * - ota2_input_cm_loop
-     - within ±50 mV
-     - −28.6 mV
-     - tt
-     - eb138d6
    * - idle_current
      - at most 2 mA
      - 2.48 mA, missed
@@ -145,14 +176,14 @@ of 8effff4, where the load file sets them.
      - 04d4746
    * - both_legs_switch_gap
      - at least 0.5 ns
-     - 1.88 ns (gate glitch 0.33 V)
+     - 1.88 ns (gate glitch 0.33 V), 1.07 ns at ff_cold
      - tt
-     - eb138d6
+     - 04d4746
    * - leg_gate_overshoot, leg_node_slew, leg_newton_iterations
      - 0.3 V, 10 V/ns, 30,000
-     - 0.175 V, 5.74 V/ns, 9,207
+     - 0.175 V, 5.74 V/ns, 9,158; ss_hot 0.169 V, 4.40 V/ns, 8,528; ff_cold 0.158 V, 7.13 V/ns, 10,423
      - tt
-     - eb138d6
+     - 04d4746
    * - tap_tau, tap_ratio
      - 117 to 234 ns, 0.2564 to 0.2579
      - 175.0 ns, 0.25714 (131.0 ns at ff_cold on 04d4746)
@@ -176,8 +207,9 @@ of 8effff4, where the load file sets them.
 
 The quantizer's thresholds are a fixed share of the feedback step, which the summer takes from
 VDDH, so they read 0.501 step at 4.5 V as at 3.3 V. The trim span does not depend on VDDH and reads
-exactly as in the 8 Ω part. The 16.9 ns edge delay at tt is one edge of 59, where comparator N
-decided late from a small input. The median is 7.9 ns.
+exactly as in the 8 Ω part. The 16.9 ns edge delay at tt is one edge of 59, and the
+median is 7.9 ns. At VDDH 4.95 V five of 58 edges took 16.6 to 20.3 ns, each from the zero state,
+with the low-side gate starting to fall about 14 ns after the strobe. The cause is not yet known.
 
 The idle current misses its 2 mA. In the idle bench the four segments drew 0.97 to 3.35 mA, in step
 with the number of state changes in each (4 to about 12 in 31 periods). Each idle pulse puts 4.5 V
