@@ -60,8 +60,8 @@ commit named, with the extracted ota1 and int1 and every other block as its sche
 eb138d6 had the 4 µm sense lengths typed into the gate driver. Its 4 Ω netlists are the same as
 those of 04d4746, where the load file sets them, except for the supervisor bench's length.
 
-The loop bench ran at tt on commit eb138d6 and at ss_hot and ff_cold on 04d4746. The run at ss_hot is the vout_vddh case at VDDH 4.05 V, which is
-the corner's own supply.
+The loop bench ran at tt on commit eb138d6 and at ss_hot, ff_cold and ss_cold on 04d4746. The runs
+at ss_hot and ss_cold are the vout_vddh case at VDDH 4.05 V, which is those corners' own supply.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +73,7 @@ the corner's own supply.
      - tt, VDDH 4.95 V
      - ss_hot
      - ff_cold
+     - ss_cold
    * - vout_dc, vout_vddh
      - 1.455 to 1.545 V
      - 1.5068 V
@@ -80,6 +81,7 @@ the corner's own supply.
      - 1.5029 V
      - 1.5223 V
      - 1.4915 V
+     - 1.5201 V
    * - efficiency
      - at least 75%
      - 90.8%
@@ -87,6 +89,7 @@ the corner's own supply.
      - 90.4%
      - 89.0%
      - 93.4%
+     - 94.1%
    * - no_overlap
      - at least 0.5 ns
      - 1.46 ns
@@ -94,6 +97,7 @@ the corner's own supply.
      - 0.95 ns
      - 2.87 ns
      - 0.149 ns, missed
+     - 1.76 ns
    * - startup
      - at most 50 µs
      - 5.27 µs
@@ -101,8 +105,10 @@ the corner's own supply.
      - 5.66 µs
      - 5.27 µs
      - 5.27 µs
+     - 5.27 µs
    * - clock_restart
      - at most 50 µs
+     - 0 µs
      - 0 µs
      - 0 µs
      - 0 µs
@@ -115,6 +121,7 @@ the corner's own supply.
      - 20.3 ns
      - 10.6 ns
      - 6.2 ns
+     - 8.8 ns
    * - ota2_input_cm_loop
      - within ±50 mV
      - −28.6 mV
@@ -122,6 +129,7 @@ the corner's own supply.
      - −29.7 mV
      - −27.9 mV
      - −29.1 mV
+     - −17.1 mV
 
 The least gap at ff_cold falls in the first periods after the clock arrives, while the load current
 is still small: 0.149 ns at 92 mA, then 0.63, 0.89 and 0.99 ns as the current grows to 265 mA.
@@ -151,7 +159,7 @@ The other benches:
      - 04d4746
    * - idle_state
      - at most 25%
-     - 25%
+     - 25% (12.5% and 1.44 mA at ff_cold)
      - tt
      - 04d4746
    * - sequence_current
@@ -161,12 +169,12 @@ The other benches:
      - 8effff4
    * - clock_loss_latency, clock_loss_trip, clock_loss_current
      - 1.56 µs, 0.39 µs, 10 mA
-     - 0.746 µs, 0.728 µs, 2.71 mA
+     - 0.746 µs, 0.728 µs, 2.71 mA (ff_cold 0.529 µs, 0.516 µs, 3.27 mA)
      - tt
      - 04d4746
    * - supply_loss_latency, supply_loss_current
      - 1.56 µs, 10 mA
-     - 0.250 µs, 2.32 mA
+     - 0.250 µs, 2.32 mA (ff_cold 0.258 µs, 3.02 mA)
      - tt
      - 04d4746
    * - clock_absent_current
@@ -191,12 +199,12 @@ The other benches:
      - eb138d6
    * - threshold_pos, threshold_neg, summer flags
      - 0.45 to 0.55 step
-     - 0.501, flags right
+     - 0.501, flags right (0.492 at ff_cold on 04d4746)
      - tt
      - eb138d6
    * - clock_gap
      - at least 2 ns
-     - 4.80 ns
+     - 4.80 ns (3.09 ns at ff_cold on 04d4746)
      - tt
      - eb138d6
    * - trim_span_pos, trim_span_neg, ota1_input_cm
@@ -219,7 +227,7 @@ changed state in 25% of the periods against 12.5% for the 8 Ω part.
 Run cost
 --------
 
-The loop and idle decks at tt, from ngspice's own counts (one thread, four to eight runs sharing
+The loop and idle decks, from ngspice's own counts (one thread, four to eight runs sharing
 the machine's eight cores):
 
 .. list-table::
@@ -235,13 +243,34 @@ the machine's eight cores):
      - 637 s
    * - loop, tt at VDDH 4.05 V
      - 449,347
-     -
+     - 77,038 / 25,726
      - 693 s
+   * - loop, tt at VDDH 4.95 V
+     - 489,377
+     - 79,521 / 26,981
+     - 692 s
+   * - loop, ss_hot
+     - 482,694
+     - 76,735 / 26,861
+     - 666 s
+   * - loop, ff_cold
+     - 674,917
+     - 88,602 / 29,200
+     - 908 s
+   * - loop, ss_cold
+     - 528,194
+     - 80,647 / 28,413
+     - 774 s
    * - idle, tt
      - 333,790
      - 54,034 / 17,988
      - 698 s
+   * - idle, ff_cold
+     - 481,433
+     - 58,493 / 18,385
+     - 885 s
 
-The 8 Ω loop took 438,443 iterations at tt, so the 30-unit bridge adds about 9%. The configuration
+The 8 Ω loop took 438,443 iterations at tt and 694,741 at ff_cold, so the 30-unit bridge adds
+about 9% at tt and nothing at ff_cold. The configuration
 repeats every locked deck of the 8 Ω part, so it adds about as much CPU time again to CI as the
 8 Ω part takes.
