@@ -271,6 +271,5 @@ the machine's eight cores):
      - 885 s
 
 The 8 Ω loop took 438,443 iterations at tt and 694,741 at ff_cold, so the 30-unit bridge adds
-about 9% at tt and nothing at ff_cold. The configuration
-repeats every locked deck of the 8 Ω part, so it adds about as much CPU time again to CI as the
-8 Ω part takes.
+about 9% at tt and nothing at ff_cold. The configuration repeats every locked deck of the 8 Ω part,
+so it adds about as much CPU time again to CI as the 8 Ω part takes.
