@@ -4,3 +4,6 @@
 
 * gate driver's partner-sense length, in um
 .param sense_length=2
+
+* width of the gate driver's weak and replica turn-off devices, as drawn
+.param turn_off_scale=1

@@ -111,7 +111,7 @@ xls_hold shift detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 * ls_off rises only once ls_gate is below about one nfet threshold (strong n, weak p)
 xsense_ln ls_off ls_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1 um pull-up of sense_length (2 um, 4 um for the 30-unit leg): ls_off rises slowly, about 1 ns
+* 1 um pull-up of sense_length (2 um, 6 um for the 30-unit leg): ls_off rises slowly, about 1 ns
 * of the dead time at ff_cold
 xsense_lp ls_off ls_gate vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l={sense_length}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -163,16 +163,17 @@ xhs_3p hs_3 hs_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8
 xhs_4n hs_gate hs_3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=2
 + ad=8.7 as=17.4 pd=60.58 ps=121.16
 * weak turn-off: its current into the pfets' Cgd (2.4 pF a leg) sets the node's slew
-xhs_4p hs_gate hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=2
-+ ad=8.7 as=17.4 pd=60.58 ps=121.16
+* Turn-off widths scale with turn_off_scale, 2 for the 30-unit leg.
+xhs_4p hs_gate hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={60*turn_off_scale} l=0.5 nf={2*turn_off_scale}
++ ad={8.7*turn_off_scale} as={17.4*turn_off_scale} pd={60.58*turn_off_scale} ps={121.16*turn_off_scale}
 * replica turn-off: a diode-connected pfet of 1/37 of the leg's pfets, switched in with the weak
 * one. It pulls hard while the gate is far from its plateau and mirrors a share of the leg's
 * current on it, so the fall to the plateau costs little delay and the node still slews at 3 to
 * 7 V/ns over the corners against 250 to 350 mA.
-xhs_mirror hs_gate hs_gate hs_m vddh sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=12
-+ ad=43.5 as=50.75 pd=303.48 ps=354.06
-xhs_switch hs_m hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=8
-+ ad=29 as=36.25 pd=202.32 ps=252.9
+xhs_mirror hs_gate hs_gate hs_m vddh sky130_fd_pr__pfet_g5v0d10v5 w={300*turn_off_scale} l=0.5 nf={12*turn_off_scale}
++ ad={43.5*turn_off_scale} as={50.75*turn_off_scale} pd={303.48*turn_off_scale} ps={354.06*turn_off_scale}
+xhs_switch hs_m hs_3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={200*turn_off_scale} l=0.5 nf={8*turn_off_scale}
++ ad={29*turn_off_scale} as={36.25*turn_off_scale} pd={202.32*turn_off_scale} ps={252.9*turn_off_scale}
 
 * high-side clamp: on while hs_0 asks for off and hs_off sees the gate near VDDH
 * It lets go in step with the turn-on path, stage for stage. The 1 um inputs keep the sense node
@@ -216,13 +217,13 @@ xls_2n ls_2 ls_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5
 xls_2p ls_2 ls_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3
 + ad=11.6 as=11.6 pd=81.16 ps=81.16
 * weak turn-off: its current into the nfets' Cgd (1.7 pF a leg) sets the node's slew
-xls_3n ls_gate ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5
-+ ad=6.96 as=6.96 pd=48.58 ps=48.58
+xls_3n ls_gate ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={24*turn_off_scale} l=0.5
++ ad={6.96*turn_off_scale} as={6.96*turn_off_scale} pd={48.58*turn_off_scale} ps={48.58*turn_off_scale}
 * replica turn-off: a diode-connected nfet of 1/40 of the leg's nfets, as on the high side
-xls_mirror ls_gate ls_gate ls_m vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=6
-+ ad=21.75 as=29 pd=151.74 ps=202.32
-xls_switch ls_m ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=4
-+ ad=14.5 as=21.75 pd=101.16 ps=151.74
+xls_mirror ls_gate ls_gate ls_m vss sky130_fd_pr__nfet_g5v0d10v5 w={150*turn_off_scale} l=0.5 nf={6*turn_off_scale}
++ ad={21.75*turn_off_scale} as={29*turn_off_scale} pd={151.74*turn_off_scale} ps={202.32*turn_off_scale}
+xls_switch ls_m ls_2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={100*turn_off_scale} l=0.5 nf={4*turn_off_scale}
++ ad={14.5*turn_off_scale} as={21.75*turn_off_scale} pd={101.16*turn_off_scale} ps={151.74*turn_off_scale}
 * 60/0.5 turns them on slowly
 xls_3p ls_gate ls_2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=2
 + ad=8.7 as=17.4 pd=60.58 ps=121.16
