@@ -515,6 +515,14 @@ the 8 ohm part cost it its both-legs row (−0.26 ns at tt, with a 1.28 V glitch
 should stay off), because the clamp on the turned-off gate joins only once its sense trips. The
 length is therefore a parameter of each configuration's load file, and the 8 ohm part keeps 2 µm.
 
+The 4 µm sense still left 0.149 ns in the loop at ff_cold, in the first periods after the clock
+arrives with 92 mA in the load. The leg bench with a short build (``--at build=0.15u``, 35 mA)
+showed it at ff_cold: −0.28 ns with 4 µm and −0.19 ns with 2 µm. With little current the gate of
+the device turning off leaves its plateau early and its last volt is slow, because the weak
+turn-off device alone pulls twice the gate of the 8 ohm leg. The 4 ohm load file now doubles the
+weak and replica turn-off devices and makes the sense 6 µm long, which gave 1.74 ns at 35 mA and
+2.06 ns at 667 mA on the leg bench and 2.15 ns in the loop at ff_cold.
+
 Loop efficiency with the load resistance typed in
 -------------------------------------------------
 

@@ -20,14 +20,17 @@ Both configurations run the same decks. Each one includes a load file of its own
      - speaker_ohm
      - Bridge leg
      - sense_length
+     - turn_off_scale
    * - benches/load_8ohm.inc
      - 8
      - cells/bridge_leg.spice, 15 units
      - 2 µm
+     - 1
    * - benches/load_4ohm.inc
      - 4
      - cells/bridge_leg_4ohm.spice, 30 units
-     - 4 µm
+     - 6 µm
+     - 2
 
 The bridge bench forces the current of 1.5 V in the speaker (375 mA for 4 Ω), and the supervisor
 bench runs long enough for its late window, which opens five L/R after the event. A command bench
@@ -35,11 +38,13 @@ can read speaker_ohm from the load file of its configuration, which is a plain `
 The leg file is chosen by the load file and not by an ngspice ``.if`` block, because any ``.if`` in
 the netlist left the kit's own parameters undefined (rrdl, cp1f and others) at every corner.
 
-The gate driver is the 8 Ω part's, except for the length of its three weak partner-sense devices,
-which the load file sets. At VDDH 4.5 V with twice the gate load, the 2 µm devices let the dead
-time fall to −0.20 ns in the loop at tt (doc/failures.rst). The 4 µm devices trip nearer the rails
-and later. The 8 Ω part keeps 2 µm, and its leg and gatedrive benches at tt read as before the
-change (leg: 0.196 V, 6.74 V/ns, 8,891 iterations; both legs at once: 1.96 ns).
+The gate driver is the 8 Ω part's, except for the length of its three weak partner-sense devices
+and the width of its weak and replica turn-off devices, which the load file sets. At VDDH 4.5 V
+with twice the gate load, the 8 Ω driver let the dead time fall to −0.20 ns in the loop at tt, and
+4 µm sense devices still left 0.149 ns at ff_cold while the load current was small
+(doc/failures.rst). The 4 Ω part now has 6 µm sense devices and twice the turn-off width. The 8 Ω
+part keeps its driver, and its leg and gatedrive benches at tt read as before the change (leg:
+0.196 V, 6.74 V/ns, 8,891 iterations; both legs at once: 1.96 ns).
 
 Ratings at VDDH 4.95 V
 ----------------------
@@ -56,9 +61,18 @@ Figures
 -------
 
 Each figure comes from ``signoff sim signoff/bordrive_4ohm.toml BENCH --corner CORNER`` on the
-commit named, with the extracted ota1 and int1 and every other block as its schematic. Commit
-eb138d6 had the 4 µm sense lengths typed into the gate driver. Its 4 Ω netlists are the same as
-those of 04d4746, where the load file sets them, except for the supervisor bench's length.
+commit named, with the extracted ota1 and int1 and every other block as its schematic. Commits
+eb138d6 and 04d4746 have the 4 µm sense and the 8 Ω turn-off width (their 4 Ω netlists differ only
+in the supervisor bench's length), and commit 1212077 has the present driver. Only the loop at
+ff_cold and the leg and gatedrive benches have run on 1212077 so far. The other figures come from
+the earlier driver and must be taken again.
+
+On commit 1212077 the loop at ff_cold read 1.4879 V, 91.6%, a least gap of 2.15 ns and an edge
+delay of 5.75 ns (670,719 iterations). The leg bench read 0.275 V, 7.25 V/ns and 9,245 iterations
+at tt, 0.268 V, 5.97 V/ns and 8,598 at ss_hot, and 0.254 V, 8.75 V/ns and 10,494 at ff_cold, so the
+gate overshoot now has less margin to its 0.3 V. Both legs switching at once kept 3.08 ns at tt
+(gate glitch 0.42 V) and 2.05 ns at ff_cold. With 35 mA in the load (``--at build=0.15u``) the
+leg bench at ff_cold kept 1.74 ns, where the 4 µm sense read −0.28 ns.
 
 The loop bench ran at tt on commit eb138d6 and at ss_hot, ff_cold and ss_cold on 04d4746. The runs
 at ss_hot and ss_cold are the vout_vddh case at VDDH 4.05 V, which is those corners' own supply.
@@ -96,7 +110,7 @@ at ss_hot and ss_cold are the vout_vddh case at VDDH 4.05 V, which is those corn
      - 2.11 ns
      - 0.95 ns
      - 2.87 ns
-     - 0.149 ns, missed
+     - 0.149 ns, missed (2.15 ns on 1212077)
      - 1.76 ns
    * - startup
      - at most 50 µs
