@@ -548,3 +548,34 @@ periods, because a few millivolts at the comparator are about 5% of a feedback s
 shapes them. In one sample at tt and ss_hot, comparator N alternated its decision from one period to
 the next over 8 mV of the 2 mV staircase (−12 to −4 mV at tt), which the first spread bound of
 5 mV refused. The StrongARM keeps some memory of its last decision, about a tenth of a step.
+
+Dead time of the 30-unit leg at VDDH 4.5 V
+------------------------------------------
+
+The 4 ohm configuration's first loop run at tt (30 units a leg, VDDH 4.5 V, gate driver as in the
+8 ohm part) read dead_min_ns −0.20 ns, and the gatedrive bench with both legs switching at once
+read 0.31 ns. The leg bench split the cause in two: the 8 ohm leg at VDDH 4.5 V kept 1.06 ns of
+dead time and the 30-unit leg at VDDH 3.3 V kept 1.23 ns, against 1.98 ns for the 8 ohm part at tt.
+A higher VDDH strengthens the weak devices of the partner sense, so the sense trips farther from
+the rail, and twice the gate load leaves the turned-off gate longer between its sense threshold and
+0.5 V. The partner-sense devices of the 4 ohm configuration are 4 µm long instead of 2 µm, which
+gave 1.88 ns at tt, 1.10 ns at ff_cold and 2.82 ns at ss_hot on the leg bench. The same lengths in
+the 8 ohm part cost it its both-legs row (−0.26 ns at tt, with a 1.28 V glitch on the gate that
+should stay off), because the clamp on the turned-off gate joins only once its sense trips. The
+length is therefore a parameter of each configuration's load file, and the 8 ohm part keeps 2 µm.
+
+The 4 µm sense still left 0.149 ns in the loop at ff_cold, in the first periods after the clock
+arrives with 92 mA in the load. The leg bench with a short build (``--at build=0.15u``, 35 mA)
+showed it at ff_cold: −0.28 ns with 4 µm and −0.19 ns with 2 µm. With little current the gate of
+the device turning off leaves its plateau early and its last volt is slow, because the weak
+turn-off device alone pulls twice the gate of the 8 ohm leg. The 4 ohm load file now doubles the
+weak and replica turn-off devices and makes the sense 6 µm long, which gave 1.74 ns at 35 mA and
+2.06 ns at 667 mA on the leg bench and 2.15 ns in the loop at ff_cold.
+
+Loop efficiency with the load resistance typed in
+-------------------------------------------------
+
+The loop bench's script took the load power as the speaker voltage squared over 8 Ω, so the first
+4 ohm run at tt read 45.4% where the load took twice the power it reported. The script now takes
+the power as the resistor's own voltage times its current (i(vspeaker)), and a unit test feeds it
+the same bridge voltage into 4 Ω and 8 Ω.
