@@ -336,9 +336,11 @@ vhsb hsb 0 {{vddh}}
 vlsb lsb 0 {{vddh}}
 xlega hsa lsa outp vddh 0 bridge_leg
 xlegb hsb lsb outn vddh 0 bridge_leg
-rload outp load_mid 8
-lload load_mid load_end 20u
-iforce load_end outn 187.5m
+* the load current at 1.5 V across the configuration's speaker
+rload outp load_mid {{speaker_ohm}}
+lload load_mid load_sense 20u
+vsense load_sense load_end 0
+iforce load_end outn {{1.5/speaker_ohm}}
 
 * VDDH draw of the summer's threshold ladder, phases held in p1
 vp1 p1 0 {{vdd}}
@@ -354,8 +356,8 @@ vref ref 0 0.3
 
 .control
 op
-let rhs = (v(vddh) - v(outp)) / 0.1875
-let rls = v(outn) / 0.1875
+let rhs = (v(vddh) - v(outp)) / i(vsense)
+let rls = v(outn) / i(vsense)
 let draw = i(vladder)
 let ratio = v(xsum.vtap) / v(ladder)
 echo "ron_hs = $&rhs"
@@ -368,7 +370,7 @@ let diode = -v(outp)
 echo "diode = $&diode"
 .endc"""
     figures, _ = spice.run("bridge", "model bench: bridge on-resistance, body diode and the threshold ladder", body,
-                           drawn=False, cells=("bridge_unit", "bridge_leg", "summer"))
+                           drawn=False, cells=("bridge_unit", "summer"))
     return need(figures, "bridge", "ron_hs", "ron_ls", "diode", "ladder_current", "vth_ratio")
 
 
@@ -410,7 +412,7 @@ set wr_vecnames
 wrdata timing.txt v(strobe) v(hsa) v(lsa) v(vddh) v(vdd) i(lload)
 .endc"""
     spice.run("timing", "model bench: strobe-to-edge delay and dead time of one leg", body, drawn=False,
-              cells=("clockgen", "strongarm", "gatedrive", "bridge_unit", "bridge_leg", "divider"))
+              cells=("clockgen", "strongarm", "gatedrive", "bridge_unit", "divider"))
     names = ["v(strobe)", "v(hsa)", "v(lsa)", "v(vddh)", "v(vdd)", "i(lload)"]
     d = read_wrdata(os.path.join(spice.folder, "timing.txt"), names)
     t, vddh = d["time"], d["v(vddh)"]
@@ -549,17 +551,23 @@ def loop_deck(spice):
 
 # model runs
 
-def speaker():
-    """Speaker of the whole-chip benches, unless the configuration gives its own."""
+def speaker(spice):
+    """Speaker of the whole-chip benches: the resistance from the configuration's load file, which
+    the header includes, and the inductance from the harness."""
     with open(os.path.join(ROOT, "benches", "harness.inc")) as stream:
         harness = stream.read()
-    resistance = re.search(r"^rspeaker\s+\S+\s+\S+\s+(\S+)", harness, re.M)
     inductance = re.search(r"^lspeaker\s+\S+\s+\S+\s+(\S+)", harness, re.M)
-    if not resistance or not inductance:
-        raise BenchError("benches/harness.inc holds no rspeaker or lspeaker")
-    ohm = float(os.environ.get("SIGNOFF_LOAD_OHM") or number(resistance.group(1)))
-    henry = float(os.environ.get("SIGNOFF_LOAD_UH") or 1e6 * number(inductance.group(1))) * 1e-6
-    return ohm, henry
+    if not inductance:
+        raise BenchError("benches/harness.inc holds no lspeaker")
+    body = """vload load 0 1
+rload load 0 {speaker_ohm}
+.control
+op
+let ohm = -1 / vload#branch
+echo "speaker_ohm = $&ohm"
+.endc"""
+    figures, _ = spice.run("speaker", "model bench: the configuration's speaker resistance", body, drawn=False)
+    return need(figures, "speaker", "speaker_ohm")[0], number(inductance.group(1))
 
 
 class Model:
@@ -635,7 +643,7 @@ def block_parameters(spice, timing=True):
         edge_delay, dead_time, _ = timing_figures(spice)
     div_ratio, div_r_total, tap_tau = divider_figures(spice)
     trim_bits, trim_half = trim_figures(spice)
-    load_r, load_l = speaker()
+    load_r, load_l = speaker(spice)
     parameters = dict(netlist_caps, ota1_gain=ota1_gain, ota1_vos=ota1_vos, ota2_gain=ota2_gain, ota2_vos=ota2_vos,
                       cmp_p_vos=cmp_p_vos, cmp_n_vos=cmp_n_vos, ron=ron_hs + ron_ls, ron_ls=ron_ls, diode=diode,
                       div_ratio=div_ratio, div_r_total=div_r_total, tap_tau=tap_tau, vth_ratio=vth_ratio,
