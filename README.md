@@ -117,10 +117,20 @@ The 4 Ω variant at VDDH 4.5 V has a configuration of its own, signoff/bordrive_
 the same decks with its own load file (doc/variant_4ohm.rst). `signoff sim signoff/bordrive_4ohm.toml
 BENCH --corner tt` runs one of its benches, and `make test` signs it off with the others.
 
-Three longer sweeps run outside CI, and their results are recorded in doc/: `make crossings` runs
-each block's shortest bench at the corners the specification's ranges allow beyond the locked ones
-(doc/crossings.rst), `make mismatch` runs the loop with ten mismatch samples at tt and ss_hot, and
-`make offsets` the comparator threshold shifts over ten samples.
+Longer sweeps run outside CI, and their results are recorded in doc/: `make crossings` runs each
+block's shortest bench at the corners the specification's ranges allow beyond the locked ones
+(doc/crossings.rst), `make mismatch` runs the loop with ten mismatch samples at tt and ss_hot,
+`make offsets` the comparator threshold shifts over ten samples, `make efficiency` the loop at tt
+with DC inputs from 0.05 V to 0.5 V (doc/efficiency_tt.csv), and `make logic-loop` the synthesised
+trim logic on the transistor loop (doc/trim_logic.rst). `make datasheet` draws the datasheet's
+curves from the model, and `make model-speed` compares the model's speed with the transistor loop's.
+
+The trim bench (model/trim_bench.py, bench `trim`) runs, for each mismatch sample at each corner,
+the model bench's block decks with that sample's mismatch (all but the 40-period timing deck, since
+edge delay and dead time do not bear on the offset with the input shorted) and then one trim search
+of rtl/trim_search.sv on the model (model/tb/trim_tb.sv, Icarus). It prints the output offset at
+code 32 before the search and at the code the search leaves, each a triangular mean over 2,048
+periods with the circuit's input-referred noise.
 
 ## Layout
 
@@ -328,7 +338,7 @@ the summing nodes settle for 68 periods from their own operating point, which do
 | flow/ | the trim logic's run through the stock OpenROAD flow: configuration, constraints, timing script |
 | benches/ | ngspice decks, one for each bench of signoff/bordrive.toml, and the scripts that measure their waveforms |
 | signoff/ | the locked limits, the configuration and the pending list |
-| sweeps/ | configurations of the runs made once outside CI (make crossings, make mismatch, make offsets) |
+| sweeps/ | configurations of the runs made once outside CI (make crossings, mismatch, offsets, efficiency, logic-loop) |
 | model/ | the real-number SystemVerilog model, its testbench under model/tb, the model bench and its measures |
 | tests/ | unit tests of the measurement scripts and the model, and planted faults under tests/faults |
-| doc/ | datasheet, error budget, design review, design failures, crossing corners |
+| doc/ | datasheet (datasheet.rst, with its results tables generated from a sign-off run), error budget, design review, design failures, trim logic, the 4 Ω variant, crossing corners |
