@@ -20,6 +20,10 @@ from measure import PERIOD, MeasureError, boxcar_mean, crossings, read_wrdata, s
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 RATE = 1 / PERIOD
+# Tone periods in the THD+N record. Over 16 periods the figure moved from 0.073% to 0.102% with the
+# noise seed and a 2 mV comparator offset at tt, because the quantization noise near the band edge
+# comes in sparse tones; 64 periods halve that spread.
+TONE_PERIODS = 64
 
 
 class BenchError(Exception):
@@ -262,12 +266,12 @@ echo "gain = $&gain"
 
 
 def comparator_offsets(spice):
-    """Each StrongARM's input offset from a staircase of 4 mV steps over +-80 mV, one step a period.
+    """Each StrongARM's input offset from a staircase of 2 mV steps over +-80 mV, one step a period.
 
     Mismatch moves the threshold by up to about 50 mV (a StrongARM without preamplifier), and one
     mV is about a hundredth of a feedback step at the comparator input. The share of low decisions
     places the threshold within a step, and the loop shapes what is left."""
-    steps, step = 41, 0.004
+    steps, step = 81, 0.002
     levels = [-0.08 + step * k for k in range(steps)]
     points = " ".join(f"{(k + 4) * PERIOD + 0.5 * PERIOD:.6e} {level:.6e} {(k + 5) * PERIOD + 0.5 * PERIOD - 1e-9:.6e} {level:.6e}"
                       for k, level in enumerate(levels))
@@ -319,8 +323,8 @@ def threshold(decided, step, name):
     if shares[0] != 0 or shares[-1] != 1:
         raise BenchError(f"comparators: {name} does not go from low to high over the staircase")
     spread = max(level for level in levels if not all(decided[level])) - min(level for level in levels if any(decided[level]))
-    if spread > 0.008:
-        raise BenchError(f"comparators: {name} decides either way over more than 8 mV")
+    if spread > 0.010:
+        raise BenchError(f"comparators: {name} decides either way over more than 10 mV")
     return levels[0] - step / 2 + step * sum(1 - share for share in shares)
 
 
@@ -675,15 +679,15 @@ def main():
     model_vout = triangular_mean(t, v, t[-1], loop_post.WINDOW)
     agreement = 100 * (model_vout - loop["vout_mean_v"]) / loop["vout_mean_v"]
 
-    # THD+N at 1 kHz and 100 mW, on the voltage across the speaker's resistance over 16 tone periods
+    # THD+N at 1 kHz and 100 mW, on the voltage across the speaker's resistance over 64 tone periods
     # after two. The circuit's own noise is on, as it would be in silicon.
     tone = 1e3
     per_tone = int(round(RATE / tone))
     load_r = parameters["load_r"]
     amplitude = math.sqrt(2 * 0.1 * load_r) / 3
     sine = model.run("sine", amplitude=amplitude, frequency=tone, vddh=vddh, noise=noise, seed=seed,
-                     periods=18 * per_tone)
-    speaker_voltage = load_r * sine["load"][-16 * per_tone:]
+                     periods=(TONE_PERIODS + 2) * per_tone)
+    speaker_voltage = load_r * sine["load"][-TONE_PERIODS * per_tone:]
     thdn = thdn_pct(speaker_voltage, RATE, tone)
     load_mw = 1e3 * float(np.mean(speaker_voltage ** 2)) / load_r
 

@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(os.getcwd(), "model"))
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 
 from analysis import blackman_harris, thdn_pct  # noqa: E402
-from model_bench import RATE, BenchError, Model  # noqa: E402
+from model_bench import RATE, TONE_PERIODS, BenchError, Model  # noqa: E402
 
 NOISE = 340e-6
 VDD = 1.8
@@ -62,14 +62,14 @@ def model_efficiency(model, parameters, inputs):
 
 
 def model_thdn(model, parameters, powers):
-    """THD+N of a 1 kHz tone at each load power, 16 tone periods after two."""
+    """THD+N of a 1 kHz tone at each load power, as the model bench takes it."""
     per_tone = int(round(RATE / 1e3))
     points, record = [], None
     for power in powers:
         amplitude = math.sqrt(2 * power * parameters["load_r"]) / 3
         run = model.run(f"sine_{1e3 * power:g}mw", amplitude=amplitude, frequency=1e3, vddh=VDDH, noise=NOISE, seed=1,
-                        periods=18 * per_tone)
-        voltage = parameters["load_r"] * run["load"][-16 * per_tone:]
+                        periods=(TONE_PERIODS + 2) * per_tone)
+        voltage = parameters["load_r"] * run["load"][-TONE_PERIODS * per_tone:]
         points.append((1e3 * float(np.mean(voltage ** 2)) / parameters["load_r"], thdn_pct(voltage, RATE, 1e3)))
         if abs(power - 0.1) < 1e-9:
             record = voltage

@@ -201,7 +201,7 @@ short block decks of its own and takes every parameter from them:
 |---|---|
 | capacitors | each MIM size at 1 MHz, then Cin, Cfb, Cint1 and the summing-node load from int1's netlist with its wiring capacitance, Cs2 and Cint2 from int2, the summer's capacitors |
 | ota1_dc, ota2_dc | DC gain in p2 with the CMFB node searched, input offset in unity feedback |
-| comparators | each StrongARM's input offset from a staircase of 4 mV steps over ±80 mV at vcm_ota |
+| comparators | each StrongARM's input offset from a staircase of 2 mV steps over ±80 mV at vcm_ota |
 | bridge | on-resistance of each device at 187.5 mA, body-diode drop, the threshold ladder's ratio and draw |
 | timing | strobe to the conducting gate crossing VDDH/2, and on to the other gate, leg A toggling against the load current |
 | divider | tap ratio, string resistance and tap time constant |
@@ -214,7 +214,7 @@ window. The VDD current of that transistor run, over its window, is the model's 
 | Figure | Run |
 |---|---|
 | agreement_pct | magnitude of 100 (model − transistor) / transistor on the mean output at 0.5 V (agreement_signed_pct keeps the sign) |
-| thdn_pct | 1 kHz at 100 mW, 16 tone periods after two, voltage across the speaker's resistance, 20 Hz to 20 kHz through a four-term Blackman-Harris window |
+| thdn_pct | 1 kHz at 100 mW, 64 tone periods after two, voltage across the speaker's resistance, 20 Hz to 20 kHz through a four-term Blackman-Harris window |
 | psrr_db | 100 mV peak at 217 Hz on VDDH, zero input, five ripple periods by a weighted sine fit |
 | idle_supply_ma, idle_switch_pct | zero input for 4,000 periods after 100 |
 | idle_window_supply_ma, idle_window_switch_pct | the idle deck's 60 + 4 × 40 periods with its three quarter-step kicks, read by benches/idle_post.py |
