@@ -86,13 +86,13 @@ First review of the plan
        alone it leaves the residue one step wide; the trim search's last window, at the other
        neighbour of the last trial code, keeps the nearer code (Design failures, "A sign search
        cannot end within half a step").
-     - logic_bench, boundary cases at ±0.1 step on both signs; offset_trimmed on the model
-       (pending)
+     - logic_bench, boundary cases at ±0.1 step on both signs; offset_trimmed on the model, 10
+       mismatch samples at every corner (trim bench)
    * - DR10
      - Quantization noise at VDDH 3.6 V with a2 = 0.2 takes 0.078% of the 0.1% THD+N.
      - M
      - a1 and a2 chosen for THD+N, idle switching and idle current together.
-     - thd_n at ff_cold on the model (not built yet, pending)
+     - thd_n at every corner on the model
    * - DR11
      - 250 periods cannot hold the ramp, 50 µs of settling and a 128-period window.
      - M
@@ -334,3 +334,48 @@ runs that followed them.
      - M
      - Not fixed yet. A vcm_in that stays at 0.9 V over VDD is to come with the bias cell.
      - pending (vcm_in)
+
+Findings on the model, the trim logic and the 4 Ω variant
+----------------------------------------------------------
+
+These rows come from the model bench, the trim and logic benches and the first runs of the 4 Ω
+configuration. The changes they record have not had the independent review of the plan yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Id
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - DR32
+     - DR9's half-LSB current alone leaves the sign search one step wide: on a stand-in loop seven
+       of fifteen logic bench cases ended 0.6 step from zero with a code 0.4 step away.
+     - B
+     - The trim search measures the other neighbour of its last trial code in a seventh window
+       and keeps the code with the smaller filtered output (doc/trim_logic.rst).
+     - logic_bench; offset_trimmed and offset_trimmed_nominal at every corner
+   * - DR33
+     - THD+N on the model has little margin at tt and ff_cold (about 0.093% and 0.095% against
+       0.1% over a 64-period record, 0.073% to 0.107% over seeds and records). int2 samples y1 in
+       p1, before int1's update, so the second integrator works one period late and the noise
+       transfer function's poles sit at |z| = 0.77 where 0.67 was planned.
+     - M
+     - Not changed yet. int2 taking y1 after int1's transfer is the next step.
+     - thd_n at every corner on the model
+   * - DR34
+     - The 4 Ω variant at VDDH 4.5 V: the feedback step grows with VDDH while 100 mW in 4 Ω is
+       0.63 Vrms against 0.89 Vrms in 8 Ω, so quantization noise takes about twice the share of
+       the 8 Ω part's, and THD+N reads 0.16% to 0.21% on the model.
+     - B
+     - Not fixed. The loop was kept unchanged, as planned; a lower threshold ratio or the
+       noise-transfer zero of the plan are the candidates.
+     - thd_n of bordrive_4ohm (pending)
+   * - DR35
+     - The 4 Ω variant's transistor idle deck reads 2.48 mA at tt against 2 mA, with the pattern
+       changing state in 25% of periods, while the model's long idle run reads about 1.3 mA.
+     - B
+     - Not traced yet.
+     - idle_current of bordrive_4ohm (pending)
