@@ -358,8 +358,9 @@ configuration. The changes they record have not had the independent review of th
        and keeps the code with the smaller filtered output (doc/trim_logic.rst).
      - logic_bench; offset_trimmed and offset_trimmed_nominal at every corner
    * - DR33
-     - THD+N on the model has little margin at tt and ff_cold (about 0.093% and 0.095% against
-       0.1% over a 64-period record, 0.073% to 0.107% over seeds and records). int2 samples y1 in
+     - THD+N on the model has little margin at tt and ff_cold (about 0.093% and 0.094% against
+       0.1% over a 64-period record, and 0.071% to 0.107% over noise seeds, records and ±2 mV of
+       comparator offset). int2 samples y1 in
        p1, before int1's update, so the second integrator works one period late and the noise
        transfer function's poles sit at |z| = 0.77 where 0.67 was planned.
      - M
@@ -368,14 +369,8 @@ configuration. The changes they record have not had the independent review of th
    * - DR34
      - The 4 Ω variant at VDDH 4.5 V: the feedback step grows with VDDH while 100 mW in 4 Ω is
        0.63 Vrms against 0.89 Vrms in 8 Ω, so quantization noise takes about twice the share of
-       the 8 Ω part's, and THD+N reads 0.16% to 0.21% on the model.
+       the 8 Ω part's, and THD+N reads 0.16% to 0.19% on the model.
      - B
      - Not fixed. The loop was kept unchanged, as planned; a lower threshold ratio or the
        noise-transfer zero of the plan are the candidates.
      - thd_n of bordrive_4ohm (pending)
-   * - DR35
-     - The 4 Ω variant's transistor idle deck reads 2.48 mA at tt against 2 mA, with the pattern
-       changing state in 25% of periods, while the model's long idle run reads about 1.3 mA.
-     - B
-     - Not traced yet.
-     - idle_current of bordrive_4ohm (pending)

@@ -539,7 +539,7 @@ Comparator decisions near zero at ss_cold
 The comparator deck of the model bench at ss_cold decided high at −1.0 and −0.5 mV, low at 0 to
 1.0 mV and high again from 1.5 mV on, identically in both StrongARMs, so the first high was not a
 threshold and the bench stopped. The offset is now the staircase level below which the share of
-low decisions lies, and a spread of the undecided levels wider than 10 mV fails the deck.
+low decisions lies.
 
 The staircase first ran over ±20 mV in 0.5 mV steps. In the trim bench's mismatch samples half the
 StrongARMs at tt and two of ten at ff_cold had their threshold outside it (up to 27 mV at the input
@@ -548,6 +548,11 @@ periods. A 4 mV step, tried to halve the deck, read the nominal offsets as ±2 m
 moved the model's THD+N at tt from 0.086% to 0.102% over a 16-period record. In one sample at tt and ss_hot, comparator N alternated its decision from one period to
 the next over 8 mV of the 2 mV staircase (−12 to −4 mV at tt), which the first spread bound of
 5 mV refused. The StrongARM keeps some memory of its last decision, about a tenth of a step.
+Another sample at ss_hot made one lone high decision at −36 mV with its threshold at +1 mV. The
+threshold is now the boundary that the fewest decisions contradict, and more than three
+contradicting decisions fail the deck. At VDDH 4.05 V and ss_hot (the 4 Ω configuration) three of
+ten samples still fail it, with 11 to 22 decisions against the input, while the same samples at
+VDDH 2.7 V decide cleanly. That case is not traced and stands in signoff/pending.
 
 Dead time of the 30-unit leg at VDDH 4.5 V
 ------------------------------------------

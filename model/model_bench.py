@@ -314,18 +314,23 @@ wrdata comparators.txt v(strobe) v(qp) v(qn) v(stair) v(vdd)
     return offsets
 
 
-def threshold(decided, step, name):
-    """Input at which a comparator decides high half the time, from its decisions at each level of
-    a staircase. Near its threshold a comparator in ngspice can decide either way over a millivolt
-    or so, so the lows are counted rather than the first high sought."""
+def threshold(decided, step, name, strays=3):
+    """Input at which a comparator turns from low to high, from its decisions at each level of a
+    staircase: the boundary that the fewest decisions contradict. Near its threshold a comparator
+    in ngspice can decide either way over a few millivolts, and now and then it makes a lone wrong
+    decision far from it, so a few contradicting decisions are allowed."""
     levels = sorted(decided)
-    shares = [float(np.mean(decided[level])) for level in levels]
-    if shares[0] != 0 or shares[-1] != 1:
-        raise BenchError(f"comparators: {name} does not go from low to high over the staircase")
-    spread = max(level for level in levels if not all(decided[level])) - min(level for level in levels if any(decided[level]))
-    if spread > 0.010:
-        raise BenchError(f"comparators: {name} decides either way over more than 10 mV")
-    return levels[0] - step / 2 + step * sum(1 - share for share in shares)
+    if len(levels) < 3:
+        raise BenchError(f"comparators: {name} has too few staircase levels")
+    highs_below = np.cumsum([0] + [sum(decided[level]) for level in levels])
+    lows_above = np.cumsum([0] + [len(decided[level]) - sum(decided[level]) for level in reversed(levels)])[::-1]
+    errors = highs_below + lows_above
+    best = np.flatnonzero(errors == errors.min())
+    if errors.min() > strays or best[0] == 0 or best[-1] == len(levels):
+        raise BenchError(f"comparators: {name} does not go from low to high over the staircase "
+                         f"({int(errors.min())} decisions against its input)")
+    # boundary k lies between levels[k - 1] and levels[k]
+    return float(np.mean([levels[k] - step / 2 for k in best]))
 
 
 def bridge_figures(spice):
