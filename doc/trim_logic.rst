@@ -61,9 +61,10 @@ for any offset inside the span. When both sums have the same sign, the search ha
 span. The far code's output is then the near one's plus a step, so saturated is set when three
 times the near sum exceeds the far one, that is when more than half a step is left at the end code.
 
-For example, with the model at its typical figures (2.09 mV a step) and an output offset of
-+21.7 mV, the successive approximation ends at trial code 21 with a negative sum. Code 22 is then
-measured, gives the smaller sum, and is kept with a residue of +0.83 mV (0.40 step).
+For example, with the model at its typical figures (5.20 mV a step) and an output offset of
++54.07 mV, the search keeps code 22 with a residue of +2.04 mV (0.39 step), and with +55.11 mV it
+keeps code 21 with −2.12 mV (logic bench, `signoff sim signoff/bordrive.toml logic` on commit
+a70f535).
 
 A search takes 7 × 2112 periods, 5.8 ms. The window length is set by the spread of the estimate,
 not by the filter's own error: near zero output the loop makes a sparse pattern of +1 and −1
@@ -107,8 +108,9 @@ Results
      - Run
    * - logic bench failures, unknown outputs
      - 0, 0
-     - ``signoff sim signoff/bordrive.toml logic`` on commit ab97763 (model at its typical figures,
-       RTL, and reset test on the synthesised gates too)
+     - ``signoff sim signoff/bordrive.toml logic`` on commit ab97763 (model at its first typical
+       figures, a 2.09 mV step), and again on commit a70f535 with the design's 5.20 mV step (RTL,
+       and the reset test on the synthesised gates too)
    * - routing violations
      - 0
      - ``signoff sim signoff/bordrive.toml flow`` on commit c28bbc9
