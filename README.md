@@ -23,13 +23,15 @@ clk ─[clockgen: strobe, p1, p1d, p2, p2d, p1dh, p2dh]     ibias ─[bias: mirr
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` with an empty HOME and CI=true in a fresh clone
-of commit 126bd86, with shared/ copied beside it read-only. The figures are transistor-level ngspice
-simulations with junction areas. ota1 and int1 are drawn, and every whole-chip and first-integrator
-bench simulates their extracted netlists with wiring capacitance. The other blocks are schematics.
-The run's verdict was SIGNOFF OPEN with every miss on signoff/pending, and SIGNOFF PASS for
-signoff/ota1.toml and signoff/int1.toml. The rows that judge the model, the trim logic and its flow
-have no figure yet.
+The transistor figures below come from one run: `bash .ci/run` with an empty HOME and CI=true in a
+fresh clone of commit 126bd86, with shared/ copied beside it read-only. The figures are
+transistor-level ngspice simulations with junction areas. ota1 and int1 are drawn, and every
+whole-chip and first-integrator bench simulates their extracted netlists with wiring capacitance.
+The other blocks are schematics. The run's verdict was SIGNOFF OPEN with every miss on
+signoff/pending, and SIGNOFF PASS for signoff/ota1.toml and signoff/int1.toml. The cells of the
+8 Ω part have not changed since, except that the gate driver takes two sizes from the
+configuration's load file, which leave the 8 Ω netlist as it was. The rows of the model, the trim
+search, the trim logic and its flow name their own runs.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -46,7 +48,10 @@ have no figure yet.
 | trim_span_pos | at least 120 mV | 174.6 mV | 135.6 mV at ss_cold | met |
 | trim_span_neg | at most −120 mV | −169.1 mV | −131.4 mV at ss_cold | met |
 | noise (stretch, estimate) | at most 100 µVrms | 115.0 µVrms | 122.7 µVrms at ss_hot | missed, gates nothing |
-| thd_n, model_agreement, psrr (stretch) | | | | met at every corner in runs of the model bench outside this CI run (Model) |
+| thd_n, model | at most 0.1% | 0.0934% | 0.0945% at ff_cold | met; model over 64 tone periods with the block figures of each corner (the model bench's block decks and THD+N run through `signoff sim` on commit f72e0f9) |
+| model_agreement | at most 2% | −0.37% | −0.66% at ss_cold | met; model against the loop deck's own run (section Model) |
+| psrr (stretch), model | at least 60 dB | 91.1 dB | 91.1 dB at tt | met, a lower bound set by the run's noise floor (section Model) |
+| offset_trimmed, 10 samples, model | within ±5 mV | −1.80 to +2.59 mV | −2.47 to +2.85 mV at ff_cold | met (trim bench, `signoff sim --samples 10` at tt and ss_cold on commit 9dfc313's bench code, at ff_cold on a70f535) |
 | logic_bench, failures of the logic bench | 0 | 0 | | met on the model at its typical figures (`signoff sim signoff/bordrive.toml logic`, commit ab97763) |
 | logic_reset, unknown outputs after the power-on reset | 0 | 0 | | met on the RTL and on the synthesised gates (same run) |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, 0.867 ns, 0.103 ns | | met (`signoff sim signoff/bordrive.toml flow`, commit c28bbc9) |
