@@ -51,7 +51,7 @@ search, the trim logic and its flow name their own runs.
 | thd_n, model | at most 0.1% | 0.0934% | 0.0945% at ff_cold | met; model over 64 tone periods with the block figures of each corner (the model bench's block decks and THD+N run through `signoff sim` on commit f72e0f9) |
 | model_agreement | at most 2% | −0.37% | −0.66% at ss_cold | met; model against the loop deck's own run (section Model) |
 | psrr (stretch), model | at least 60 dB | 91.1 dB | 91.1 dB at tt | met, a lower bound set by the run's noise floor (section Model) |
-| offset_trimmed, 10 samples, model | within ±5 mV | −1.80 to +2.59 mV | −2.47 to +2.85 mV at ff_cold | met in `signoff sim signoff/bordrive.toml trim --samples 10` at tt (commit f72e0f9) and at ff_cold (commit 406b0a7, whose comparator deck read a 2 mV staircase by its share of lows); ss_cold read −2.06 to +1.87 mV (commit a70f535) |
+| offset_trimmed, 10 samples, model | within ±5 mV | −1.80 to +2.59 mV | −2.47 to +2.85 mV at ff_cold | met in `signoff sim signoff/bordrive.toml trim --samples 10` at tt (commit 42b6b17) and at ff_cold (commit 7fd296e); ss_cold read −2.06 to +1.87 mV (commit a70f535) |
 | logic_bench, failures of the logic bench | 0 | 0 | | met on the model at its typical figures (`signoff sim signoff/bordrive.toml logic`, commit ab97763) |
 | logic_reset, unknown outputs after the power-on reset | 0 | 0 | | met on the RTL and on the synthesised gates (same run) |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, 0.867 ns, 0.103 ns | | met (`signoff sim signoff/bordrive.toml flow`, commit c28bbc9) |
