@@ -16,7 +16,7 @@ module trim_tb;
   end
 
   real noise = 0;
-  int seed = 1, half = 1024, settle = 256, limit;
+  int seed = 1, half = 1024, settle = 256;
 
   // circuit noise at the input, one seeded value a period as in the idle deck
   always @(posedge clk) begin
@@ -41,6 +41,12 @@ module trim_tb;
 
   real offset_before, offset_after;
 
+  // busy at a level within a number of periods, or the run stops
+  task automatic wait_busy(input logic level, input int periods, input string what);
+    for (int k = 0; k < periods && busy !== level; k++) @(posedge clk);
+    if (busy !== level) $fatal(1, "trim_tb: the search did not %s within %0d periods", what, periods);
+  endtask
+
   initial begin
     void'($value$plusargs("vddh=%f", vddh));
     void'($value$plusargs("noise=%f", noise));
@@ -53,18 +59,8 @@ module trim_tb;
     window_mean(offset_before);
 
     trim_en = 1;
-    limit = 0;
-    while (busy !== 1'b1 && limit < 16) begin
-      @(posedge clk);
-      limit++;
-    end
-    if (busy !== 1'b1) $fatal(1, "trim_tb: the search did not start");
-    limit = 0;
-    while (busy !== 1'b0 && limit < 40000) begin
-      @(posedge clk);
-      limit++;
-    end
-    if (busy !== 1'b0) $fatal(1, "trim_tb: the search did not end within 40000 periods");
+    wait_busy(1'b1, 16, "start");
+    wait_busy(1'b0, 40000, "end");
     trim_en = 0;
     window_mean(offset_after);
 
