@@ -6,7 +6,7 @@ CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all deps layout layout-plots cosim logic-loop test unit signoff sim plots clean crossings mismatch offsets efficiency model-speed datasheet
+.PHONY: all deps layout layout-plots cosim logic-loop test unit signoff sim plots clean crossings mismatch offsets efficiency model-speed datasheet loop-variants
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -106,6 +106,13 @@ logic-loop: all
 	signoff sim sweeps/logic_loop.toml logic_loop --corner tt --out build/logic_loop/sim
 
 # CPU time of the model and of the transistor loop over the same 300 periods at tt (not a test)
+# Loop coefficient variants on the model of the 4 ohm part at tt (doc/variant_4ohm.rst): THD+N
+# against the idle switching share. VARIANT_RUN: a model bench run folder of that configuration.
+VARIANT_RUN ?= build/sim/model4-tt/spec/model/tt
+loop-variants: deps
+	test -f $(VARIANT_RUN)/model_params.txt || signoff sim signoff/bordrive_4ohm.toml model --corner tt --out build/sim/model4-tt
+	$(PYTHON) tools/loop_variants.py $(VARIANT_RUN) 4.5 doc/loop_variants_4ohm_tt.csv
+
 model-speed: all
 	$(PYTHON) model/model_speed.py
 

@@ -10,3 +10,7 @@
 * on the off gate join too late when both legs switch at once.
 .param sense_length=6
 .param turn_off_scale=2
+
+* gate driver high-side clamp: 1.5 times the 15-unit leg's; at 1 the high-side gate rose 0.304 V
+* above VDDH at ss_cold while the node slewed past VDDH
+.param clamp_scale=1.5

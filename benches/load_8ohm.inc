@@ -7,3 +7,6 @@
 
 * width of the gate driver's weak and replica turn-off devices, as drawn
 .param turn_off_scale=1
+
+* gate driver high-side clamp, against the one of the 15-unit leg
+.param clamp_scale=1

@@ -190,14 +190,16 @@ xhc_1n hc_1 hc_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
 xhc_1p hc_1 hc_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
-xhc_2n hs_clamp hc_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=4
-+ ad=11.6 as=17.4 pd=81.16 ps=121.74
-xhc_2p hs_clamp hc_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8
-+ ad=23.2 as=29 pd=162.32 ps=202.9
+* The high-side clamp and its last stage scale with clamp_scale, 1.5 for the 30-unit leg, whose
+* gate load is twice the 15-unit leg's.
+xhc_2n hs_clamp hc_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={80*clamp_scale} l=0.5 nf={4*clamp_scale}
++ ad={11.6*clamp_scale} as={17.4*clamp_scale} pd={81.16*clamp_scale} ps={121.74*clamp_scale}
+xhc_2p hs_clamp hc_1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={160*clamp_scale} l=0.5 nf={8*clamp_scale}
++ ad={23.2*clamp_scale} as={29*clamp_scale} pd={162.32*clamp_scale} ps={202.9*clamp_scale}
 * 1000/0.5 holds about 13 pF of gate against Cgd when the partner pulls the node down, and
 * keeps the gate within 0.2 V of VDDH while the node slews up past VDDH (600 um left 0.28 V)
-xhs_5p hs_gate hs_clamp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=40
-+ ad=145 as=152.25 pd=1011.6 ps=1062.18
+xhs_5p hs_gate hs_clamp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={1000*clamp_scale} l=0.5 nf={40*clamp_scale}
++ ad={145*clamp_scale} as={152.25*clamp_scale} pd={1011.6*clamp_scale} ps={1062.18*clamp_scale}
 
 * low side: ls_gate rises when shift_b is high and hs_gate is off
 xls_na ls_0 shift_b ls_x vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
@@ -241,7 +243,9 @@ xlc_1n ls_clamp lc_0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
 xlc_1p ls_clamp lc_0 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=2
 + ad=6.96 as=13.92 pd=48.58 ps=97.16
-* 200/0.5 holds about 8.5 pF of gate against Cgd when the partner pulls the node up
+* 200/0.5 holds about 8.5 pF of gate against Cgd when the partner pulls the node up. It does not
+* scale with the leg: with 1.5 times this clamp and its driver, a gate that should stay off rose
+* 1.17 V with both legs switching at once in the 30-unit part (gatedrive bench at tt).
 xls_4n ls_gate ls_clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8
 + ad=29 as=36.25 pd=202.32 ps=252.9
 

@@ -584,3 +584,40 @@ The loop bench's script took the load power as the speaker voltage squared over 
 4 ohm run at tt read 45.4% where the load took twice the power it reported. The script now takes
 the power as the resistor's own voltage times its current (i(vspeaker)), and a unit test feeds it
 the same bridge voltage into 4 Ω and 8 Ω.
+
+Comparator decisions overturned by the time step at VDDH 4.05 V
+---------------------------------------------------------------
+
+The trim bench of the 4 ohm configuration stopped in three of ten mismatch samples at ss_hot:
+the comparator staircase deck (2 mV steps over ±80 mV) read comparator P high at −80 mV and low
+at +68 mV in sample 4. The same sample at VDDH 2.7 V decided cleanly, although VDDH reaches only
+the level shifters of the clock generator, whose strobe edge came out the same within 0.1 ns. The
+StrongARM decides within the 0.5 ns rise of the strobe, and with the default reltol of 1e-3 the
+time step taken across that edge set which side won: the tail and the reset devices switch
+together, and another placement of time points on the clock generator's VDDH edges moved the
+step. A 0.5 ns step limit, reltol 1e-4, reltol 3e-4, trtol 1 and a 1 ns edge on the bench's clock
+source each gave a clean staircase in sample 4 (thresholds −7 mV for P and −13 mV for N against
+−8 and −18 mV at VDDH 2.7 V); reltol 3e-4 cost the least (48 s against 39 s a run) and also
+cleaned sample 6. The comparator deck of the model and trim benches now runs at reltol 3e-4.
+
+High-side gate above VDDH with the 30-unit leg
+----------------------------------------------
+
+With the 30-unit leg, the high-side gate rose 0.304 V above VDDH at ss_cold (leg bench, the
+device turning on as the node slews up past VDDH), against the 0.3 V of leg_gate_overshoot. The
+clamps that hold the off gates were those of the 15-unit leg, so they held twice the gate through
+the same width. Scaling both clamps and the stages that drive them by 1.5 gave 0.191 to 0.242 V on
+the leg bench, but with both legs switching at once a gate that should stay off rose 1.17 V and
+the gap fell to −0.25 ns at tt and −0.38 ns at ss_hot (gatedrive bench). Scaling the high-side
+clamp and its last stage alone, with the low-side clamp left as it was (clamp_scale, 1 in the 8 ohm
+load file and 1.5 in the 4 ohm one) kept 3.19 ns at tt and 4.55 ns at ss_hot with both legs
+switching, and gave 0.205 to 0.238 V over the corners on the leg bench
+(``signoff sim signoff/bordrive_4ohm.toml leg`` and ``gatedrive``, schematic gate driver).
+
+Efficiency sweep without the load file
+--------------------------------------
+
+sweeps/efficiency.toml, the configuration of ``make efficiency``, named no load file once the
+speaker resistance and the bridge leg moved into the configurations' load files, so its loop deck
+had neither speaker_ohm nor a bridge_leg subcircuit (found on reading the file; the sweep was not
+run in that state). The sweep now includes the 8 ohm load file.

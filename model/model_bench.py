@@ -288,7 +288,9 @@ xcmpp pp pn strobe qp qpb vdd 0 strongarm
 xcmpn np nn strobe qn qnb vdd 0 strongarm
 cqp qp 0 20f
 cqn qn 0 20f
-.options method=gear
+* reltol 3e-4: the StrongARM decides within the 0.5 ns strobe edge, and at the default 1e-3 the
+* time step taken across that edge can overturn a decision at 80 mV of input (ss_hot, VDDH 4.05 V)
+.options method=gear reltol=3e-4
 .tran 1n {(steps + 6) * PERIOD:.6e} 0 5n
 .control
 run
