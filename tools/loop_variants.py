@@ -53,6 +53,14 @@ def read_parameters(path):
     return parameters
 
 
+def scaled(base, scale):
+    """The parameters with those named in scale multiplied by their factors."""
+    missing = [key for key in scale if key not in base]
+    if missing:
+        raise SystemExit(f"model_params.txt has no {', '.join(missing)}")
+    return {key: value * scale.get(key, 1.0) for key, value in base.items()}
+
+
 def main():
     if len(sys.argv) != 4:
         raise SystemExit(__doc__)
@@ -63,10 +71,7 @@ def main():
     os.environ["SIGNOFF_DIR"] = folder
     rows = []
     for name, scale in VARIANTS:
-        missing = [key for key in scale if key not in base]
-        if missing:
-            raise SystemExit(f"model_params.txt has no {', '.join(missing)}")
-        parameters = {key: value * scale.get(key, 1.0) for key, value in base.items()}
+        parameters = scaled(base, scale)
         model = Model(folder, parameters)
         per_tone = int(round(RATE / 1e3))
         load_r = parameters["load_r"]
