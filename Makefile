@@ -105,7 +105,6 @@ logic-loop: all
 	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v build/logic_loop/trim_search.v rtl/trim_cosim.sv
 	signoff sim sweeps/logic_loop.toml logic_loop --corner tt --out build/logic_loop/sim
 
-# CPU time of the model and of the transistor loop over the same 300 periods at tt (not a test)
 # Loop coefficient variants on the model of the 4 ohm part at tt (doc/variant_4ohm.rst): THD+N
 # against the idle switching share. VARIANT_RUN: a model bench run folder of that configuration.
 VARIANT_RUN ?= build/sim/model4-tt/spec/model/tt
@@ -113,6 +112,7 @@ loop-variants: deps
 	test -f $(VARIANT_RUN)/model_params.txt || signoff sim signoff/bordrive_4ohm.toml model --corner tt --out build/sim/model4-tt
 	$(PYTHON) tools/loop_variants.py $(VARIANT_RUN) 4.5 doc/loop_variants_4ohm_tt.csv
 
+# CPU time of the model and of the transistor loop over the same 300 periods at tt (not a test)
 model-speed: all
 	$(PYTHON) model/model_speed.py
 
