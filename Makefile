@@ -110,7 +110,7 @@ logic-loop: all
 VARIANT_RUN ?= build/sim/model4-tt/spec/model/tt
 loop-variants: deps
 	test -f $(VARIANT_RUN)/model_params.txt || signoff sim signoff/bordrive_4ohm.toml model --corner tt --out build/sim/model4-tt
-	$(PYTHON) tools/loop_variants.py $(VARIANT_RUN) 4.5 doc/loop_variants_4ohm_tt.csv
+	$(PYTHON) tools/loop_variants.py $(VARIANT_RUN) 4.5 doc/loop_variants_4ohm_tt.rst
 
 # CPU time of the model and of the transistor loop over the same 300 periods at tt (not a test)
 model-speed: all

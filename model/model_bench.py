@@ -515,6 +515,14 @@ end
 
 # transistor loop
 
+# The loop deck runs 200 periods here against the loop bench's 300, and the model the same 200:
+# the clock arrives at period 26, and the triangular mean over the last 128 periods of the loop
+# bench's run at tt in the clean-clone CI run of commit 126bd86 moved by 0.1% between windows ending
+# at 200 and at 300 periods (1.5039 V and 1.5052 V), against the 2% of model_agreement.
+LOOP_TRAN = ".tran 1n {300*period} 0 10n"
+LOOP_PERIODS = 200
+
+
 def loop_deck(spice):
     """benches/loop.sp with the harness inlined, the drawn cells taken from the netlist."""
     drawn = ("ota1", "int1")
@@ -535,8 +543,12 @@ def loop_deck(spice):
     text = [deck[0], f".include {spice.header}", f".include {spice.netlist}"]
     if spice.options:
         text.append(f".options {spice.options}")
+    if sum(line.strip() == LOOP_TRAN for line in deck) != 1:
+        raise BenchError(f"benches/loop.sp no longer holds the line '{LOOP_TRAN}'")
     for line in deck[1:]:
-        if line.strip() == ".include harness.inc":
+        if line.strip() == LOOP_TRAN:
+            text.append(f".tran 1n {{{LOOP_PERIODS}*period}} 0 10n")
+        elif line.strip() == ".include harness.inc":
             text += lines
         elif line.strip().lower() == ".endc":
             # the VDD draw alone, for the model's supply current
@@ -681,7 +693,7 @@ def main():
     noise = 340e-6
 
     # mean output at 0.5 V DC over the loop deck's run and window
-    dc = model.run("dc", vin=0.5, vddh=vddh, periods=300)
+    dc = model.run("dc", vin=0.5, vddh=vddh, periods=LOOP_PERIODS)
     t, v = staircase(dc["vout"])
     model_vout = triangular_mean(t, v, t[-1], loop_post.WINDOW)
     agreement = 100 * (model_vout - loop["vout_mean_v"]) / loop["vout_mean_v"]

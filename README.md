@@ -212,9 +212,9 @@ short block decks of its own and takes every parameter from them:
 | divider | tap ratio, string resistance and tap time constant |
 | trimdac | code-0 current and each bit's steered current, summing nodes held at vcm_ota |
 
-It then runs benches/loop.sp at the corner with the drawn cells from the netlist, and reads it with
-benches/loop_post.py, and the model over the same 300 periods and the same triangular 128-period
-window. The VDD current of that transistor run, over its window, is the model's VDD draw. It prints:
+It then runs benches/loop.sp at the corner with the drawn cells from the netlist, cut to 200
+periods (the loop bench runs 300), and reads it with benches/loop_post.py, and the model over the
+same 200 periods and the same triangular 128-period window. The VDD current of that transistor run, over its window, is the model's VDD draw. It prints:
 
 | Figure | Run |
 |---|---|
