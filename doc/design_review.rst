@@ -371,6 +371,9 @@ configuration. The changes they record have not had the independent review of th
        0.63 Vrms against 0.89 Vrms in 8 Ω, so quantization noise takes about twice the share of
        the 8 Ω part's, and THD+N reads 0.16% to 0.19% on the model.
      - B
-     - Not fixed. The loop was kept unchanged, as planned; a lower threshold ratio or the
-       noise-transfer zero of the plan are the candidates.
+     - Not fixed. The noise is the second-order shaping at the band edge (0.103% between 15 and
+       20 kHz at tt, harmonics at −78 dBc). A lower threshold, more first-integrator gain and
+       more second-integrator weight, tried on the model, each bring THD+N near 0.1% only where
+       the zero-input loop leaves the zero state two to three times as often, which idle_state
+       bounds (doc/variant_4ohm.rst). A higher-order loop or a noise-transfer zero is not built.
      - thd_n of bordrive_4ohm (pending)
