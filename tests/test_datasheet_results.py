@@ -70,3 +70,17 @@ def test_rows_of_the_configuration_include_the_locked_file():
     names = [row["name"] for row in rows]
     assert names[0] == "vout_dc"
     assert "sequence_current" in names
+
+
+def test_configured_netlists_name_the_drawn_cells(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nvout_dc,tt,1.5,V,configured\n")
+    config = tmp_path / "signoff" / "part.toml"
+    config.parent.mkdir()
+    config.write_text('[[cell]]\nname = "ota1"\nlayout = "a.gds"\n\n[[cell]]\nname = "bias"\n')
+    drawn = datasheet_results.drawn_cells(config)
+    assert drawn == ["ota1"]
+    text = datasheet_results.table(ROWS[:1], datasheet_results.read_values(values), "run B", drawn)
+    assert "extracted ota1 where the bench has them, other blocks schematic" in text
+    plain = datasheet_results.table(ROWS[:1], datasheet_results.read_values(values), "run B")
+    assert plain.split("* - vout_dc")[1].splitlines()[5].strip() == "- schematic"
