@@ -23,83 +23,32 @@ clk ─[clockgen: strobe, p1, p1d, p2, p2d, p1dh, p2dh]     ibias ─[bias: mirr
 
 ## Results
 
-The transistor figures below come from one run: `bash .ci/run` with an empty HOME and CI=true in a
-fresh clone of commit 126bd86, with shared/ copied beside it read-only. The figures are
-transistor-level ngspice simulations with junction areas. ota1 and int1 are drawn, and every
-whole-chip and first-integrator bench simulates their extracted netlists with wiring capacitance.
-The other blocks are schematics. The run's verdict was SIGNOFF OPEN with every miss on
-signoff/pending, and SIGNOFF PASS for signoff/ota1.toml and signoff/int1.toml. The cells of the
-8 Ω part have not changed since, except that the gate driver takes two sizes from the
-configuration's load file, which leave the 8 Ω netlist as it was. The rows of the model, the trim
-search, the trim logic and its flow name their own runs.
+The figures come from one run: `bash .ci/run` with an empty HOME and CI=true in a fresh clone of
+commit CIRUN, with shared/ copied beside it read-only. They are transistor-level ngspice
+simulations with junction areas, except the rows of the model, the trim search, the logic and its
+flow, which say so. ota1 and int1 are drawn, and every whole-chip and first-integrator bench
+simulates their extracted netlists with wiring capacitance; the other blocks are schematics.
+doc/results_8ohm.rst and doc/results_4ohm.rst list every row of signoff/bordrive.toml and
+signoff/bordrive_4ohm.toml with its typical, least and greatest figure and where each was seen,
+written by tools/datasheet_results.py from that run's values. The run's verdicts were VERDICTS.
+Every row missed stands in signoff/pending with its reason.
 
-| Row | Limit | tt | Worst corner | Status |
+The main rows of the 8 Ω part:
+
+| Row | Limit | tt | Least and greatest over the corners | From |
 |---|---|---|---|---|
-| vout_dc, mean output at 0.5 V input | 1.455 to 1.545 V | 1.5052 V | 1.5238 V at ss_hot, 1.4899 V at ff_cold | met, extracted first integrator |
-| vout_vddh, VDDH 2.7 V and 3.6 V at tt | 1.455 to 1.545 V | 1.5049 V / 1.5062 V | | met |
-| efficiency | at least 75% | 89.8% | 85.1% at ss_hot | met |
-| no_overlap, least gap | at least 0.5 ns | 1.90 ns | 0.90 ns at ff_cold | met |
-| startup, settling after 90% supplies | at most 50 µs | 5.27 µs | 5.66 µs at ss_hot | met; the bench's clock arrives 5.6 µs after the supplies |
-| idle_current | at most 2 mA | 1.45 mA | | met |
-| idle_state, switching share at zero input | at most 25% | 12.5% | 12.5% at ff_cold | met |
-| ota1_pm, lower of p1 and p2 | at least 60° | 84.8° | 81.5° at ff_cold | met, extracted ota1 |
-| ota2_pm | at least 60° | 85.9° | 85.3° at ff_cold | met |
-| bridge_ron at 187.5 mA | at most 2.5 Ω | | 1.48 Ω at ss_hot | met |
-| trim_span_pos | at least 120 mV | 174.6 mV | 135.6 mV at ss_cold | met |
-| trim_span_neg | at most −120 mV | −169.1 mV | −131.4 mV at ss_cold | met |
-| noise (stretch, estimate) | at most 100 µVrms | 115.0 µVrms | 122.7 µVrms at ss_hot | missed, gates nothing |
-| thd_n, model | at most 0.1% | 0.0934% | 0.0945% at ff_cold | met; model over 64 tone periods with the block figures of each corner (the model bench's block decks and THD+N run through `signoff sim` on commit f72e0f9) |
-| model_agreement | at most 2% | −0.37% | −0.66% at ss_cold | met; model against the loop deck's own run (section Model) |
-| psrr (stretch), model | at least 60 dB | 91.1 dB | 91.1 dB at tt | met, a lower bound set by the run's noise floor (section Model) |
-| offset_trimmed, 10 samples, model | within ±5 mV | −1.80 to +2.59 mV | −2.47 to +2.85 mV at ff_cold | met in `signoff sim signoff/bordrive.toml trim --samples 10` at tt (commit 42b6b17) and at ff_cold (commit 7fd296e); ss_cold read −2.06 to +1.87 mV (commit a70f535) |
-| logic_bench, failures of the logic bench | 0 | 0 | | met on the model at its typical figures (`signoff sim signoff/bordrive.toml logic`, commit ab97763) |
-| logic_reset, unknown outputs after the power-on reset | 0 | 0 | | met on the RTL and on the synthesised gates (same run) |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, 0.867 ns, 0.103 ns | | met (`signoff sim signoff/bordrive.toml flow`, commit c28bbc9) |
+MAINROWS
 
-The rows of the project's own hold the repairs of the reviews and the figures they cite.
+The 4 Ω variant (doc/variant_4ohm.rst) meets the same rows at its corners except THD+N, which
+the model reads at THD4 against 0.1%; three kinds of loop change tried on the model are recorded
+there, and the row stands in signoff/pending.
 
-| Row (project) | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| sequence_current, each supply 20 µs late | at most 10 mA | 0.19 mA | 0.21 mA at ss_cold, VDDH first | met |
-| clock_loss_latency, clock stopped at +1 or −1 | at most 1.56 µs | 0.74 µs | 1.02 µs at ss_hot | met |
-| clock_loss_trip, a running clock never trips | at least 0.39 µs | 0.73 µs | 0.52 µs at ff_cold | met |
-| clock_loss_current, after latency and 5 L/R | at most 10 mA | 1.00 mA | 1.17 mA at ff_cold | met |
-| supply_loss_latency, VDD dropped with VDDH up | at most 1.56 µs | 0.26 µs | 0.26 µs at ff_cold | met |
-| supply_loss_current | at most 10 mA | 0.79 mA | 1.04 mA at ff_cold | met |
-| clock_absent_current, from power-up | at most 10 mA | 0.17 mA | 0.19 mA at ss_cold | met |
-| clock_restart, after the clock arrives | at most 50 µs | 0 µs | 0 µs | met |
-| both_legs_switch_gap, both legs at once | at least 0.5 ns | 1.96 ns | 1.12 ns at ff_cold | met |
-| leg_gate_overshoot, one leg switching against 250 to 350 mA | at most 0.3 V | 0.196 V | 0.205 V at ss_cold | met |
-| leg_node_slew | at most 10 V/ns | 6.7 V/ns | 8.9 V/ns at ff_cold | met |
-| leg_newton_iterations | at most 30,000 | 8,895 | 10,092 at ff_cold | met |
-| int1_transfer | at most 0.5% | 0.27% | 0.41% at ss_hot | met, extracted int1 |
-| ota1_input_cm, shift by the DAC current | at most 30 mV | 0.83 mV | 2.76 mV at ss_cold | met |
-| ota2_input_cm and ota2_input_cm_loop | within ±50 mV of vcm_ota | −25.6 / −25.9 mV | −25.8 mV at ss_hot | met |
-| ota1_cm_settle, ota2_cm_settle | at most 100 ns | 28.9 / 4.5 ns | 32.7 ns at ss_hot | met |
-| ota1_cm_overshoot, ota2_cm_overshoot | at most 10% | 0.41 / 0.67% | 1.04% at ff_cold | met |
-| trim_span_pos_mismatch, trim_span_neg_mismatch, 10 samples | at least ±120 mV | 168.5 / −164.3 mV | 130.0 / −127.1 mV at ss_cold | met |
-| trim_step_mid_sigma, 10 samples | σ at most 0.25 LSB | 0.114 LSB | 0.145 LSB at ss_cold | met |
-| trim_dac_settle | at most 18 µs | 13.9 µs | 15.5 µs at ss_cold | met |
-| ota1_offset_out, 10 samples, mean and 3σ | within ±100 mV | −24.3 to +25.6 mV | | met |
-| trim_direction_pos, whole loop at code 63 | at least 120 mV | 160.4 mV | | met; 8.1% under the DAC bench's span, so its goal stays open |
-| trim_direction_neg, whole loop at code 0 | at most −120 mV | −157.6 mV | | met; 6.8% under the DAC bench's span, goal open |
-| edge_delay, bridge edge after the strobe | at most 30 ns | 6.5 ns | 10.2 ns at ss_hot | met |
-| tap_tau, the tap filter's time constant | 117 to 234 ns | 175.0 ns | 226.6 ns at ss_hot, 131.0 ns at ff_cold | met |
-| tap_ratio, the divider's DC ratio | 0.2564 to 0.2579 | 0.25714 | 0.25714 | met |
-| threshold_pos, threshold_neg | 0.45 to 0.55 step | 0.502 | 0.494 at ff_cold, 0.510 at ss_cold | met |
-| comparator_decide | at most 5 ns | 0.59 ns | 1.19 ns at ss_cold | met |
-| clock_gap | at least 2 ns | 4.78 ns | 3.05 ns at ff_cold | met |
-| summer and comparator flags | 1 (0 for sign_neg) | right | right at every corner | met |
-| bias_startup, vcm_in after the supply ramp starts | at most 10 µs | 5.96 µs | 6.37 µs at ss_hot | met |
-| por_held, por_b while VDD ramps to 90% | at most 0.2 V | 25 mV | 33 mV at ss_cold | met, schematic (`signoff sim ... por`, commit 24c8c6c) |
-| por_release, after VDD reaches 90% | 1 to 10 µs | 5.4 µs | 3.7 µs at ff_cold, 7.7 µs at ss_cold | met, same runs |
-| por_high, por_b after release | at least 0.95 of VDD | 0.999 | 0.997 at ss_cold | met, same runs |
-| sequence_reset_released, sequence_cal_after_reset, sequence_code_after_reset | por_b high, cal low, code 32 | met | met at every corner, both supply orders | extracted, gates through d_cosim (commit 20b30d4) |
-
-The planted faults were caught. tests/faults/gatedrive_no_hold.patch fails the supervisor bench's
-VDD-drop case at every corner, and tests/faults/int1_layout_cfb_on_cin.patch fails int1's LVS. The
-drawn cells' own figures are in doc/layout.rst, the crossing corners (run once outside CI) in
-doc/crossings.rst, and the mismatch sweeps in doc/mismatch.rst.
+The planted faults were caught: tests/faults/gatedrive_no_hold.patch fails supply_loss_current, the
+supervisor bench's VDD-drop case, tests/faults/int1_layout_cfb_on_cin.patch fails int1's LVS,
+tests/faults/trimdac_ports_swapped.patch moves offset_trimmed_nominal on the model, and
+tests/faults/trim_search_sign.patch fails the logic bench. The drawn cells' own figures are in
+doc/layout.rst, the crossing corners (run once outside CI) in doc/crossings.rst, and the mismatch
+sweeps in doc/mismatch.rst.
 
 ## Set-up and use
 
