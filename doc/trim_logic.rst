@@ -150,12 +150,23 @@ Search on the transistor loop
 reset cell and trim_en rising at 16 µs. A full-length search is 14,800 periods, about 15 hours of
 simulation at the 3.7 s a period that this run took.
 
-One run was made, on commit 00f8cf9 (50 CPU-minutes, 2,021,895 Newton iterations). The search ran
-to completion on transistors: busy rose at 17.2 µs and fell at 279.7 µs, cal then fell, and the
-code stayed at 27 with saturated low. The code is not a trimmed one. The deck had no input noise,
-so near zero output the loop made an isolated −1 pulse about every 60 periods, and one 64-period
-window then read either about +2 mV or about −48 mV whatever the code (+1.2 mV at code 32, +2.9 mV
-at 24, −50.4 mV at 28 in the third window and +1.6 mV at 28 in the seventh, read afterwards from
-the run's waveform). The deck's measure of the offset after trim failed on a vector name, so that
-figure was not printed. Both are corrected in the deck (the idle bench's seeded input noise, and
-the output difference as its own vector), and the run has not been repeated.
+The first run, on commit 00f8cf9 (50 CPU-minutes, 2,021,895 Newton iterations), ran the search to
+completion on transistors: busy rose at 17.2 µs and fell at 279.7 µs, cal then fell, and the code
+stayed at 27 with saturated low. The code was not a trimmed one. The deck had no input noise, so
+near zero output the loop made an isolated −1 pulse about every 60 periods, and one 64-period window
+then read either about +2 mV or about −48 mV whatever the code (+1.2 mV at code 32, +2.9 mV at 24,
+−50.4 mV at 28 in the third window and +1.6 mV at 28 in the seventh, read afterwards from the run's
+waveform). The deck's measure of the offset after trim failed on a vector name, so that figure was
+not printed.
+
+The deck now has the idle bench's seeded input noise (340 µV) and reads the output difference as
+its own vector. The second run, on commit 5c6fb93 (5,426 s of ngspice transient time with other
+runs sharing the machine, 2,032,008 Newton iterations, 423,638 accepted and 154,532 rejected time
+points), again ran the search to completion: busy and cal rose at 17.19 µs and fell at 279.69 µs,
+the code ended at 28 with saturated low, and the output's mean over the last 64 periods, with cal
+low and the input at zero, read +0.21 mV. The model's full search at tt in the clean-clone CI run
+of commit f7be92c (halves of 1,024 periods) ended at code 31 from an offset of +5.17 mV. With
+halves of 32 periods one bridge pulse more or less moves a window's reading by far more than a
+step of the DAC, so the short search on transistors shows that the power-on reset, the logic
+through d_cosim and the loop work together and that the search ends inside the range, and not the
+accuracy of the trim, which the trim bench takes from the model at every corner.
