@@ -243,10 +243,12 @@ its own offsets, DAC currents and capacitors.
 
 ### Cost
 
-The loop deck dominates the bench. At its slowest corner, ff_cold, it took 694,741 Newton
-iterations, 87,488 accepted and 28,752 rejected time points and 928 s of CPU time (ngspice's rusage,
-the counts of `.options acct`), against 544 s at tt. The block decks and the model's six runs take about 90 s of CPU together at
-each corner, 12 to 15 s of it the model.
+The loop deck dominates the bench. At its slowest corner, ff_cold, the 200-period deck took 442,635
+Newton iterations, 56,281 accepted and 18,453 rejected time points and 596 s of CPU time against
+285,019 iterations at tt (ngspice's rusage, the counts of `.options acct`; `signoff sim
+signoff/bordrive.toml model` on commit 24d2007). The 4 Ω part's deck took 420,176 iterations at
+ff_cold. The block decks and the model's six runs take about 90 s of CPU together at each corner,
+about 28 s of it the model.
 
 `make model-speed` runs the model and the transistor loop deck over the same 300 periods at tt and
 prints the CPU time of each per simulated millisecond. On commit c11d785, with other runs sharing
@@ -258,30 +260,33 @@ of 300 periods is shorter than the clock's resolution.
 
 Each ngspice run uses one thread. The whole-chip benches print their Newton iterations and accepted
 and rejected time points (ngspice's rusage, the counts that `.options acct` gives) at the end of
-their logs. The counts below are those of the CI run named above (commit 126bd86), at each bench's
-slowest corner, with the extracted ota1 and int1. The seconds are each run's elapsed time with eight
-runs sharing the eight cores.
+their logs. The counts below are those of the clean-clone CI run of commit f7be92c at each bench's
+slowest corner, with the extracted ota1 and int1, except the model bench's, which come from the
+runs on commit 24d2007 that cut its loop deck to 200 periods. The seconds are ngspice's transient
+analysis time in that run, with 14 to 18 runs sharing the eight cores, so they run two to three
+times a quiet machine's.
 
-| Bench | Run | Slowest corner | Newton iterations | Accepted / rejected points | Time at that corner, all runs |
+| Bench | Run | Slowest corner | Newton iterations (8 Ω / 4 Ω) | Accepted / rejected points (8 Ω) | Time at that corner; all runs of the 8 Ω part |
 |---|---|---|---|---|---|
-| loop | 300 periods, Gear, KLU | ff_cold | 694,741 (tt 438,443) | 87,488 / 28,752 | 916 s; 3,940 s over six runs |
-| model | block decks, the loop deck's 300 periods and six model runs | ff_cold | 694,741 (tt 438,443) | 87,488 / 28,752 | 928 s of CPU for its loop deck, in `signoff sim` outside the CI run |
-| idle | 220 periods, Gear, default solver | ff_cold | 473,138 (tt 291,673) | 56,587 / 17,430 | 874 s; 2,492 s over four |
-| trim_dac | DC and 80 clocked periods, 10 samples at tt and ss_cold | ff_cold | 365,110 | 32,242 / 6,632 | 247 s; 2,156 s over 24 |
-| sequence | 26 µs, one run a supply order, default solver | ff_cold, VDD first | 112,382 | 14,167 / 4,120 | 207 s; 851 s over eight |
-| trim_loop | 180 periods, one run a code | tt, code 0 | 233,069 | 39,452 / 13,217 | 327 s; 639 s over two |
-| gatedrive | both legs at once, Gear | tt | 275,707 | 134,016 / 463 | 135 s; 535 s over four |
-| supervisor | four cases of the partial chain | ff_cold, VDD drop | 59,228 | 8,086 / 2,103 | 43 s; 493 s over 20 |
-| ota1_cm, ota2_cm | 60 clocked periods | ff_cold | 142,902 and 139,585 | 16,237 / 2,300 | 95 and 91 s |
-| ota1_offset | 10 samples at tt | tt | 26,741 | 5,067 / 1,085 | 15 s; 134 s over ten |
-| int1_ratio (signoff/int1.toml) | 10 samples at each corner | tt | 23,885 | 8,132 / 1,177 | 3 s; 89 s over 40 |
-| int1 | input sweep | ss_cold | 46,608 | 15,788 / 279 | 21 s |
-| leg | one leg switched against the load each way | ff_cold | 10,092 | 2,514 / 604 | 4 s |
-| ota1, ota2, noise, bridge, divider, summer, strongarm, clockgen, bias, trim_start | AC, noise, DC and short transients | | | | about a second each |
+| loop | 300 periods, Gear, KLU | ff_cold | 697,121 / 670,719 (tt 442,551 / 485,734) | 88,081 / 29,122 | 2,735 s; 12,216 s over six runs |
+| model | block decks, the loop deck's 200 periods and six model runs | ff_cold | 442,635 / 420,176 (tt 285,019 / 308,927) | 56,281 / 18,453 | 643 s on a less loaded machine (commit 24d2007) |
+| idle | 220 periods, Gear, default solver | ff_cold | 470,962 / 482,303 (tt 292,385 / 343,674) | 56,561 / 17,301 | 2,548 s; 7,692 s over four |
+| sequence | 26 µs, one run a supply order, default solver | ff_cold, VDD first | 141,510 / 143,009 | 27,747 / 10,165 | 966 s; 6,624 s over eight |
+| trim_loop | 180 periods, one run a code (8 Ω only) | tt, code 0 | 236,714 | 40,144 / 13,421 | 936 s; 1,878 s over two |
+| gatedrive | both legs at once, Gear | ss_cold | 276,437 / 277,614 | 134,045 / 454 | 297 s; 1,228 s over four |
+| supervisor | four cases of the partial chain | ff_cold, VDD drop | 59,901 / 72,768 | 8,127 / 2,136 | 114 s; 1,029 s over 16 |
+| ota1_cm, ota2_cm | 60 clocked periods | ff_cold | 142,902 and 139,585 / 147,119 and 145,274 | 16,237 / 2,300 | 268 and 201 s |
+| int1 | input sweep | ff_cold | 47,959 / 49,078 | 16,026 / 363 | 51 s |
+| leg | one leg switched against the load each way | ff_cold | 10,236 / 10,494 | 2,518 / 615 | 11 s |
+| trim | block decks of one mismatch sample and the model's search, 44 runs a part | | | | 100 to 175 s a run |
+| ota1, ota2, noise, bridge, divider, summer, strongarm, clockgen, bias, trim_start, trim_dac | AC, noise, DC and short transients | | | | about a second to a few minutes each |
 
-The run took 28.9 minutes of wall time on this machine's 8 cores, and its ngspice runs 198 minutes in
-all, against the 2 hours that a 2-core machine allows. Both miss their aims of 30 minutes and 2
-hours, which signoff/pending records (run_time).
+The run took 112 minutes of wall time on this machine's 8 cores with both configurations signed
+off at once, while other simulations shared the machine for most of it. Its ngspice runs kept the
+cores busy for about 100 minutes, an estimated 10 CPU-hours, against aims of 30 minutes and 2 hours,
+which signoff/pending records (run_time). The loop, model, idle and sequence benches of the two
+parts take about three quarters of it. The 4 Ω configuration's rows double the cost of the 8 Ω
+part's, and the model bench's second loop run at each corner adds about half a loop bench.
 
 The loop and idle benches take about 1,460 and 1,330 Newton iterations a period at tt, with a
 quarter of the time points rejected, and device evaluation takes three quarters of the time. Within
