@@ -205,41 +205,55 @@ hand with the bench's parameter file, outside the bench).
 
 ### Figures
 
-Each corner below is one run of `signoff sim signoff/bordrive.toml model --corner CORNER`, with the
-extracted ota1 and int1. tt, ss_hot and ff_cold ran on commit 80a88d5 and ss_cold on 8ce152c, which
-changed only how the comparator staircase is read (it gives the same offsets at the other three
-corners). The transistor figure is the loop deck's own run inside the bench.
+Each corner below is one run of `signoff sim signoff/bordrive.toml model` and `signoff sim
+signoff/bordrive_4ohm.toml model` on commit 24d2007, with the extracted ota1 and int1, whose
+benches are those of the last CI run. The transistor figure is the loop deck's own run inside the
+bench.
 
-| Corner | thdn_pct | Mean output, model / transistor | agreement_signed_pct | psrr_db | Idle current, 4,000 periods / idle window | Switching share, 4,000 periods / idle window |
+| Part, corner | thdn_pct | Mean output, model / transistor | agreement_signed_pct | psrr_db | Idle current, 4,000 periods / idle window | Switching share, 4,000 periods / idle window |
 |---|---|---|---|---|---|---|
-| tt | 0.0715% | 1.4996 / 1.5052 V | −0.37% | 91.1 dB | 1.597 / 1.536 mA | 12.75 / 13.33% |
-| ss_hot | 0.0669% | 1.5164 / 1.5238 V | −0.49% | 92.3 dB | 1.301 / 1.364 mA | 11.45 / 10.00% |
-| ss_cold | 0.0764% | 1.5121 / 1.5221 V | −0.66% | 91.3 dB | 1.352 / 1.327 mA | 12.30 / 13.33% |
-| ff_cold | 0.0940% | 1.4862 / 1.4899 V | −0.25% | 93.5 dB | 1.740 / 1.681 mA | 13.55 / 14.17% |
+| 8 Ω, tt | 0.0848% | 1.4999 / 1.5037 V | −0.25% | 91.1 dB | 1.546 / 1.441 mA | 12.05 / 11.67% |
+| 8 Ω, ss_hot | 0.0629% | 1.5171 / 1.5256 V | −0.55% | 91.3 dB | 1.324 / 1.266 mA | 11.38 / 10.00% |
+| 8 Ω, ss_cold | 0.0706% | 1.5137 / 1.5222 V | −0.56% | 91.2 dB | 1.319 / 1.290 mA | 11.75 / 11.67% |
+| 8 Ω, ff_cold | 0.0976% | 1.4870 / 1.4900 V | −0.20% | 89.3 dB | 1.754 / 1.462 mA | 14.10 / 10.00% |
+| 4 Ω, tt | 0.1722% | 1.4999 / 1.5052 V | −0.35% | 90.3 dB | 1.347 / 1.166 mA | 12.55 / 10.00% |
+| 4 Ω, ss_hot | 0.1891% | 1.5156 / 1.5247 V | −0.59% | 95.1 dB | 1.224 / 1.159 mA | 11.60 / 10.83% |
+| 4 Ω, ss_cold | 0.1761% | 1.5122 / 1.5191 V | −0.45% | 91.4 dB | 1.236 / 1.049 mA | 12.25 / 11.67% |
+| 4 Ω, ff_cold | 0.1734% | 1.4828 / 1.4887 V | −0.39% | 92.8 dB | 1.495 / 1.414 mA | 14.35 / 12.50% |
 
-THD+N is met at every corner, with the least margin at ff_cold, where VDDH = 3.6 V makes the
-largest step. The second integrator samples y1 in p1, before int1's update in p2, so it integrates
-one period late. Leaving the tap filter aside, with a1 = 0.55 and a2 = 0.15 (in feedback steps) that
-puts the noise transfer function's poles at |z| = 0.77, where a second integrator that took the new
-y1 would have them at 0.67. In the tt spectrum the quantization noise between 15 and 20 kHz makes up
-most of the THD+N. PSRR sits at the run's noise floor: a run with
-no ripple reads 2.4 µV at 217 Hz against 2.8 µV with it, so 91 dB is a lower bound. The model takes its VDD
-draw from the loop deck at 0.5 V input (0.284 mA at tt), not from an idle run. Its idle current of
-1.60 mA at tt is above the transistor idle deck's 1.45 mA (CI run on 126bd86), and the difference
-is not traced yet.
+THD+N of the 8 Ω part is met at every corner, with the least margin at ff_cold, where VDDH = 3.6 V
+makes the largest step; the 4 Ω part misses it (doc/variant_4ohm.rst). The figure moves by about a
+tenth between runs whose block figures differ in the fourth digit: with the same comparator
+offsets, an edge delay 1 ps shorter took tt from 0.0934% (clean-clone CI run of commit f7be92c) to
+0.0848%, because the quantization noise near the band edge comes in sparse tones. The second
+integrator samples y1 in p1, before int1's update in p2, so it integrates one period late. Leaving
+the tap filter aside, with a1 = 0.55 and a2 = 0.15 (in feedback steps) that puts the noise transfer
+function's poles at |z| = 0.77, where a second integrator that took the new y1 would have them at
+0.67. In the tt spectrum the quantization noise between 15 and 20 kHz makes up most of the THD+N.
+PSRR sits at the run's noise floor: a run with no ripple reads 2.4 µV at 217 Hz against 2.8 µV with
+it, so about 90 dB is a lower bound. The model takes its VDD draw from the loop deck at 0.5 V input
+(0.284 mA at tt), not from an idle run. Its idle current of 1.55 mA at tt is above the transistor
+idle deck's 1.45 mA (clean-clone CI run of commit f7be92c), and the difference is not traced yet.
+At ff_cold the idle window of the 8 Ω model reads 0.29 mA below its own long run, which
+signoff/pending records (model_idle_window_current).
 
 The block figures of the same runs, as the model takes them:
 
-| Corner | OTA1 / OTA2 gain | Path resistance | Edge delay / dead time | Tap tau | Cfb |
-|---|---|---|---|---|---|
-| tt | 71.4 / 61.1 dB | 0.984 Ω | 2.51 / 5.17 ns | 175.0 ns | 2.087 pF |
-| ss_hot | 70.7 / 60.8 dB | 1.484 Ω | 4.09 / 7.16 ns | 226.6 ns | 2.344 pF |
-| ss_cold | 71.8 / 61.8 dB | 1.016 Ω | 3.76 / 5.46 ns | 216.5 ns | 2.344 pF |
-| ff_cold | 71.4 / 60.5 dB | 0.712 Ω | 1.87 / 3.90 ns | 131.0 ns | 1.846 pF |
+| Part, corner | OTA1 / OTA2 gain | Path resistance | Edge delay / dead time | Tap tau | Cfb | Comparator offsets P / N |
+|---|---|---|---|---|---|---|
+| 8 Ω, tt | 71.4 / 61.1 dB | 0.984 Ω | 2.51 / 5.17 ns | 175.0 ns | 2.087 pF | −1 / −1 mV |
+| 8 Ω, ss_hot | 70.7 / 60.8 dB | 1.484 Ω | 4.10 / 6.98 ns | 226.6 ns | 2.343 pF | −1 / −1 mV |
+| 8 Ω, ss_cold | 71.8 / 61.8 dB | 1.016 Ω | 3.76 / 5.26 ns | 216.5 ns | 2.343 pF | −1 / −1 mV |
+| 8 Ω, ff_cold | 71.4 / 60.5 dB | 0.712 Ω | 1.87 / 3.98 ns | 131.0 ns | 1.846 pF | +1 / +1 mV |
+| 4 Ω, tt | 71.4 / 61.1 dB | 0.397 Ω | 2.12 / 8.32 ns | 175.0 ns | 2.087 pF | −1 / −1 mV |
+| 4 Ω, ss_hot | 70.7 / 60.8 dB | 0.515 Ω | 2.88 / 10.96 ns | 226.6 ns | 2.343 pF | −1 / −1 mV |
+| 4 Ω, ss_cold | 71.8 / 61.8 dB | 0.356 Ω | 2.60 / 7.83 ns | 216.5 ns | 2.343 pF | −1 / −1 mV |
+| 4 Ω, ff_cold | 71.4 / 60.5 dB | 0.299 Ω | 1.63 / 6.24 ns | 131.0 ns | 1.846 pF | +1 / +1 mV |
 
-The OTA and comparator offsets read zero to within the decks' resolution at every corner (under
-1 µV and ±0.25 mV), as they must without mismatch. A run with mismatch samples gives each sample
-its own offsets, DAC currents and capacitors.
+The OTA offsets read under 1 µV at every corner, as they must without mismatch. The comparators'
+read ±1 mV, half a step of the 2 mV staircase: the boundary between the last low and the first high
+decision falls on either side of zero as the deck's time steps fall. A run with mismatch samples
+gives each sample its own offsets, DAC currents and capacitors.
 
 ### Cost
 
