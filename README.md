@@ -224,7 +224,7 @@ bench.
 THD+N of the 8 Ω part is met at every corner, with the least margin at ff_cold, where VDDH = 3.6 V
 makes the largest step; the 4 Ω part misses it (doc/variant_4ohm.rst). The figure moves by about a
 tenth between runs whose block figures differ in the fourth digit: with the same comparator
-offsets, an edge delay 1 ps shorter took tt from 0.0934% (clean-clone CI run of commit f7be92c) to
+offsets, an edge delay and a dead time about 1 ps shorter took tt from 0.0934% (clean-clone CI run of commit f7be92c) to
 0.0848%, because the quantization noise near the band edge comes in sparse tones. The second
 integrator samples y1 in p1, before int1's update in p2, so it integrates one period late. Leaving
 the tap filter aside, with a1 = 0.55 and a2 = 0.15 (in feedback steps) that puts the noise transfer
