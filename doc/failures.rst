@@ -600,10 +600,11 @@ source each gave a clean staircase in sample 4 (thresholds −7 mV for P and −
 −8 and −18 mV at VDDH 2.7 V); reltol 3e-4 cost the least (48 s against 39 s a run) and also
 cleaned sample 6. The comparator deck of the model and trim benches now runs at reltol 3e-4. In
 the nominal decks of the 8 ohm part this moved the comparators' offsets from +1 to −1 mV at ss_hot
-and ss_cold and from −1 to +1 mV at ff_cold (half a step of the staircase either way), and the
-model's THD+N at those corners from 0.069%, 0.066% and 0.094% to 0.063%, 0.071% and 0.098%
-(clean-clone CI run of commit f7be92c against ``signoff sim signoff/bordrive.toml model`` on
-commit 24d2007).
+and ss_cold and from −1 to +1 mV at ff_cold (half a step of the staircase either way). Between the
+clean-clone CI run of commit f7be92c and ``signoff sim signoff/bordrive.toml model`` on commit
+24d2007, which also differ in the model bench's loop deck and by about 1 ps in the timing deck's
+figures, the model's THD+N at those corners went from 0.069%, 0.066% and 0.094% to 0.063%, 0.071%
+and 0.098%.
 
 High-side gate above VDDH with the 30-unit leg
 ----------------------------------------------
