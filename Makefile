@@ -6,7 +6,7 @@ CORNERS := $(shell python3 tools/config_names.py corner)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all deps layout layout-plots cosim logic-loop test unit signoff sim plots clean crossings mismatch offsets efficiency model-speed datasheet loop-variants
+.PHONY: all deps layout layout-plots cosim logic-loop test unit signoff sim plots clean crossings mismatch offsets efficiency model-speed datasheet loop-variants idle-windows
 
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -111,6 +111,12 @@ VARIANT_RUN ?= build/sim/model4-tt/spec/model/tt
 loop-variants: deps
 	test -f $(VARIANT_RUN)/model_params.txt || signoff sim signoff/bordrive_4ohm.toml model --corner tt --out build/sim/model4-tt
 	$(PYTHON) tools/loop_variants.py $(VARIANT_RUN) 4.5 doc/loop_variants_4ohm_tt.rst
+
+# Idle deck windows on the model (doc/idle_window.rst): each window's supply current less the
+# model's long run, both parts at the four corners. IDLE_RUNS: NAME=RUN:VDDH for each model bench run.
+IDLE_RUNS ?= 8ohm_tt=build/sim/model-tt/spec/model/tt:3.3
+idle-windows: deps
+	$(PYTHON) tools/idle_windows.py doc/idle_windows_table.rst "$(IDLE_LABEL)" $(IDLE_RUNS)
 
 # CPU time of the model and of the transistor loop over the same 300 periods at tt (not a test)
 model-speed: all
