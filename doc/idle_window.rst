@@ -12,7 +12,9 @@ their difference to 0.2 mA and 5 points.
 At ff_cold the 8 Ω part's window reads 0.29 mA below the model's long run, which signoff/pending
 records. tools/idle_windows.py (``make idle-windows``) runs the model's idle deck with longer
 settling and longer segments for the block figures of the model bench runs on commit 24d2007, both
-parts at the four corners, and gives each window's supply current less the long run's:
+parts at the four corners, and gives each window's supply current less the long run's. The table
+was made with ``make idle-windows IDLE_LABEL="..." IDLE_RUNS="8ohm_tt=RUN:3.3 ..."``, one
+NAME=RUN:VDDH for each of the eight model bench folders:
 
 .. include:: idle_windows_table.rst
 
