@@ -235,7 +235,7 @@ it, so about 90 dB is a lower bound. The model takes its VDD draw from the loop 
 (0.284 mA at tt), not from an idle run. Its idle current of 1.55 mA at tt is above the transistor
 idle deck's 1.45 mA (clean-clone CI run of commit f7be92c), and the difference is not traced yet.
 At ff_cold the idle window of the 8 Ω model reads 0.29 mA below its own long run, which
-signoff/pending records (model_idle_window_current).
+signoff/pending records (model_idle_window_current); doc/idle_window.rst tries longer windows on the model.
 
 The block figures of the same runs, as the model takes them:
 
