@@ -377,3 +377,13 @@ configuration. The changes they record have not had the independent review of th
        the zero-input loop leaves the zero state two to three times as often, which idle_state
        bounds (doc/variant_4ohm.rst). A higher-order loop or a noise-transfer zero is not built.
      - thd_n of bordrive_4ohm (pending)
+   * - DR35
+     - The idle deck's four starts of 40 periods stand for the long run within 0.11 mA at tt, but
+       at ff_cold the 8 Ω model's window reads 0.29 mA below its own 4,000 periods, and in the
+       4 Ω model at ff_cold the gap read 0.05 or 0.30 mA as the comparators' offsets moved by
+       2 mV.
+     - C
+     - Not fixed. On the model, segments of 60 periods keep every corner of both parts within
+       0.15 mA (doc/idle_window.rst), at a third more idle-deck time; the transistor deck with
+       them has not been run.
+     - model_idle_window_current (pending)
