@@ -382,7 +382,7 @@ configuration. The changes they record have not had the independent review of th
        at ff_cold the 8 Ω model's window reads 0.29 mA below its own 4,000 periods, and in the
        4 Ω model at ff_cold the gap read 0.05 or 0.30 mA as the comparators' offsets moved by
        2 mV.
-     - C
+     - M
      - Not fixed. On the model, segments of 60 periods keep every corner of both parts within
        0.15 mA (doc/idle_window.rst), at a third more idle-deck time; the transistor deck with
        them has not been run.
