@@ -99,7 +99,9 @@ block's shortest bench at the corners the specification's ranges allow beyond th
 `make offsets` the comparator threshold shifts over ten samples, `make efficiency` the loop at tt
 with DC inputs from 0.05 V to 0.5 V (doc/efficiency_tt.csv), and `make logic-loop` the synthesised
 trim logic on the transistor loop (doc/trim_logic.rst). `make datasheet` draws the datasheet's
-curves from the model, and `make model-speed` compares the model's speed with the transistor loop's.
+curves from the model, `make model-speed` compares the model's speed with the transistor loop's,
+`make loop-variants` tries loop coefficients of the 4 Ω part on the model (doc/variant_4ohm.rst),
+and `make idle-windows` tries longer idle deck windows on the model (doc/idle_window.rst).
 
 The trim bench (model/trim_bench.py, bench `trim`) runs, for each mismatch sample at each corner,
 the model bench's block decks with that sample's mismatch (all but the 40-period timing deck, since
