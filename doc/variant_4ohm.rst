@@ -73,7 +73,8 @@ signoff/pending under bordrive_4ohm.
 THD+N of the 4 Ω part
 ---------------------
 
-The model reads 0.16% to 0.21% THD+N at 1 kHz and 100 mW over the corners against 0.1%. 100 mW in
+The model reads 0.172% to 0.189% THD+N at 1 kHz and 100 mW over the corners against 0.1%
+(clean-clone CI run of commit 394df86). 100 mW in
 4 Ω is 0.63 V rms against 0.89 V rms in 8 Ω, while the quantizer's step at the output is VDDH,
 4.5 V against 3.3 V, so the shaped quantization noise takes about 1.9 times the share that it
 takes in the 8 Ω part. At tt the model's record splits into 0.012% of third harmonic (−78.5 dBc)

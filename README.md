@@ -23,46 +23,49 @@ clk ─[clockgen: strobe, p1, p1d, p2, p2d, p1dh, p2dh]     ibias ─[bias: mirr
 
 ## Results
 
-The transistor figures come from one run: `bash .ci/run` with an empty HOME and CI=true in a fresh
-clone of commit f7be92c, with shared/ copied beside it read-only. The model's rows come from
-`signoff sim signoff/bordrive.toml model` and `signoff sim signoff/bordrive_4ohm.toml model` at the
-four corners on commit 24d2007, after the model bench's loop deck was cut to 200 periods and its
-comparator deck tightened (doc/failures.rst); the 4 Ω gate driver's high-side clamp also changed
-after f7be92c, so the 4 Ω transistor rows of doc/results_4ohm.rst predate it. They are transistor-level ngspice
+The figures come from one run: `bash .ci/run` with an empty HOME and CI=true in a fresh clone of
+commit 394df86, with shared/ copied beside it read-only. They are transistor-level ngspice
 simulations with junction areas, except the rows of the model, the trim search, the logic and its
 flow, which say so. ota1 and int1 are drawn, and every whole-chip and first-integrator bench
 simulates their extracted netlists with wiring capacitance; the other blocks are schematics.
 doc/results_8ohm.rst and doc/results_4ohm.rst list every row of signoff/bordrive.toml and
 signoff/bordrive_4ohm.toml with its typical, least and greatest figure and where each was seen,
-written by tools/datasheet_results.py from that run's values. The run's verdicts were SIGNOFF FAIL
-for both configurations, since the pending list did not yet name the rows it missed (the model's
-idle window at ff_cold, the 4 Ω trim bench's comparator deck at ss_hot, the 4 Ω gate overshoot), and
-SIGNOFF PASS for signoff/ota1.toml and signoff/int1.toml. Every row missed now stands in
-signoff/pending with its reason, or has been mended.
+written by tools/datasheet_results.py from that run's values. The run's verdict for
+signoff/bordrive.toml was SIGNOFF OPEN, with every miss on signoff/pending, and SIGNOFF PASS for
+signoff/ota1.toml and signoff/int1.toml. signoff/bordrive_4ohm.toml read SIGNOFF FAIL: besides
+its pending THD+N, its trim bench stopped in one of 40 samples (tt sample 10), where the comparator
+deck wrote repeated time points, which signoff/pending now lists.
 
 The main rows of the 8 Ω part:
 
 | Row | Limit | tt | Least and greatest over the corners | From |
 |---|---|---|---|---|
-| vout_dc, mean output at 0.5 V input | 1.455 to 1.545 V | 1.5049 V | 1.4894 V (ff_cold) to 1.5248 V (ss_hot) | extracted first integrator |
-| efficiency | at least 75% | 88.4% | 85.1% (ss_hot) to 92.7% (ff_cold) | same |
+| vout_dc, mean output at 0.5 V input | 1.455 to 1.545 V | 1.5036 V | 1.4893 V (ff_cold) to 1.5238 V (ss_hot) | extracted first integrator |
+| efficiency | at least 75% | 91.0% | 84.9% (ss_hot) to 91.3% (ff_cold) | same |
 | no_overlap, least gap | at least 0.5 ns | 1.90 ns | 0.96 ns (ff_cold) | same |
-| startup, settling after 90% supplies | at most 50 µs | 5.27 µs | 5.66 µs (ff_cold) | same |
-| idle_current | at most 2 mA | 1.45 mA | tt only | same |
-| idle_state, switching share at zero input | at most 25% | 12.5% | 10.0% (ss_hot) to 13.3% (ff_cold) | same |
+| startup, settling after 90% supplies | at most 50 µs | 5.27 µs | 5.66 µs (ss_hot) | same |
+| idle_current | at most 2 mA | 1.54 mA | tt only | same |
+| idle_state, switching share at zero input | at most 25% | 11.7% | 10.0% (ss_hot) to 11.7% (tt) | same |
 | ota1_pm, ota2_pm | at least 60° | 84.8°, 85.9° | 81.5° (ff_cold) | extracted ota1 |
 | bridge_ron at 187.5 mA | at most 2.5 Ω | | 1.48 Ω (ss_hot) | schematic |
 | trim_span_pos, trim_span_neg | at least ±120 mV | 174.6, −169.1 mV | 135.6, −131.4 mV (ss_cold) | schematic |
 | noise (stretch), estimate from .noise | at most 100 µVrms | 115.0 µVrms | 122.7 µVrms (ss_hot), missed, gates nothing | extracted first integrator |
-| thd_n, 1 kHz at 100 mW | at most 0.1% | 0.0848% | 0.0629% (ss_hot) to 0.0976% (ff_cold) | model, commit 24d2007 |
-| model_agreement | at most 2% | 0.25% | 0.20% (ff_cold) to 0.56% (ss_cold) | model against the bench's own loop run, 24d2007 |
-| psrr (stretch), 217 Hz | at least 60 dB | 91.1 dB | 89.3 dB (ff_cold) | model, 24d2007, a bound set by the run's noise floor |
-| offset_trimmed, 10 samples | within ±5 mV | −1.80 to +2.59 mV | −2.47 to +2.85 mV (ff_cold) | model with mismatch block decks, f7be92c |
+| thd_n, 1 kHz at 100 mW | at most 0.1% | 0.0848% | 0.0629% (ss_hot) to 0.0976% (ff_cold) | model |
+| model_agreement | at most 2% | 0.25% | 0.20% (ff_cold) to 0.56% (ss_cold) | model against the bench's own loop run |
+| psrr (stretch), 217 Hz | at least 60 dB | 91.1 dB | 89.3 dB (ff_cold) | model, a bound set by the run's noise floor |
+| offset_trimmed, 10 samples | within ±5 mV | −1.80 to +2.54 mV | −2.50 to +2.83 mV (ff_cold) | model with mismatch block decks |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL and synthesised gates in Icarus |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, 0.867 ns, 0.103 ns | | routed trim logic (OpenROAD) |
 
-The 4 Ω variant (doc/variant_4ohm.rst) meets the same rows at its corners except THD+N, which
-the model reads at 0.172% to 0.189% against 0.1% (commit 24d2007); three kinds of loop change tried on the model are recorded
+The 8 Ω netlists differ from those of the run before, of commit f7be92c, only in the gate driver's
+clamp widths being written as expressions of clamp_scale = 1, yet the figures that follow the
+bridge's pattern of states moved: efficiency at tt from 88.4% to 91.0%, idle_current from 1.45 to
+1.54 mA, idle_state at ff_cold from 13.3% to 11.7%. The runs differ only numerically, which is the
+spread to read into such figures.
+
+The 4 Ω variant (doc/variant_4ohm.rst) meets the same rows at its corners except one trim sample
+(above) and THD+N, which
+the model reads at 0.172% to 0.189% against 0.1%; three kinds of loop change tried on the model are recorded
 there, and the row stands in signoff/pending.
 
 The planted faults were caught: tests/faults/gatedrive_no_hold.patch fails supply_loss_current, the
@@ -298,7 +301,9 @@ times a quiet machine's.
 | ota1, ota2, noise, bridge, divider, summer, strongarm, clockgen, bias, trim_start, trim_dac | AC, noise, DC and short transients | | | | about a second to a few minutes each |
 
 The run took 112 minutes of wall time on this machine's 8 cores with both configurations signed
-off at once, while other simulations shared the machine for most of it. Its ngspice runs kept the
+off at once, while other simulations shared the machine for most of it. The last clean-clone run,
+of commit 394df86 with the model bench's 200-period loop deck, on a machine otherwise idle but for
+a few seconds of model runs, took 113 minutes. Its ngspice runs kept the
 cores busy for about 100 minutes, an estimated 10 CPU-hours, against aims of 30 minutes and 2 hours,
 which signoff/pending records (run_time). The loop, model, idle and sequence benches of the two
 parts take about three quarters of it. The 4 Ω configuration's rows double the cost of the 8 Ω
