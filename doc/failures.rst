@@ -627,3 +627,12 @@ sweeps/efficiency.toml, the configuration of ``make efficiency``, named no load 
 speaker resistance and the bridge leg moved into the configurations' load files, so its loop deck
 had neither speaker_ohm nor a bridge_leg subcircuit (found on reading the file; the sweep was not
 run in that state). The sweep now includes the 8 ohm load file.
+
+Repeated time points in the comparator deck
+-------------------------------------------
+
+In the clean-clone CI run of commit 394df86 the 4 ohm trim bench stopped at tt sample 10: the
+comparator staircase deck, now at reltol 3e-4, took steps so short near its end (about 3.33985 µs
+before its 3.3984 µs stop) that wrdata wrote four time points equal to ten digits, and the measure
+refuses a time that does not increase. Not mended yet: the deck's printed precision or a last strobe
+farther from the stop are the candidates, and signoff/pending lists the sample.
