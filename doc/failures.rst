@@ -632,7 +632,7 @@ Repeated time points in the comparator deck
 -------------------------------------------
 
 In the clean-clone CI run of commit 394df86 the 4 ohm trim bench stopped at tt sample 10: the
-comparator staircase deck, now at reltol 3e-4, took steps so short near its end (about 3.33985 µs
-before its 3.3984 µs stop) that wrdata wrote four time points equal to ten digits, and the measure
+comparator staircase deck, now at reltol 3e-4, took steps so short near its end (at 33.399 µs of
+its 33.984 µs) that wrdata wrote four time points equal to ten digits, and the measure
 refuses a time that does not increase. Not mended yet: the deck's printed precision or a last strobe
 farther from the stop are the candidates, and signoff/pending lists the sample.
