@@ -2,7 +2,7 @@ bordrive loop: 0.5 V DC input, supplies ramped from zero, clock from 10 us, 300 
 .include harness.inc
 * The clock arrives about 5 us after both supplies are up, once the VDD-absent hold has let go, so
 * the start is also a restart from a clock absent since power-up.
-.param vin=0.5 clock_start={26*period}
+.param vin=0.5 clock_start={26*period} periods=300
 
 * 0.5 V differential DC input through 1 kohm on each side
 vinp input_p 0 {vcm+vin/2}
@@ -22,7 +22,7 @@ rt5 trim5 vdd 10k
 * KLU is about 1.4 times faster here than the default solver. Gear integration, because the
 * trapezoidal rule rings through the comparators' regeneration and scrambles their decisions.
 .options klu method=gear
-.tran 1n {300*period} 0 10n
+.tran 1n {periods*period} 0 10n
 .save v(outp) v(outn) v(speaker) i(vspeaker) v(vdd) v(vddh) v(vdd_source) v(vddh_source) i(vvdd) i(vvddh) v(clk) v(xdut.strobe)
 + v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)
 

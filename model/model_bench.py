@@ -519,7 +519,7 @@ end
 # the clock arrives at period 26, and the triangular mean over the last 128 periods of the loop
 # bench's run at tt in the clean-clone CI run of commit 126bd86 moved by 0.1% between windows ending
 # at 200 and at 300 periods (1.5039 V and 1.5052 V), against the 2% of model_agreement.
-LOOP_TRAN = ".tran 1n {300*period} 0 10n"
+LOOP_TRAN = ".tran 1n {periods*period} 0 10n"
 LOOP_PERIODS = 200
 
 
