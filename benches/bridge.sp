@@ -1,5 +1,6 @@
 bordrive bridge path resistance at full load current
-.include ../cells/bridge_unit.spice
+.include ../cells/bridge_leg.spice
+.include ../cells/bridge_leg_4ohm.spice
 .param vdd=1.8
 .param vddh=3.3
 
@@ -13,8 +14,8 @@ rhs_a gate_high_a 0 100
 rls_a ls_a 0 100
 rhs_b gate_high hs_b 100
 rls_b gate_high ls_b 100
-xleg_a gate_high_a ls_a outp vddh 0 bridge_leg
-xleg_b hs_b ls_b outn vddh 0 bridge_leg
+xleg_a gate_high_a ls_a outp vddh 0 part_leg
+xleg_b hs_b ls_b outn vddh 0 part_leg
 
 * load, with the bench sink setting the current of 1.5 V in the speaker (280 mW in 8 ohm)
 .param load_current={1.5/speaker_ohm}

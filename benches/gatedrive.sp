@@ -1,6 +1,9 @@
 bordrive gate drivers on the bridge, hard and soft edges with load current each way
+.include ../cells/clockwatch.spice
 .include ../cells/gatedrive.spice
-.include ../cells/bridge_unit.spice
+.include ../cells/gatedrive_4ohm.spice
+.include ../cells/bridge_leg.spice
+.include ../cells/bridge_leg_4ohm.spice
 .include ../cells/divider.spice
 .param vdd=1.8
 .param vddh=3.3
@@ -48,16 +51,17 @@ xlatch_bp in_b pattern_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * running 2.56 MHz clock for the clock-loss hold
 vclk clks 0 pulse(0 {vdd} 0.2u 1n 1n 194.3n 390.6n)
 rclk clks clk 200
+xwatch clk run vdd 0 clockwatch
 
 * drivers and legs, with ammeters in the leg supplies
-xgate_a in_a in_b clk hs_a ls_a outp vdd vddh 0 gatedrive
-xgate_b in_b in_a clk hs_b ls_b outn vdd vddh 0 gatedrive
+xgate_a in_a in_b run hs_a ls_a outp vdd vddh 0 part_gatedrive
+xgate_b in_b in_a run hs_b ls_b outn vdd vddh 0 part_gatedrive
 vtop_a vddh top_a 0
 vbottom_a bottom_a 0 0
 vtop_b vddh top_b 0
 vbottom_b bottom_b 0 0
-xleg_a hs_a ls_a outp top_a bottom_a bridge_leg
-xleg_b hs_b ls_b outn top_b bottom_b bridge_leg
+xleg_a hs_a ls_a outp top_a bottom_a part_leg
+xleg_b hs_b ls_b outn top_b bottom_b part_leg
 
 * load and feedback divider
 rload outp load_mid {speaker_ohm}

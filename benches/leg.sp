@@ -1,6 +1,9 @@
 bordrive one bridge leg switched against the speaker current each way
+.include ../cells/clockwatch.spice
 .include ../cells/gatedrive.spice
-.include ../cells/bridge_unit.spice
+.include ../cells/gatedrive_4ohm.spice
+.include ../cells/bridge_leg.spice
+.include ../cells/bridge_leg_4ohm.spice
 .param vdd=1.8
 .param vddh=3.3
 
@@ -26,6 +29,7 @@ rsupply_down supply_h vddh_down 0.05
 * running 2.56 MHz clock for the clock-loss hold
 vclk clks 0 pulse(0 {vdd} 0.2u 1n 1n 194.3n 390.6n)
 rclk clks clk 200
+xwatch clk run vdd 0 clockwatch
 
 * latch outputs through kit inverters, so the patterns are inverted
 vpattern_up pattern_up 0 pwl(0 {vdd} {turn_off} {vdd} {turn_off+1n} 0 {turn_back} 0 {turn_back+1n} {vdd})
@@ -37,10 +41,10 @@ xlatch_downn in_down pattern_down 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xlatch_downp in_down pattern_down vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * one driver and leg a case, partner input low
-xgate_up in_up 0 clk hs_up ls_up out_up vdd vddh_up 0 gatedrive
-xleg_up hs_up ls_up out_up vddh_up 0 bridge_leg
-xgate_down in_down 0 clk hs_down ls_down out_down vdd vddh_down 0 gatedrive
-xleg_down hs_down ls_down out_down vddh_down 0 bridge_leg
+xgate_up in_up 0 run hs_up ls_up out_up vdd vddh_up 0 part_gatedrive
+xleg_up hs_up ls_up out_up vddh_up 0 part_leg
+xgate_down in_down 0 run hs_down ls_down out_down vdd vddh_down 0 part_gatedrive
+xleg_down hs_down ls_down out_down vddh_down 0 part_leg
 
 * speakers
 * The up case's far end steps to VDDH at build_start, while its leg is low and the current is 0.

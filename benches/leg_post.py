@@ -38,6 +38,13 @@ def first_after(times, start, what):
     return later[0]
 
 
+def oxide_stress(gate, source, drain):
+    """Largest |Vgs| and |Vgd| of one device over the run, in V."""
+    if not (len(gate) == len(source) == len(drain)) or not len(gate):
+        raise MeasureError("gate, source and drain waveforms differ in length or are empty")
+    return float(np.max(np.abs(gate - source))), float(np.max(np.abs(gate - drain)))
+
+
 def case_figures(d, suffix, hard_rising, up):
     t = d["time"]
     vdd = d["v(vdd)"]
@@ -69,9 +76,17 @@ def case_figures(d, suffix, hard_rising, up):
     if not np.isfinite(gap):
         raise MeasureError(f"no device of the {suffix} case turns on after its partner")
 
+    # the gate oxide of each device, from the supply ramp on
+    pfet_vgs, pfet_vgd = oxide_stress(hs, vddh, node)
+    nfet_vgs, nfet_vgd = oxide_stress(ls, np.zeros_like(ls), node)
+
     after = t >= up
     load = abs(float(np.interp(edges[0][0], t, d[f"i(lspeaker_{suffix})"])))
     return {
+        "pfet_vgs_v": pfet_vgs,
+        "pfet_vgd_v": pfet_vgd,
+        "nfet_vgs_v": nfet_vgs,
+        "nfet_vgd_v": nfet_vgd,
         "load_ma": 1e3 * load,
         "slew_v_ns": 1e-9 * max(slews),
         "hs_above_vddh_v": float(np.max((hs - vddh)[after])),
@@ -114,10 +129,12 @@ def figures(folder):
             values[f"{name}_{figure}"] = value
 
     # worst over the cases
-    worst = {"slew_v_ns": max, "hs_above_vddh_v": max, "ls_below_vss_v": max, "gate_overshoot_v": max,
+    worst = {"pfet_vgs_v": max, "pfet_vgd_v": max, "nfet_vgs_v": max, "nfet_vgd_v": max, "slew_v_ns": max, "hs_above_vddh_v": max, "ls_below_vss_v": max, "gate_overshoot_v": max,
              "dead_ns": min, "delay_ns": max, "load_ma": min}
     for figure, pick in worst.items():
         values[figure] = pick(case[figure] for case in cases.values())
+    values["gate_vgs_v"] = max(values["pfet_vgs_v"], values["nfet_vgs_v"])
+    values["gate_vgd_v"] = max(values["pfet_vgd_v"], values["nfet_vgd_v"])
     values.update(run_counts(os.path.join(folder, "run.log")))
     return values
 

@@ -1,12 +1,14 @@
-* bordrive load: 8 ohm speaker and the bridge leg of 15 units
+* bordrive load: 8 ohm speaker, and the part's own cells for the shared testbenches
 .param speaker_ohm=8
-.include ../cells/bridge_leg.spice
 
-* gate driver's partner-sense length, in um
-.param sense_length=2
+* top cell that benches/harness.inc places, 0 for bordrive
+.param part_4ohm=0
 
-* width of the gate driver's weak and replica turn-off devices, as drawn
-.param turn_off_scale=1
+* gate driver and bridge leg of the block testbenches
+.subckt part_gatedrive in other run hs_gate ls_gate out vdd vddh vss
+xpart in other run hs_gate ls_gate out vdd vddh vss gatedrive
+.ends part_gatedrive
 
-* gate driver high-side clamp, against the one of the 15-unit leg
-.param clamp_scale=1
+.subckt part_leg hs_gate ls_gate out vddh vss
+xpart hs_gate ls_gate out vddh vss bridge_leg
+.ends part_leg

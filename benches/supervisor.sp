@@ -1,8 +1,11 @@
 bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up, clock absent
 .include ../cells/clockgen.spice
 .include ../cells/strongarm.spice
+.include ../cells/clockwatch.spice
 .include ../cells/gatedrive.spice
-.include ../cells/bridge_unit.spice
+.include ../cells/gatedrive_4ohm.spice
+.include ../cells/bridge_leg.spice
+.include ../cells/bridge_leg_4ohm.spice
 .include ../cells/divider.spice
 
 .param vddh=3.3
@@ -63,18 +66,19 @@ cqn qn 0 20f
 cqpb qpb 0 100f
 cqn_extra qn 0 100f
 
-* drivers, legs, divider and speaker
-xdrivea qp qn clk hsa lsa outp vdd vddh 0 gatedrive
-xdriveb qn qp clk hsb lsb outn vdd vddh 0 gatedrive
-xlega hsa lsa outp vddh 0 bridge_leg
-xlegb hsb lsb outn vddh 0 bridge_leg
+* clock-loss detector, drivers, legs, divider and speaker
+xwatch clk run vdd 0 clockwatch
+xdrivea qp qn run hsa lsa outp vdd vddh 0 part_gatedrive
+xdriveb qn qp run hsb lsb outn vdd vddh 0 part_gatedrive
+xlega hsa lsa outp vddh 0 part_leg
+xlegb hsb lsb outn vddh 0 part_leg
 xdiv outp outn fbp fbn 0 divider
 rload outp load_mid {speaker_ohm}
 lload load_mid outn 20u
 
 .options acct klu method=gear
 .tran 1n {stop} 0 10n
-.save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(xdrivea.run) v(qp) v(qn)
+.save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(run) v(qp) v(qn)
 
 .control
 run
@@ -103,7 +107,7 @@ end
 meas tran load_event find i(lload) at=$&event_time
 
 * clock-loss trip: the hold signal falls after the event
-meas tran run_fall when v(xdrivea.run)=$&clock_half fall=1 td=$&event_time
+meas tran run_fall when v(run)=$&clock_half fall=1 td=$&event_time
 
 * both legs low: both pfets off and both nfets on; the latency runs to the last point where not
 * A leg still up at the end of the run reads the whole time after the event.

@@ -3,6 +3,7 @@
 
 * clocks and references
 xclock clk strobe p1 p1d p2 p2d p1dh p2dh vdd vddh vss clockgen
+xwatch clk run vdd vss clockwatch
 xbias ibias ib_ota1 ib_ota2 ib_dac vcm_ota vcm_in vdd vss bias
 
 * first integrator, offset trim
@@ -21,8 +22,8 @@ xcmpp cpp cpn strobe qp qpb vdd vss strongarm
 xcmpn cnp cnn strobe qn qnb vdd vss strongarm
 
 * bridge and feedback divider
-xdrivea qp qn clk hsa lsa outp vdd vddh vss gatedrive
-xdriveb qn qp clk hsb lsb outn vdd vddh vss gatedrive
+xdrivea qp qn run hsa lsa outp vdd vddh vss gatedrive
+xdriveb qn qp run hsb lsb outn vdd vddh vss gatedrive
 xlega hsa lsa outp vddh vss bridge_leg
 xlegb hsb lsb outn vddh vss bridge_leg
 xdiv outp outn fbp fbn vss divider
