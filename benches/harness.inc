@@ -15,7 +15,6 @@
 .include ../cells/bridge_leg_4ohm.spice
 .include ../cells/divider.spice
 .include ../cells/bordrive.spice
-.include ../cells/bordrive_4ohm.spice
 
 .param period=390.625n ramp=5u vcm=0.9
 .param vdd_delay=0 vddh_delay=0 clock_start={13*period}
@@ -45,12 +44,7 @@ rclk clock_d clk 200
 * bias current into the pin
 iib 0 ibias pwl(0 0 {ramp} 10u)
 
-* the part's top cell, as the configuration's load file sets part_4ohm
-.if (part_4ohm == 1)
-xdut inp inn clk ibias cal trim0 trim1 trim2 trim3 trim4 trim5 qp qn outp outn vdd vddh 0 bordrive_4ohm
-.else
 xdut inp inn clk ibias cal trim0 trim1 trim2 trim3 trim4 trim5 qp qn outp outn vdd vddh 0 bordrive
-.endif
 
 * speaker, its current read by vspeaker
 lspeaker outp speaker 20u

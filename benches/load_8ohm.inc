@@ -1,10 +1,7 @@
 * bordrive load: 8 ohm speaker, and the part's own cells for the shared testbenches
 .param speaker_ohm=8
 
-* top cell that benches/harness.inc places, 0 for bordrive
-.param part_4ohm=0
-
-* gate driver and bridge leg of the block testbenches
+* gate driver and bridge leg of the top cell and the block testbenches
 .subckt part_gatedrive in other run hs_gate ls_gate out vdd vddh vss
 xpart in other run hs_gate ls_gate out vdd vddh vss gatedrive
 .ends part_gatedrive

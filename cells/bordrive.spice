@@ -22,10 +22,12 @@ xcmpp cpp cpn strobe qp qpb vdd vss strongarm
 xcmpn cnp cnn strobe qn qnb vdd vss strongarm
 
 * bridge and feedback divider
-xdrivea qp qn run hsa lsa outp vdd vddh vss gatedrive
-xdriveb qn qp run hsb lsb outn vdd vddh vss gatedrive
-xlega hsa lsa outp vddh vss bridge_leg
-xlegb hsb lsb outn vddh vss bridge_leg
+* The part's gate driver and leg (gatedrive and bridge_leg, or their 4 ohm cells) come from the
+* configuration's load file, because the sign-off reads a deck's hierarchy from the deck alone.
+xdrivea qp qn run hsa lsa outp vdd vddh vss part_gatedrive
+xdriveb qn qp run hsb lsb outn vdd vddh vss part_gatedrive
+xlega hsa lsa outp vddh vss part_leg
+xlegb hsb lsb outn vddh vss part_leg
 xdiv outp outn fbp fbn vss divider
 
 * estimated wire loads, outside the drawn first integrator

@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 BENCHES = os.path.join(HERE, "..", "benches")
 sys.path.insert(0, BENCHES)
 
-from leg_post import figures, peak_slew, run_counts  # noqa: E402
+from leg_post import figures, oxide_stress, peak_slew, run_counts  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -113,6 +113,59 @@ def test_leg_known_answer(tmp_path):
     assert values["newton_iterations"] == 51234
     assert values["accepted_points"] == 8001
     assert values["rejected_points"] == 377
+
+
+def test_oxide_stress_known_answer():
+    gate = np.array([0.0, -0.2, 0.0, 3.3, 3.3])
+    source = np.zeros(5)
+    drain = np.array([0.0, 4.9, 5.1, 0.0, -0.7])
+    # |Vgs| peaks at the gate's top, |Vgd| where the gate dips as the drain rises
+    assert oxide_stress(gate, source, drain) == pytest.approx((3.3, 5.1))
+    # a pfet, off with its drain below vss at the end
+    vddh = np.full(5, 3.3)
+    assert oxide_stress(np.array([3.3, 3.4, 0.0, 0.0, 3.3]), vddh,
+                        np.array([3.3, 3.3, 3.4, 3.3, -0.7])) == pytest.approx((3.3, 4.0))
+    with pytest.raises(MeasureError):
+        oxide_stress(gate, source, drain[:3])
+    with pytest.raises(MeasureError):
+        oxide_stress(np.array([]), np.array([]), np.array([]))
+
+
+def overshoot(folder, up_node, up_gate, down_node, down_gate, at=1.05e-6):
+    """Add to leg.txt a 1 ns bump while each case's node sits at its far rail: the up node above
+    VDDH with the nfet's gate below vss, the down node below vss with the pfet's gate above VDDH."""
+    path = folder / "leg.txt"
+    header = path.read_text().splitlines()[0].split()
+    table = np.loadtxt(path, skiprows=1)
+    shape = bump(table[:, 0], at)
+    for column, amount in (("v(out_up)", up_node), ("v(ls_up)", -up_gate), ("v(out_down)", -down_node),
+                           ("v(hs_down)", down_gate)):
+        table[:, header.index(column)] += amount * shape
+    np.savetxt(path, table, header=" ".join(header), comments="")
+
+
+def test_leg_oxide_known_answer_and_worst(tmp_path):
+    synthetic(tmp_path)
+    overshoot(tmp_path, 1.0, 0.4, 0.8, 0.3)
+    first = figures(str(tmp_path))
+    assert first["up_nfet_vgd_v"] == pytest.approx(VDDH + 1.4, abs=0.005)
+    assert first["up_pfet_vgd_v"] == pytest.approx(VDDH + 1.0, abs=0.005)
+    assert first["down_pfet_vgd_v"] == pytest.approx(VDDH + 1.1, abs=0.005)
+    assert first["down_nfet_vgd_v"] == pytest.approx(VDDH + 0.8, abs=0.005)
+    assert first["up_pfet_vgs_v"] == pytest.approx(VDDH, abs=0.005)
+    assert first["down_nfet_vgs_v"] == pytest.approx(VDDH, abs=0.005)
+    assert first["pfet_vgd_v"] == pytest.approx(VDDH + 1.1, abs=0.005)
+    assert first["nfet_vgd_v"] == pytest.approx(VDDH + 1.4, abs=0.005)
+    assert first["gate_vgd_v"] == pytest.approx(VDDH + 1.4, abs=0.005)
+    assert first["gate_vgs_v"] == pytest.approx(VDDH, abs=0.005)
+
+    # the larger stress now in the down case
+    synthetic(tmp_path)
+    overshoot(tmp_path, 0.5, 0.1, 1.2, 0.5)
+    second = figures(str(tmp_path))
+    assert second["pfet_vgd_v"] == pytest.approx(VDDH + 1.7, abs=0.005)
+    assert second["nfet_vgd_v"] == pytest.approx(VDDH + 1.2, abs=0.005)
+    assert second["gate_vgd_v"] == pytest.approx(VDDH + 1.7, abs=0.005)
 
 
 def test_leg_worst_in_both_orders(tmp_path):
