@@ -10,7 +10,10 @@ Kit FET mult does not multiply the device
 The first trim DAC set its 1/320 current ratio with ``mult=41`` on a kit pfet_01v8 and gave 124 nA a
 unit against 3 nA (trim_dac bench at tt). The kit's FET subcircuits use ``mult`` only to scale the
 mismatch, and the device line never gets the multiplier. Every ratio in the project is now made of
-repeated instances or of ``nf`` fingers, which the models do count.
+repeated instances or of ``nf`` fingers, which the models do count. The bridge legs, arrays of identical
+power devices, give the kit device both ``mult`` and ``m``: ngspice multiplies by ``m``, and the
+kit scales the mismatch draw to the array's area by ``mult``. A 30-unit leg with ``mult`` alone
+would have one unit's current.
 
 Bridge widths of the plan miss the path resistance
 --------------------------------------------------
@@ -636,3 +639,33 @@ comparator staircase deck, now at reltol 3e-4, took steps so short near its end 
 its 33.984 µs) that wrdata wrote four time points equal to ten digits, and the measure
 refuses a time that does not increase. Not mended yet: the deck's printed precision or a last strobe
 farther from the stop are the candidates, and signoff/pending lists the sample.
+
+Top cell chosen in the load file
+--------------------------------
+
+A top cell of its own for each part, chosen by a wrapper subcircuit in the configuration's load
+file, left every whole-chip bench without the drawn cells: the sign-off finds the drawn cells a
+deck uses by following the deck's own instances, and it does not read a file given in
+``[spice] include``, so it dropped the schematics of ota1 and int1 and put nothing in their
+place (``Error: unknown subckt ... int1`` in ``signoff sim signoff/bordrive.toml loop`` at tt). An
+ngspice ``.if`` around the harness's instance of the top cell left the kit's rrdl, cp1f and other
+parameters undefined at every corner, as it had before. The whole-chip benches now place bordrive,
+whose gate drivers and legs are the wrappers part_gatedrive and part_leg that each load file
+defines from the part's own cells.
+
+Gate oxide of the off bridge device on a body diode
+---------------------------------------------------
+
+In the 4 ohm part the leg bench reads a gate-to-drain voltage of 5.85 V at tt and 6.31 V at
+ff_cold on the nfets that stay off while the node sits on the pfets' body diode, and 5.51 and
+5.98 V on the pfets in the mirror case, against the kit's 5.5 V rating of the g5v0d10v5 gate oxide
+(``signoff sim signoff/bordrive_4ohm.toml leg`` on commit c353fa9, schematic). ss_hot and ss_cold
+read 5.37 and 5.44 V, and the 8 ohm part at most 4.90 V (ff_cold). The stress is not a ringing
+edge. For the whole dead time, about 2.5 ns, the node stands flat at VDDH plus the body diode's
+drop, 1.33 V at 670 mA and −40 °C (1.03 V on the nfets' diode), and the off gate sits up to 0.12 V
+past its own rail. The plateau is set by the diode's current, so a slower edge would not lower it.
+Below 5.5 V at VDDH 4.95 V the node may stand at most about 0.4 V past the rail, which no junction
+diode does at these currents, so the partner's channel must already conduct when the node arrives.
+A turn-on of the partner started by the node's own arrival was not tried, because the node stands
+1.1 V past the rail within 0.2 ns of reaching it. Not mended yet: the row leg_gate_drain_oxide of
+the 4 ohm part stands in signoff/pending.

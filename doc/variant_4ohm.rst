@@ -11,56 +11,84 @@ What differs from the 8 Ω part
 ------------------------------
 
 Both configurations run the same decks. Each one includes a load file of its own through
-``[spice] include``, and the decks take the speaker from it:
+``[spice] include``. The load file sets the speaker and picks the part's gate driver and bridge
+leg through two small wrappers, part_gatedrive and part_leg, which the top cell bordrive and the
+block testbenches instantiate. The load file passes no parameter into a cell:
 
 .. list-table::
    :header-rows: 1
 
    * - Load file
      - speaker_ohm
+     - Gate driver
      - Bridge leg
-     - sense_length
-     - turn_off_scale
-     - clamp_scale
    * - benches/load_8ohm.inc
      - 8
-     - cells/bridge_leg.spice, 15 units
-     - 2 µm
-     - 1
-     - 1
+     - gatedrive
+     - bridge_leg, 15 units
    * - benches/load_4ohm.inc
      - 4
-     - cells/bridge_leg_4ohm.spice, 30 units
-     - 6 µm
-     - 2
-     - 1.5
+     - gatedrive_4ohm
+     - bridge_leg_4ohm, 30 units
+
+Each cell holds its own defaults. gatedrive carries the 8 Ω part's sizes as the defaults on its
+``.subckt`` line, and gatedrive_4ohm instantiates it with its own (below). bridge_leg is one
+pfet_g5v0d10v5 and one nfet_g5v0d10v5, each an array of 15 units made with the kit device's
+``mult`` and ngspice's ``m``, and bridge_leg_4ohm instantiates it with 30. The arrays share one
+mismatch draw, which no row depends on. Every testbench includes every cell of both parts once,
+so no subcircuit is defined twice. One clockwatch cell in bordrive drives the run input of both
+gate drivers.
+
+The whole-chip testbenches place bordrive itself, and its netlist is complete only with the
+wrappers of a load file. We would rather have a top cell for each part, but the sign-off reads
+the hierarchy of a deck from the deck alone to find the drawn cells: a top cell chosen by a
+wrapper in the load file hid ota1 and int1 from it, so their schematics were dropped and nothing
+took their place, and an ngspice ``.if`` in the netlist left the kit's own parameters undefined
+(rrdl, cp1f and others) at every corner.
 
 The bridge bench forces the current of 1.5 V in the speaker (375 mA for 4 Ω), and the supervisor
 bench runs long enough for its late window, which opens five L/R after the event. A command bench
 can read speaker_ohm from the load file of its configuration, which is a plain ``.param`` line.
-The leg file is chosen by the load file and not by an ngspice ``.if`` block, because any ``.if`` in
-the netlist left the kit's own parameters undefined (rrdl, cp1f and others) at every corner.
 
 The gate driver is the 8 Ω part's, except for the length of its three weak partner-sense devices,
 the width of its weak and replica turn-off devices and the width of its high-side clamp with the
-stage that drives it, which the load file sets. At VDDH 4.5 V with twice the gate load, the 8 Ω
+stage that drives it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - sense_length
+     - turn_off_scale
+     - clamp_scale
+   * - gatedrive
+     - 2 µm
+     - 1
+     - 1
+   * - gatedrive_4ohm
+     - 6 µm
+     - 2
+     - 1.5
+
+At VDDH 4.5 V with twice the gate load, the 8 Ω
 driver let the dead time fall to −0.20 ns in the loop at tt, and 4 µm sense devices still left
 0.149 ns at ff_cold while the load current was small; the 15-unit clamp let the high-side gate rise
-0.304 V above VDDH at ss_cold (doc/failures.rst). The 4 Ω part has 6 µm sense devices, twice the
-turn-off width and 1.5 times the high-side clamp. The 8 Ω part keeps its driver: its load file sets
-each of these to the drawn value, so its netlists are those of the driver before the parameters.
+0.304 V above VDDH at ss_cold (doc/failures.rst). The 8 Ω part keeps its driver, whose defaults
+are the sizes drawn before the parameters existed.
 
 Ratings at VDDH 4.95 V
 ----------------------
 
 Every device on a VDDH net is a g5v0d10v5 device, whose name gives a 5.0 V gate and a 10.5 V drain.
 The divider tap reaches 1.273 V at ff_cold (divider bench), and the left-plate switches of Cfb
-that pass it have their gates at VDDH, so they see at most 4.95 V. In the leg bench at ff_cold
-the bridge devices' gate-to-source voltage reaches 4.99 V. A node on a body diode stands 1.34 V
-above VDDH or 1.05 V below vss while the partner turns on, so the off device's gate-to-drain
-voltage reaches 6.2 V for a few nanoseconds, within the drain rating but above the gate's 5.0 V
-(figures read from leg bench runs at ff_cold before the clamp was scaled, not taken again since).
-Whether that transient is inside the kit's rating is open.
+that pass it have their gates at VDDH, so they see at most 4.95 V. The leg bench prints the largest
+gate-to-source and gate-to-drain voltage of every bridge device (rows leg_gate_source_oxide and
+leg_gate_drain_oxide, at most the kit's 5.5 V). On commit c353fa9 the gate-to-source voltage
+reaches 4.99 V at ff_cold. A node on a body diode stands 1.33 V above VDDH or 1.03 V below vss
+until the partner turns on, so the off device's gate-to-drain voltage reaches 6.31 V at ff_cold and
+5.85 V at tt for about 2.5 ns, and 5.37 and 5.44 V at ss_hot and ss_cold (schematic). The 8 Ω part
+reads at most 4.90 V. doc/failures.rst gives the cause, which the gate driver's timing alone does
+not remove.
 
 Figures
 -------

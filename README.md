@@ -335,7 +335,7 @@ the summing nodes settle for 68 periods from their own operating point, which do
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a file, the top cell bordrive.spice |
+| cells/ | one hand-written SPICE subcircuit a file, the top cell bordrive.spice, whose gate drivers and legs the configuration's load file picks |
 | rtl/ | the trim logic in SystemVerilog and its testbenches (doc/trim_logic.rst) |
 | flow/ | the trim logic's run through the stock OpenROAD flow: configuration, constraints, timing script |
 | benches/ | ngspice decks, one for each bench of signoff/bordrive.toml, and the scripts that measure their waveforms |
