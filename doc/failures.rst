@@ -659,7 +659,7 @@ Gate oxide of the off bridge device on a body diode
 In the 4 ohm part the leg bench reads a gate-to-drain voltage of 5.85 V at tt and 6.31 V at
 ff_cold on the nfets that stay off while the node sits on the pfets' body diode, and 5.51 and
 5.98 V on the pfets in the mirror case, against the kit's 5.5 V rating of the g5v0d10v5 gate oxide
-(``signoff sim signoff/bordrive_4ohm.toml leg`` on commit c353fa9, schematic). ss_hot and ss_cold
+(``signoff sim signoff/bordrive_4ohm.toml leg`` on commit b338e8e, schematic). ss_hot and ss_cold
 read 5.37 and 5.44 V, and the 8 ohm part at most 4.90 V (ff_cold). The stress is not a ringing
 edge. For the whole dead time, about 2.5 ns, the node stands flat at VDDH plus the body diode's
 drop, 1.33 V at 670 mA and −40 °C (1.03 V on the nfets' diode), and the off gate sits up to 0.12 V

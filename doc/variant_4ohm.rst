@@ -83,7 +83,7 @@ Every device on a VDDH net is a g5v0d10v5 device, whose name gives a 5.0 V gate 
 The divider tap reaches 1.273 V at ff_cold (divider bench), and the left-plate switches of Cfb
 that pass it have their gates at VDDH, so they see at most 4.95 V. The leg bench prints the largest
 gate-to-source and gate-to-drain voltage of every bridge device (rows leg_gate_source_oxide and
-leg_gate_drain_oxide, at most the kit's 5.5 V). On commit c353fa9 the gate-to-source voltage
+leg_gate_drain_oxide, at most the kit's 5.5 V). On commit b338e8e the gate-to-source voltage
 reaches 4.99 V at ff_cold. A node on a body diode stands 1.33 V above VDDH or 1.03 V below vss
 until the partner turns on, so the off device's gate-to-drain voltage reaches 6.31 V at ff_cold and
 5.85 V at tt for about 2.5 ns, and 5.37 and 5.44 V at ss_hot and ss_cold (schematic). The 8 Ω part
