@@ -58,23 +58,52 @@ class Spice:
         with open(os.path.join(folder, ".spiceinit"), "w") as stream:
             stream.write("\n".join(lines) + "\n")
         self.options = spice.get("options", "")
+        with open(self.netlist) as stream:
+            self.drawn = set(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", stream.read(), re.M | re.I))
         self.cpu = {}
 
-    def cells(self, *names):
-        return "".join(f".include {ROOT}/cells/{name}.spice\n" for name in names)
+    def body(self, path, titled=True):
+        """A deck's lines after its title, with the cells from the netlist where it holds them and
+        every other include resolved, .inc files inlined."""
+        folder = os.path.dirname(path)
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+        text = []
+        for line in lines[1:] if titled else lines:
+            match = re.fullmatch(r"\s*\.include\s+(\S+)\s*", line, re.I)
+            if not match:
+                text.append(line)
+                continue
+            target = os.path.normpath(os.path.join(folder, match.group(1)))
+            cell = re.fullmatch(r".*/cells/(\w+)\.spice", target)
+            if cell and cell.group(1).lower() in self.drawn:
+                continue
+            if target.endswith(".inc"):
+                text += self.body(target, titled=False)
+            else:
+                text.append(f".include {target}")
+        return text
 
-    def run(self, name, title, body, drawn=True, cells=()):
-        text = f"{title}\n.include {self.header}\n"
-        if drawn:
-            text += f".include {self.netlist}\n"
-        text += self.cells(*cells)
+    def prepare(self, source, name, extra=()):
+        """Write the deck source into the run folder as name.sp, behind the corner's header and
+        netlist, with `extra` control lines before its .endc."""
+        with open(source) as stream:
+            title = stream.readline().rstrip("\n")
+        text = [title, f".include {self.header}", f".include {self.netlist}"]
         if self.options:
-            text += f".options {self.options}\n"
-        text += body + "\n.end\n"
-        deck = os.path.join(self.folder, f"{name}.sp")
-        with open(deck, "w") as stream:
-            stream.write(text)
-        return self.simulate(name)
+            text.append(f".options {self.options}")
+        for line in self.body(source):
+            if line.strip().lower() == ".endc":
+                text += list(extra)
+            text.append(line)
+        with open(os.path.join(self.folder, f"{name}.sp"), "w") as stream:
+            stream.write("\n".join(text) + "\n")
+
+    def run(self, name):
+        """Run benches/model_NAME.sp and return the figures it prints."""
+        self.prepare(os.path.join(ROOT, "benches", f"model_{name}.sp"), name)
+        figures, _ = self.simulate(name)
+        return figures
 
     def simulate(self, name):
         log = os.path.join(self.folder, f"{name}.log")
@@ -148,13 +177,9 @@ def on_node(parts, units, node):
 
 # block decks
 
-SUPPLIES = """vvdd vdd 0 {vdd}
-vvddh vddh 0 {vddh}
-"""
-
-BIAS = """iibias vdd ibias 10u
-xbias ibias ib1 ib2 ibdac vcm_ota vcm_in vdd 0 bias
-"""
+def unit_name(size):
+    width, length = size
+    return f"mim_{width:g}x{length:g}".replace(".", "p")
 
 
 def capacitor_values(spice, int1_path):
@@ -162,16 +187,11 @@ def capacitor_values(spice, int1_path):
              "int2": capacitors(subcircuit(os.path.join(ROOT, "cells", "int2.spice"), "int2")),
              "summer": capacitors(subcircuit(os.path.join(ROOT, "cells", "summer.spice"), "summer"))}
     sizes = sorted({size for found in parts.values() for _, _, size, _ in found if size})
-    body = ""
-    for index, (width, length) in enumerate(sizes):
-        body += f"vc{index} c{index} 0 dc 0 ac 1\nxc{index} c{index} 0 {MIM} w={width:g} l={length:g}\n"
-    body += ".control\nac lin 1 1e6 1e6\n"
-    for index in range(len(sizes)):
-        body += f"let c = abs(imag(vc{index}#branch))/(2*pi*1e6)\necho \"mim{index} = $&c\"\n"
-    body += ".endc"
-    figures, _ = spice.run("capacitors", "model bench: MIM capacitance of each size in int1, int2 and the summer", body,
-                           drawn=False)
-    units = {size: need(figures, "capacitors", f"mim{index}")[0] for index, size in enumerate(sizes)}
+    figures = spice.run("capacitors")
+    missing = [unit_name(size) for size in sizes if unit_name(size) not in figures]
+    if missing:
+        raise BenchError(f"benches/model_capacitors.sp has no unit {', '.join(missing)}")
+    units = {size: need(figures, "capacitors", unit_name(size))[0] for size in sizes}
 
     first, second, summer = parts["int1"], parts["int2"], parts["summer"]
     values = {
@@ -194,236 +214,77 @@ def capacitor_values(spice, int1_path):
     return values
 
 
-def ota_figures(spice, cell):
-    """DC gain in p2, and the input offset in unity feedback with the inputs shifted to vcm_ota."""
-    drawn = cell == "ota1"
-    body = SUPPLIES + BIAS + f"""xml3 ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-{"xml2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" if drawn else
- "xml1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"}
-vp1 p1 0 0
-vp1dh p1dh 0 0
-vp2 p2 0 {{vdd}}
-vp2dh p2dh 0 {{vddh}}
-
-* open loop, inputs at vcm_ota at DC and driven in AC
-xgain ginp ginn goutp goutn p1 p2 p1dh p2dh {"ib1" if drawn else "ib2"} vcm_in vdd vddh 0 {cell}
-lginp ginp vcm_ota 1e9
-lginn ginn vcm_ota 1e9
-cinjp ginp injp 1
-cinjn ginn injn 1
-vinjp injp 0 dc 0 ac 0.5
-vinjn injn 0 dc 0 ac 0.5 180
-lgcm xgain.cmc gcmset 1e9
-vgcmset gcmset 0 0.6
-
-* unity feedback, each input at its crossed output less vcm_in plus vcm_ota
-xoffset oinp oinn ooutp ooutn p1 p2 p1dh p2dh {"ib1" if drawn else "ib2"} vcm_in vdd vddh 0 {cell}
-boinp oinp 0 v = v(ooutn) - v(vcm_in) + v(vcm_ota)
-boinn oinn 0 v = v(ooutp) - v(vcm_in) + v(vcm_ota)
-locm xoffset.cmc ocmset 1e9
-vocmset ocmset 0 0.6
-
-.control
-* Both CMFB nodes float in a static phase, so each is set through a huge inductor, searched
-* so that its OTA's output common mode equals vcm_in.
-let glo = 0.2
-let ghi = 1.4
-let olo = 0.2
-let ohi = 1.4
-repeat 28
-  let gmid = (glo + ghi) / 2
-  let omid = (olo + ohi) / 2
-  alter vgcmset = $&gmid
-  alter vocmset = $&omid
-  op
-  if (v(goutp) + v(goutn)) / 2 > v(vcm_in)
-    let glo = gmid
-  else
-    let ghi = gmid
-  end
-  if (v(ooutp) + v(ooutn)) / 2 > v(vcm_in)
-    let olo = omid
-  else
-    let ohi = omid
-  end
-  destroy
-end
-op
-let vos = v(oinp) - v(oinn)
-let ocm = (v(ooutp) + v(ooutn)) / 2 - v(vcm_in)
-echo "vos = $&vos"
-echo "offset_cm_error = $&ocm"
-ac lin 1 10 10
-let gain = abs((v(goutp) - v(goutn)) / (v(ginp) - v(ginn)))
-echo "gain = $&gain"
-.endc"""
-    figures, _ = spice.run(f"{cell}_dc", f"model bench: {cell} DC gain in p2 and input offset", body, drawn=drawn,
-                           cells=("bias",) if drawn else ("bias", cell))
-    gain, vos, error = need(figures, f"{cell}_dc", "gain", "vos", "offset_cm_error")
-    if abs(error) > 0.05:
-        raise BenchError(f"{cell}_dc: the output common-mode search missed by {error:.3f} V")
-    return gain, vos
+def ota_figures(spice):
+    """(gain, offset) of ota1 and of ota2."""
+    figures = spice.run("ota_dc")
+    ota1_gain, ota1_vos, ota1_error, ota2_gain, ota2_vos, ota2_error = need(
+        figures, "ota_dc", "ota1_gain", "ota1_vos", "ota1_cm_error", "ota2_gain", "ota2_vos", "ota2_cm_error")
+    for cell, error in (("ota1", ota1_error), ("ota2", ota2_error)):
+        if abs(error) > 0.05:
+            raise BenchError(f"ota_dc: {cell}'s output common mode is {error:.3f} V off vcm_in")
+    return (ota1_gain, ota1_vos), (ota2_gain, ota2_vos)
 
 
 def comparator_offsets(spice):
-    """Each StrongARM's input offset from a staircase of 2 mV steps over +-80 mV, one step a period.
+    """Each StrongARM's input offset from its decisions on a ramp of 2 mV a strobe over +-80 mV.
 
     Mismatch moves the threshold by up to about 50 mV (a StrongARM without preamplifier), and one
     mV is about a hundredth of a feedback step at the comparator input. The share of low decisions
     places the threshold within a step, and the loop shapes what is left."""
-    steps, step = 81, 0.002
-    levels = [-0.08 + step * k for k in range(steps)]
-    points = " ".join(f"{(k + 4) * PERIOD + 0.5 * PERIOD:.6e} {level:.6e} {(k + 5) * PERIOD + 0.5 * PERIOD - 1e-9:.6e} {level:.6e}"
-                      for k, level in enumerate(levels))
-    body = SUPPLIES + BIAS + f"""xml1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vclk clks 0 pulse(0 {{vdd}} {PERIOD:.6e} 0.1n 0.1n {PERIOD / 2 - 0.1e-9:.6e} {PERIOD:.6e})
-rclk clks clk 200
-xclock clk strobe p1 p1d p2 p2d p1dh p2dh vdd vddh 0 clockgen
-vstair stair 0 pwl(0 {levels[0]:.6e} {points})
-bpp pp 0 v = v(vcm_ota) + v(stair) / 2
-bpn pn 0 v = v(vcm_ota) - v(stair) / 2
-bnp np 0 v = v(vcm_ota) + v(stair) / 2
-bnn nn 0 v = v(vcm_ota) - v(stair) / 2
-xcmpp pp pn strobe qp qpb vdd 0 strongarm
-xcmpn np nn strobe qn qnb vdd 0 strongarm
-cqp qp 0 20f
-cqn qn 0 20f
-* reltol 3e-4: the StrongARM decides within the 0.5 ns strobe edge, and at the default 1e-3 the
-* time step taken across that edge can overturn a decision at 80 mV of input (ss_hot, VDDH 4.05 V)
-.options method=gear reltol=3e-4
-.tran 1n {(steps + 6) * PERIOD:.6e} 0 5n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata comparators.txt v(strobe) v(qp) v(qn) v(stair) v(vdd)
-.endc"""
-    spice.run("comparators", "model bench: StrongARM input offsets from a staircase", body, drawn=False,
-              cells=("bias", "clockgen", "strongarm"))
-    d = read_wrdata(os.path.join(spice.folder, "comparators.txt"), ["v(strobe)", "v(qp)", "v(qn)", "v(stair)", "v(vdd)"])
-    t = d["time"]
-    half = d["v(vdd)"][-1] / 2
-    strobes = crossings(t, d["v(strobe)"], half, True)
+    figures = spice.run("comparators")
+    return decisions_offsets(figures)
+
+
+def decisions_offsets(figures):
+    """Offsets of comparators P and N from the deck's level_K, qp_K and qn_K lines."""
+    count = 0
+    while f"level_{count}" in figures:
+        count += 1
+    if count < 3:
+        raise BenchError("comparators printed too few levels")
+    levels = need(figures, "comparators", *[f"level_{k}" for k in range(count)])
+    if np.any(np.diff(levels) <= 0):
+        raise BenchError("comparators: the input levels do not rise")
+    supply = need(figures, "comparators", "supply")[0]
     offsets = []
-    for node in ("v(qp)", "v(qn)"):
-        decided = {}
-        for edge in strobes:
-            if edge + PERIOD / 2 > t[-1]:
-                break
-            level = round(float(np.interp(edge - 2e-9, t, d["v(stair)"])) / step) * step
-            decided.setdefault(level, []).append(np.interp(edge + PERIOD / 2, t, d[node]) > half)
-        offsets.append(-threshold(decided, step, node))
+    for side in ("qp", "qn"):
+        outputs = need(figures, "comparators", *[f"{side}_{k}" for k in range(count)])
+        # a latch output between the rails is no decision
+        if any(0.1 * supply < value < 0.9 * supply for value in outputs):
+            raise BenchError(f"comparators: {side} reads between the rails")
+        offsets.append(-threshold({level: [value > supply / 2] for level, value in zip(levels, outputs)},
+                                  f"comparator {side}"))
     return offsets
 
 
-def threshold(decided, step, name, strays=3):
+def threshold(decided, name, strays=3):
     """Input at which a comparator turns from low to high, from its decisions at each level of a
-    staircase: the boundary that the fewest decisions contradict. Near its threshold a comparator
-    in ngspice can decide either way over a few millivolts, and now and then it makes a lone wrong
-    decision far from it, so a few contradicting decisions are allowed."""
+    staircase or ramp: the boundary that the fewest decisions contradict. Near its threshold a
+    comparator in ngspice can decide either way over a few millivolts, and now and then it makes a
+    lone wrong decision far from it, so a few contradicting decisions are allowed."""
     levels = sorted(decided)
     if len(levels) < 3:
-        raise BenchError(f"comparators: {name} has too few staircase levels")
+        raise BenchError(f"comparators: {name} has too few levels")
     highs_below = np.cumsum([0] + [sum(decided[level]) for level in levels])
     lows_above = np.cumsum([0] + [len(decided[level]) - sum(decided[level]) for level in reversed(levels)])[::-1]
     errors = highs_below + lows_above
     best = np.flatnonzero(errors == errors.min())
     if errors.min() > strays or best[0] == 0 or best[-1] == len(levels):
-        raise BenchError(f"comparators: {name} does not go from low to high over the staircase "
+        raise BenchError(f"comparators: {name} does not go from low to high over the levels "
                          f"({int(errors.min())} decisions against its input)")
     # boundary k lies between levels[k - 1] and levels[k]
-    return float(np.mean([levels[k] - step / 2 for k in best]))
+    return float(np.mean([(levels[k - 1] + levels[k]) / 2 for k in best]))
 
 
 def bridge_figures(spice):
-    body = f"""vsupply supply 0 {{vddh}}
-rsupply supply vddh 0.01
-vvdd vdd 0 {{vdd}}
-vhigh gate_high 0 {{vddh}}
-* state +1 for the on-resistance, then both legs open for the body diodes
-vhsa hsa 0 0
-vlsa lsa 0 0
-vhsb hsb 0 {{vddh}}
-vlsb lsb 0 {{vddh}}
-xlega hsa lsa outp vddh 0 bridge_leg
-xlegb hsb lsb outn vddh 0 bridge_leg
-* the load current at 1.5 V across the configuration's speaker
-rload outp load_mid {{speaker_ohm}}
-lload load_mid load_sense 20u
-vsense load_sense load_end 0
-iforce load_end outn {{1.5/speaker_ohm}}
-
-* VDDH draw of the summer's threshold ladder, phases held in p1
-vp1 p1 0 {{vdd}}
-vp1d p1d 0 {{vdd}}
-vp1dh p1dh 0 {{vddh}}
-vp2 p2 0 0
-vp2d p2d 0 0
-vp2dh p2dh 0 0
-vladder vddh ladder 0
-xsum y y y y y y cpp cpn cnp cnn ref ref p1 p1d p2 p2d p1dh p2dh vdd ladder 0 summer
-vy y 0 0.9
-vref ref 0 0.3
-
-.control
-op
-let rhs = (v(vddh) - v(outp)) / i(vsense)
-let rls = v(outn) / i(vsense)
-let draw = i(vladder)
-let ratio = v(xsum.vtap) / v(ladder)
-echo "ron_hs = $&rhs"
-echo "ron_ls = $&rls"
-echo "ladder_current = $&draw"
-echo "vth_ratio = $&ratio"
-alter vhsa dc = {{vddh}}
-op
-let diode = -v(outp)
-echo "diode = $&diode"
-.endc"""
-    figures, _ = spice.run("bridge", "model bench: bridge on-resistance, body diode and the threshold ladder", body,
-                           drawn=False, cells=("bridge_unit", "summer"))
-    return need(figures, "bridge", "ron_hs", "ron_ls", "diode", "ladder_current", "vth_ratio")
+    figures = spice.run("bridge")
+    return need(figures, "bridge", "ron_hs", "ron_ls", "diode", "ladder_current", "vth_ratio", "speaker_ohm")
 
 
 def timing_figures(spice):
     """Strobe to the conducting device's gate crossing VDDH/2 (edge delay), and on to the other
     device's gate (dead time), leg A toggling between 0 and +1 against the load current."""
-    periods = 40
-    signs = " ".join(f"{(k + 0.5) * PERIOD:.6e} {0.02 if k % 2 else -0.02} {(k + 1.5) * PERIOD - 1e-9:.6e} {0.02 if k % 2 else -0.02}"
-                     for k in range(periods))
-    body = f"""vvdd vdd_source 0 pwl(0 0 1n 0 2u {{vdd}})
-rvdd vdd_source vdd 0.01
-vvddh vddh_source 0 pwl(0 0 1n 0 2u {{vddh}})
-rvddh vddh_source vddh 0.01
-vclk clks 0 pulse(0 {{vdd}} {4 * PERIOD:.6e} 0.1n 0.1n {PERIOD / 2 - 0.1e-9:.6e} {PERIOD:.6e})
-rclk clks clk 200
-xclock clk strobe p1 p1d p2 p2d p1dh p2dh vdd vddh 0 clockgen
-vsign sign 0 pwl(0 -0.02 {signs})
-bpp pp 0 v = 0.3 + v(sign) / 2
-bpn pn 0 v = 0.3 - v(sign) / 2
-vnp np 0 0.29
-vnn nn 0 0.31
-xcmpp pp pn strobe qp qpb vdd 0 strongarm
-xcmpn np nn strobe qn qnb vdd 0 strongarm
-xdrivea qp qn clk hsa lsa outp vdd vddh 0 gatedrive
-xdriveb qn qp clk hsb lsb outn vdd vddh 0 gatedrive
-xlega hsa lsa outp vddh 0 bridge_leg
-xlegb hsb lsb outn vddh 0 bridge_leg
-xdiv outp outn fbp fbn 0 divider
-lload outp speaker 20u
-rload speaker outn 8
-cqp qp 0 20f
-cqn qn 0 20f
-.options klu method=gear
-.tran 1n {periods * PERIOD:.6e} 0 5n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata timing.txt v(strobe) v(hsa) v(lsa) v(vddh) v(vdd) i(lload)
-.endc"""
-    spice.run("timing", "model bench: strobe-to-edge delay and dead time of one leg", body, drawn=False,
-              cells=("clockgen", "strongarm", "gatedrive", "bridge_unit", "divider"))
+    spice.run("timing")
     names = ["v(strobe)", "v(hsa)", "v(lsa)", "v(vddh)", "v(vdd)", "i(lload)"]
     d = read_wrdata(os.path.join(spice.folder, "timing.txt"), names)
     t, vddh = d["time"], d["v(vddh)"]
@@ -450,64 +311,11 @@ wrdata timing.txt v(strobe) v(hsa) v(lsa) v(vddh) v(vdd) i(lload)
 
 
 def divider_figures(spice):
-    body = """vstep_p step_p 0 pwl(0 0 100n 0 101n {vddh})
-vstep_n step_n 0 pwl(0 0 100n 0 101n {vddh})
-xdivider step_p step_n fbp fbn 0 divider
-.tran 0.5n 3u 0 1n
-.control
-run
-meas tran node find v(step_p) at=2.9u
-meas tran tap find v(fbp) at=2.9u
-meas tran current find i(vstep_p) at=2.9u
-let ratio = tap / node
-let total = -node / current
-let level = 0.6321 * tap
-meas tran t63 when v(fbp)=$&level rise=1
-let tau = t63 - 100.5e-9
-echo "ratio = $&ratio"
-echo "r_total = $&total"
-echo "tau = $&tau"
-.endc"""
-    figures, _ = spice.run("divider", "model bench: divider ratio, string resistance and tap time constant", body,
-                           drawn=False, cells=("divider",))
-    return need(figures, "divider", "ratio", "r_total", "tau")
+    return need(spice.run("divider"), "divider", "ratio", "r_total", "tau")
 
 
 def trim_figures(spice):
-    body = SUPPLIES + BIAS + """xml1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* summing nodes held at vcm_ota through 100 ohm, the current read in each source
-bvgp vgps 0 v = v(vcm_ota)
-bvgn vgns 0 v = v(vcm_ota)
-vvgp vgps hold_p 0
-vvgn vgns hold_n 0
-rvgp hold_p vgp 100
-rvgn hold_n vgn 100
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 0
-vc4 c4 0 0
-vc5 c5 0 0
-xdac c0 c1 c2 c3 c4 c5 vgp vgn ibdac vdd 0 trimdac
-.control
-* each op makes a plot of its own, so the reference values are kept as variables
-op
-let high = v(vdd)
-let zero = vvgp#branch - vvgn#branch
-set high = "$&high"
-set zero = "$&zero"
-echo "code0 = $zero"
-foreach bit 0 1 2 3 4 5
-  alter vc$bit dc = $high
-  op
-  let change = (vvgp#branch - vvgn#branch - $zero) / 2
-  echo "bit$bit = $&change"
-  alter vc$bit dc = 0
-end
-.endc"""
-    figures, _ = spice.run("trimdac", "model bench: trim DAC code and bit currents", body, drawn=False,
-                           cells=("bias", "trimdac"))
+    figures = spice.run("trimdac")
     zero = need(figures, "trimdac", "code0")[0]
     bits = need(figures, "trimdac", *[f"bit{k}" for k in range(6)])
     return bits, zero + sum(bits)
@@ -515,48 +323,24 @@ end
 
 # transistor loop
 
-# The loop deck runs 200 periods here against the loop bench's 300, and the model the same 200:
-# the clock arrives at period 26, and the triangular mean over the last 128 periods of the loop
-# bench's run at tt in the clean-clone CI run of commit 126bd86 moved by 0.1% between windows ending
-# at 200 and at 300 periods (1.5039 V and 1.5052 V), against the 2% of model_agreement.
-LOOP_TRAN = ".tran 1n {periods*period} 0 10n"
-LOOP_PERIODS = 200
+def loop_periods(path):
+    """The period count that loop.sp runs, from its .param line and its .tran line."""
+    with open(path) as stream:
+        deck = stream.read()
+    if len(re.findall(r"^\.tran\s+\S+\s+\{periods\*period\}", deck, re.M)) != 1:
+        raise BenchError(f"{path} does not run one .tran of {{periods*period}}")
+    found = re.findall(r"^\.param\b.*?\bperiods\s*=\s*(\d+)\s*(?:$|\s)", deck, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{path} sets periods on {len(found)} .param lines, not one")
+    return int(found[0])
 
 
 def loop_deck(spice):
-    """benches/loop.sp with the harness inlined, the drawn cells taken from the netlist."""
-    drawn = ("ota1", "int1")
-    with open(os.path.join(ROOT, "benches", "harness.inc")) as stream:
-        harness = stream.read()
-    lines = []
-    for line in harness.splitlines():
-        match = re.match(r"\.include\s+\.\./cells/(\w+)\.spice", line)
-        if match:
-            if match.group(1) not in drawn:
-                lines.append(f".include {ROOT}/cells/{match.group(1)}.spice")
-        else:
-            lines.append(line)
-    with open(os.path.join(ROOT, "benches", "loop.sp")) as stream:
-        deck = stream.read().splitlines()
-    if not any(line.strip() == ".include harness.inc" for line in deck):
-        raise BenchError("benches/loop.sp no longer includes harness.inc")
-    text = [deck[0], f".include {spice.header}", f".include {spice.netlist}"]
-    if spice.options:
-        text.append(f".options {spice.options}")
-    if sum(line.strip() == LOOP_TRAN for line in deck) != 1:
-        raise BenchError(f"benches/loop.sp no longer holds the line '{LOOP_TRAN}'")
-    for line in deck[1:]:
-        if line.strip() == LOOP_TRAN:
-            text.append(f".tran 1n {{{LOOP_PERIODS}*period}} 0 10n")
-        elif line.strip() == ".include harness.inc":
-            text += lines
-        elif line.strip().lower() == ".endc":
-            # the VDD draw alone, for the model's supply current
-            text += ["let ivdd = -i(vvdd)", "wrdata loop_vdd.txt ivdd", line]
-        else:
-            text.append(line)
-    with open(os.path.join(spice.folder, "loop.sp"), "w") as stream:
-        stream.write("\n".join(text) + "\n")
+    """benches/loop.sp as it stands, behind the corner's header, the drawn cells from the netlist."""
+    source = os.path.join(ROOT, "benches", "loop.sp")
+    periods = loop_periods(source)
+    # the VDD draw alone, for the model's supply current
+    spice.prepare(source, "loop", extra=("let ivdd = -i(vvdd)", "wrdata loop_vdd.txt ivdd"))
     _, output = spice.simulate("loop")
     counts = {}
     for key, label in (("totiter", "Total iterations"), ("accept", "Accepted timepoints"),
@@ -569,28 +353,19 @@ def loop_deck(spice):
     d = read_wrdata(os.path.join(spice.folder, "loop_vdd.txt"), ["ivdd"])
     stop = d["time"][-1]
     vdd_current = boxcar_mean(d["time"], d["ivdd"], stop - loop_post.WINDOW * PERIOD, stop)
-    return figures, vdd_current, counts
+    return figures, vdd_current, counts, periods
 
 
 # model runs
 
-def speaker(spice):
-    """Speaker of the whole-chip benches: the resistance from the configuration's load file, which
-    the header includes, and the inductance from the harness."""
+def inductance():
+    """Speaker inductance of the whole-chip benches, from the harness."""
     with open(os.path.join(ROOT, "benches", "harness.inc")) as stream:
         harness = stream.read()
-    inductance = re.search(r"^lspeaker\s+\S+\s+\S+\s+(\S+)", harness, re.M)
-    if not inductance:
+    value = re.search(r"^lspeaker\s+\S+\s+\S+\s+(\S+)", harness, re.M)
+    if not value:
         raise BenchError("benches/harness.inc holds no lspeaker")
-    body = """vload load 0 1
-rload load 0 {speaker_ohm}
-.control
-op
-let ohm = -1 / vload#branch
-echo "speaker_ohm = $&ohm"
-.endc"""
-    figures, _ = spice.run("speaker", "model bench: the configuration's speaker resistance", body, drawn=False)
-    return need(figures, "speaker", "speaker_ohm")[0], number(inductance.group(1))
+    return number(value.group(1))
 
 
 class Model:
@@ -658,15 +433,14 @@ def block_parameters(spice, timing=True):
     """The model's figures from this corner's block decks. Without the timing deck, edge delay and
     dead time stay at the model's design values."""
     netlist_caps = capacitor_values(spice, spice.netlist)
-    ota1_gain, ota1_vos = ota_figures(spice, "ota1")
-    ota2_gain, ota2_vos = ota_figures(spice, "ota2")
+    (ota1_gain, ota1_vos), (ota2_gain, ota2_vos) = ota_figures(spice)
     cmp_p_vos, cmp_n_vos = comparator_offsets(spice)
-    ron_hs, ron_ls, diode, ladder_current, vth_ratio = bridge_figures(spice)
+    ron_hs, ron_ls, diode, ladder_current, vth_ratio, load_r = bridge_figures(spice)
     if timing:
         edge_delay, dead_time, _ = timing_figures(spice)
     div_ratio, div_r_total, tap_tau = divider_figures(spice)
     trim_bits, trim_half = trim_figures(spice)
-    load_r, load_l = speaker(spice)
+    load_l = inductance()
     parameters = dict(netlist_caps, ota1_gain=ota1_gain, ota1_vos=ota1_vos, ota2_gain=ota2_gain, ota2_vos=ota2_vos,
                       cmp_p_vos=cmp_p_vos, cmp_n_vos=cmp_n_vos, ron=ron_hs + ron_ls, ron_ls=ron_ls, diode=diode,
                       div_ratio=div_ratio, div_r_total=div_r_total, tap_tau=tap_tau, vth_ratio=vth_ratio,
@@ -686,14 +460,14 @@ def main():
     parameters = block_parameters(spice)
 
     # transistor loop
-    loop, vdd_current, counts = loop_deck(spice)
+    loop, vdd_current, counts, periods = loop_deck(spice)
     parameters["vdd_current"] = vdd_current
 
     model = Model(folder, parameters)
     noise = 340e-6
 
     # mean output at 0.5 V DC over the loop deck's run and window
-    dc = model.run("dc", vin=0.5, vddh=vddh, periods=LOOP_PERIODS)
+    dc = model.run("dc", vin=0.5, vddh=vddh, periods=periods)
     t, v = staircase(dc["vout"])
     model_vout = triangular_mean(t, v, t[-1], loop_post.WINDOW)
     agreement = 100 * (model_vout - loop["vout_mean_v"]) / loop["vout_mean_v"]
