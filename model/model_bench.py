@@ -527,6 +527,7 @@ def main():
         "loop_accepted_points": counts["accept"],
         "loop_rejected_points": counts["rejected"],
         "loop_cpu_s": spice.cpu["loop"],
+        "blocks_cpu_s": sum(cpu for name, cpu in spice.cpu.items() if name != "loop"),
         "model_cpu_s": model.cpu,
     }
     for name, value in figures.items():

@@ -176,21 +176,32 @@ current into vgp (positive moves the output up).
 
 The command bench `model` (model/model_bench.py) runs at each corner through the corner's
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so ota1 and int1 are their extracted netlists. It first runs
-short block decks of its own and takes every parameter from them:
+the block decks benches/model_*.sp and takes every parameter from the `name = number` lines they
+print. Each deck is a plain ngspice deck that includes its cells from cells/. The bench writes a
+copy into its run folder with the header and the netlist included after the title, the drawn
+cells taken from the netlist in place of their cells/ files:
 
-| Deck | Parameters |
-|---|---|
-| capacitors | each MIM size at 1 MHz, then Cin, Cfb, Cint1 and the summing-node load from int1's netlist with its wiring capacitance, Cs2 and Cint2 from int2, the summer's capacitors |
-| ota1_dc, ota2_dc | DC gain in p2 with the CMFB node searched, input offset in unity feedback |
-| comparators | each StrongARM's input offset from a staircase of 2 mV steps over ±80 mV at vcm_ota |
-| bridge | on-resistance of each device at 187.5 mA, body-diode drop, the threshold ladder's ratio and draw |
-| timing | strobe to the conducting gate crossing VDDH/2, and on to the other gate, leg A toggling against the load current |
-| divider | tap ratio, string resistance and tap time constant |
-| trimdac | code-0 current and each bit's steered current, summing nodes held at vcm_ota |
+| Deck | Analysis | Parameters |
+|---|---|---|
+| model_capacitors.sp | AC at 1 MHz | each MIM unit size, from which the bench sums Cin, Cfb, Cint1 and the summing-node load from int1's netlist with its wiring capacitance, Cs2 and Cint2 from int2, the summer's capacitors |
+| model_ota_dc.sp | operating point and AC at 10 Hz | each OTA in p2 in unity feedback on its own bias line: input offset, and DC gain with the loop opened for AC |
+| model_comparators.sp | transient, 82 strobes | each StrongARM's input offset from a ramp of 2 mV a strobe over ±80 mV at vcm_ota |
+| model_bridge.sp | operating points | on-resistance of each device at 1.5 V across the speaker, body-diode drop, the threshold ladder's ratio and draw, the speaker's resistance |
+| model_timing.sp | transient, 40 periods | strobe to the conducting gate crossing VDDH/2, and on to the other gate, leg A toggling against the load current |
+| model_divider.sp | operating point, 1.5 µs transient | tap ratio and string resistance, then the tap time constant from a step |
+| model_trimdac.sp | operating points | code-0 current and each bit's steered current, summing nodes held at vcm_ota |
 
-It then runs benches/loop.sp at the corner with the drawn cells from the netlist, cut to 200
-periods (the loop bench runs 300), and reads it with benches/loop_post.py, and the model over the
-same 200 periods and the same triangular 128-period window. The VDD current of that transistor run, over its window, is the model's VDD draw. It prints:
+A MIM size that a netlist uses and model_capacitors.sp does not list stops the bench. Each OTA's
+input is fed from its crossed output through 1 GH, so the operating point is the offset's while
+the 10 Hz drive through 1 F sees the open loop. An OTA with its inputs tied would rail on a mismatch
+sample's offset. The comparators are strobed by a source with the clock generator's strobe edge
+(0.11 ns from 10 to 90% at tt), whose corners are breakpoints, and the deck reads each decision
+half a period after its strobe with `meas`. The trim bench runs the same decks for each mismatch
+sample, all but the timing deck.
+
+It then runs benches/loop.sp at the corner, as the loop bench runs it and over the periods that
+loop.sp sets, reads it with benches/loop_post.py, and runs the model over the same periods with the
+same triangular 128-period window. The VDD current of that transistor run, over its window, is the model's VDD draw. It prints:
 
 | Figure | Run |
 |---|---|
