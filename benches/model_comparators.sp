@@ -34,11 +34,14 @@ cqn qn 0 20f
 .control
 run
 rusage totiter accept rejected trantime
+* A failed measure keeps its old value, so each is cleared first: a failure then leaves no line.
+unlet supply
 meas tran supply find v(vdd) at=$&first
 echo "supply = $&supply"
 * each level at its strobe, each decision half a period later
 let k = 0
 while k < strobes
+  unlet level high_p high_n
   let at = first + k*period
   meas tran level find v(ramp) at=$&at
   let at = at + period/2
