@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import idle_post  # noqa: E402
 import loop_post  # noqa: E402
 from analysis import AnalysisError, psrr_db, switch_share_pct, thdn_pct  # noqa: E402
-from measure import PERIOD, MeasureError, boxcar_mean, crossings, read_wrdata, states, triangular_mean  # noqa: E402
+from measure import PERIOD, MeasureError, boxcar_mean, crossings, read_wrdata, triangular_mean  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

@@ -118,3 +118,15 @@ def test_a_loop_deck_without_one_period_count_fails(tmp_path):
     deck.write_text((LOOP % "180").replace("{periods*period}", "{200*period}"))
     with pytest.raises(model_bench.BenchError):
         model_bench.loop_periods(str(deck))
+
+
+def test_a_deck_takes_its_drawn_cells_from_the_netlist(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "parts.inc").write_text(".include ../cells/int1.spice\n.param period=390.625n\n")
+    (benches / "deck.sp").write_text("title\n.include ../cells/bias.spice\n.include ../cells/ota1.spice\n"
+                                     ".include parts.inc\nvvdd vdd 0 {vdd}\n.end\n")
+    spice = object.__new__(model_bench.Spice)
+    spice.drawn = {"ota1", "int1"}
+    lines = spice.body(str(benches / "deck.sp"))
+    assert lines == [f".include {tmp_path}/cells/bias.spice", ".param period=390.625n", "vvdd vdd 0 {vdd}", ".end"]
