@@ -32,7 +32,7 @@ xlega hsa lsa outp vddh 0 bridge_leg
 xlegb hsb lsb outn vddh 0 bridge_leg
 xdiv outp outn fbp fbn 0 divider
 lload outp speaker 20u
-rload speaker outn 8
+rload speaker outn {speaker_ohm}
 
 .options klu method=gear acct
 .tran 1n {periods*period} 0 5n

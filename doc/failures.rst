@@ -644,3 +644,16 @@ strobe in place of the staircase. The decisions are read inside ngspice with ``m
 period after each strobe, so no time point is printed at all. On tt sample 1 the deck takes
 12,439 accepted and 1,545 rejected time points against about 35,000 accepted before, and a run
 at reltol 1e-4 with a 1 ns step limit decides all 162 strobes the same way.
+
+OTA gains of the model bench read at half bias
+----------------------------------------------
+
+The model bench's OTA deck had two copies of each OTA, one open-loop for the gain and one in unity
+feedback for the offset, on one bias line. Each OTA has its own diode on that line, so each copy
+ran at half its current, and the gains read 71.4 and 61.1 dB at tt where the OTAs give 74.5 and
+64.3 dB on their own line (a dummy ota1 added beside the new deck's one brings it back to 71.4 dB).
+With mismatch the open-loop copy was worse: its inputs were tied at vcm_ota, so the sample's
+offset times the gain railed it, and the trim bench took OTA1 gains of 35 to 47 dB (tt samples
+1 and 2). benches/model_ota_dc.sp now has one copy of each OTA on its own line, in unity feedback
+through 1 GH with the AC drive through 1 F, so the operating point is the offset's and the AC
+sees the open loop.
