@@ -267,18 +267,54 @@ The block figures of the same runs, as the model takes them:
 | 4 Ω, ff_cold | 71.4 / 60.5 dB | 0.299 Ω | 1.63 / 6.24 ns | 131.0 ns | 1.846 pF | +1 / +1 mV |
 
 The OTA offsets read under 1 µV at every corner, as they must without mismatch. The comparators'
-read ±1 mV, half a step of the 2 mV staircase: the boundary between the last low and the first high
-decision falls on either side of zero as the deck's time steps fall. A run with mismatch samples
-gives each sample its own offsets, DAC currents and capacitors.
+read ±1 mV, half a step of the 2 mV ramp, because without mismatch the threshold falls between two
+levels next to zero. A run with mismatch samples gives each sample its own offsets, DAC currents and
+capacitors.
+
+These runs predate the block decks of benches/model_*.sp. Their OTA gains are those of each OTA at
+half its bias (doc/failures.rst), and the 4 Ω part's timing deck switched an 8 Ω load. The 8 Ω
+part at tt with the present decks and loop.sp at 300 periods (`signoff sim signoff/bordrive.toml
+model --corner tt` on commit cd78603) reads:
+
+| Figure | Value |
+|---|---|
+| thdn_pct | 0.0829% |
+| Mean output, model / transistor | 1.5017 / 1.5036 V |
+| agreement_signed_pct | −0.13% |
+| psrr_db | 91.1 dB |
+| Idle current, 4,000 periods / idle window | 1.550 / 1.536 mA |
+| Switching share, 4,000 periods / idle window | 12.15 / 11.67% |
+| OTA1 / OTA2 gain | 74.5 / 64.3 dB |
+
+The other block figures read as in the table above. With the 4 Ω load at tt the timing deck reads
+2.14 / 8.19 ns for edge delay and dead time, against 2.12 / 8.32 ns with the 8 Ω load.
 
 ### Cost
 
-The loop deck dominates the bench. At its slowest corner, ff_cold, the 200-period deck took 442,635
-Newton iterations, 56,281 accepted and 18,453 rejected time points and 596 s of CPU time against
-285,019 iterations at tt (ngspice's rusage, the counts of `.options acct`; `signoff sim
+The loop deck dominates the bench. At its slowest corner, ff_cold, the deck cut to 200 periods took
+442,635 Newton iterations, 56,281 accepted and 18,453 rejected time points and 596 s of CPU time
+against 285,019 iterations at tt (ngspice's rusage, the counts of `.options acct`; `signoff sim
 signoff/bordrive.toml model` on commit 24d2007). The 4 Ω part's deck took 420,176 iterations at
-ff_cold. The block decks and the model's six runs take about 90 s of CPU together at each corner,
-about 28 s of it the model.
+ff_cold. The bench now runs loop.sp at its own length, which at 300 periods took 452,001
+iterations, 77,946 accepted and 26,642 rejected time points and 497 s at tt (commit cd78603). In
+the same run the block decks took 48 s of CPU, about 45 s of it the 40-period timing deck, and the
+model's six runs 24 s.
+
+The trim bench runs every block deck but the timing deck for each of its 44 runs a part. Per
+sample they took the CPU times below (sample 1, the 8 Ω part, /usr/bin/time on each deck, before
+on commit b5812e4 and after on commit b8c9103). The comparator deck dominates both, and it now
+takes 43,804 Newton iterations and 12,439 accepted and 1,545 rejected time points at tt. With the
+clock generator it took 180,029, 35,826 and 11,314 (the 4 Ω part's tt sample 10).
+
+| Corner | Before | After | Comparator deck, before / after |
+|---|---|---|---|
+| tt | 44.2 s | 6.4 s | 41.8 / 4.5 s |
+| ss_hot | 45.4 s | 6.0 s | 42.1 / 4.6 s |
+| ss_cold | 49.3 s | 6.4 s | 46.1 / 4.8 s |
+| ff_cold | 49.7 s | 6.5 s | 47.2 / 4.8 s |
+
+With the model's trim search a run takes about 9 s of CPU (97 s for the 11 runs of
+`signoff sim signoff/bordrive_4ohm.toml trim --corner tt --samples 10`), against about 47 s.
 
 `make model-speed` runs the model and the transistor loop deck over the same 300 periods at tt and
 prints the CPU time of each per simulated millisecond. On commit c11d785, with other runs sharing
@@ -299,7 +335,7 @@ times a quiet machine's.
 | Bench | Run | Slowest corner | Newton iterations (8 Ω / 4 Ω) | Accepted / rejected points (8 Ω) | Time at that corner; all runs of the 8 Ω part |
 |---|---|---|---|---|---|
 | loop | 300 periods, Gear, KLU | ff_cold | 697,121 / 670,719 (tt 442,551 / 485,734) | 88,081 / 29,122 | 2,735 s; 12,216 s over six runs |
-| model | block decks, the loop deck's 200 periods and six model runs | ff_cold | 442,635 / 420,176 (tt 285,019 / 308,927) | 56,281 / 18,453 | 643 s on a less loaded machine (commit 24d2007) |
+| model | block decks, the loop deck (cut to 200 periods then) and six model runs | ff_cold | 442,635 / 420,176 (tt 285,019 / 308,927) | 56,281 / 18,453 | 643 s on a less loaded machine (commit 24d2007) |
 | idle | 220 periods, Gear, default solver | ff_cold | 470,962 / 482,303 (tt 292,385 / 343,674) | 56,561 / 17,301 | 2,548 s; 7,692 s over four |
 | sequence | 26 µs, one run a supply order, default solver | ff_cold, VDD first | 141,510 / 143,009 | 27,747 / 10,165 | 966 s; 6,624 s over eight |
 | trim_loop | 180 periods, one run a code (8 Ω only) | tt, code 0 | 236,714 | 40,144 / 13,421 | 936 s; 1,878 s over two |
@@ -308,7 +344,7 @@ times a quiet machine's.
 | ota1_cm, ota2_cm | 60 clocked periods | ff_cold | 142,902 and 139,585 / 147,119 and 145,274 | 16,237 / 2,300 | 268 and 201 s |
 | int1 | input sweep | ff_cold | 47,959 / 49,078 | 16,026 / 363 | 51 s |
 | leg | one leg switched against the load each way | ff_cold | 10,236 / 10,494 | 2,518 / 615 | 11 s |
-| trim | block decks of one mismatch sample and the model's search, 44 runs a part | | | | 100 to 175 s a run |
+| trim | block decks of one mismatch sample and the model's search, 44 runs a part | ff_cold | | | about 9 s of CPU a run (commit b8c9103) |
 | ota1, ota2, noise, bridge, divider, summer, strongarm, clockgen, bias, trim_start, trim_dac | AC, noise, DC and short transients | | | | about a second to a few minutes each |
 
 The run took 112 minutes of wall time on this machine's 8 cores with both configurations signed
