@@ -38,13 +38,14 @@ rusage totiter accept rejected trantime
 unlet supply
 meas tran supply find v(vdd) at=$&first
 echo "supply = $&supply"
-* each level at its strobe, each decision half a period later
+* Each level is read 1 ns before its strobe (5 uV early) and each decision half a period after
+* it, both away from the strobe's breakpoints, where ngspice can take steps of a few fs.
 let k = 0
 while k < strobes
   unlet level high_p high_n
-  let at = first + k*period
+  let at = first + k*period - 1n
   meas tran level find v(ramp) at=$&at
-  let at = at + period/2
+  let at = at + 1n + period/2
   meas tran high_p find v(qp) at=$&at
   meas tran high_n find v(qn) at=$&at
   echo "level_$&k = $&level"

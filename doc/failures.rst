@@ -634,16 +634,19 @@ Repeated time points in the comparator deck
 In the clean-clone CI run of commit 394df86 the 4 ohm trim bench stopped at tt sample 10: the
 comparator staircase deck, now at reltol 3e-4, took steps so short near its end (at 33.399 µs of
 its 33.984 µs) that wrdata wrote four time points equal to ten digits, and the measure
-refuses a time that does not increase. The steps were short because the strobe came from the
-clock generator, whose delay chains set about 400 time points a period, and Newton struggled where
-the comparators regenerated inside a step that the generator's edges had set.
+refuses a time that does not increase. The same deck on that sample repeats it: after the
+breakpoint at the end of the clock source's falling edge, 85.5 periods in, ngspice took seven steps
+of 0 to 11 fs. The clock generator's delay chains also set most of the deck's time points, about
+400 a period.
 
 The deck (benches/model_comparators.sp) now strobes both comparators from a pulse source with the
 generator's 0.11 ns edge, whose corners are breakpoints, and drives them with a ramp of 2 mV a
-strobe in place of the staircase. The decisions are read inside ngspice with ``meas`` half a
-period after each strobe, so no time point is printed at all. On tt sample 1 the deck takes
-12,439 accepted and 1,545 rejected time points against about 35,000 accepted before, and a run
-at reltol 1e-4 with a 1 ns step limit decides all 162 strobes the same way.
+strobe in place of the staircase. The levels and decisions are read inside ngspice with ``meas``,
+1 ns before and half a period after each strobe, away from its breakpoints, so no time point is
+printed at all. On tt sample 1 of the 8 ohm part the deck takes 12,439 accepted and 1,545 rejected
+time points against about 35,000 accepted before, and runs at reltol 1e-4 with a 1 ns step limit
+decide all 162 strobes the same way there and at ss_hot sample 3, as does a run at reltol 1e-3
+at ss_hot. The 4 ohm part's tt sample 10 now trims to -1.36 mV.
 
 OTA gains of the model bench read at half bias
 ----------------------------------------------
