@@ -38,14 +38,18 @@ rusage totiter accept rejected trantime
 unlet supply
 meas tran supply find v(vdd) at=$&first
 echo "supply = $&supply"
-* Each level is read 1 ns before its strobe (5 uV early) and each decision half a period after
-* it, both away from the strobe's breakpoints, where ngspice can take steps of a few fs.
+* Each level is the mean of the ramp 1 ns either side of its strobe, and each decision is read
+* half a period after it, away from the strobe's breakpoints, where ngspice can take steps of a
+* few fs.
 let k = 0
 while k < strobes
-  unlet level high_p high_n
+  unlet before after high_p high_n
   let at = first + k*period - 1n
-  meas tran level find v(ramp) at=$&at
-  let at = at + 1n + period/2
+  meas tran before find v(ramp) at=$&at
+  let at = at + 2n
+  meas tran after find v(ramp) at=$&at
+  let level = (before + after)/2
+  let at = at - 1n + period/2
   meas tran high_p find v(qp) at=$&at
   meas tran high_n find v(qn) at=$&at
   echo "level_$&k = $&level"

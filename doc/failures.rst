@@ -642,7 +642,7 @@ of 0 to 11 fs. The clock generator's delay chains also set most of the deck's ti
 The deck (benches/model_comparators.sp) now strobes both comparators from a pulse source with the
 generator's 0.11 ns edge, whose corners are breakpoints, and drives them with a ramp of 2 mV a
 strobe in place of the staircase. The levels and decisions are read inside ngspice with ``meas``,
-1 ns before and half a period after each strobe, away from its breakpoints, so no time point is
+1 ns either side of and half a period after each strobe, away from its breakpoints, so no time point is
 printed at all. On tt sample 1 of the 8 ohm part the deck takes 12,439 accepted and 1,545 rejected
 time points against about 35,000 accepted before, and runs at reltol 1e-4 with a 1 ns step limit
 decide all 162 strobes the same way there and at ss_hot sample 3, as does a run at reltol 1e-3

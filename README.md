@@ -196,7 +196,7 @@ input is fed from its crossed output through 1 GH, so the operating point is the
 the 10 Hz drive through 1 F sees the open loop. An OTA with its inputs tied would rail on a mismatch
 sample's offset. The comparators are strobed by a source with the clock generator's strobe edge
 (0.11 ns from 10 to 90% at tt), whose corners are breakpoints, and the deck reads each level 1 ns
-before its strobe and each decision half a period after it with `meas`. The trim bench runs the
+either side of its strobe and each decision half a period after it with `meas`. The trim bench runs the
 same decks for each mismatch sample, all but the timing deck.
 
 It then runs benches/loop.sp at the corner, as the loop bench runs it and over the periods that
