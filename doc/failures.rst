@@ -637,6 +637,33 @@ Repeated time points in the comparator deck
 In the clean-clone CI run of commit 394df86 the 4 ohm trim bench stopped at tt sample 10: the
 comparator staircase deck, now at reltol 3e-4, took steps so short near its end (at 33.399 µs of
 its 33.984 µs) that wrdata wrote four time points equal to ten digits, and the measure
+refuses a time that does not increase. The same deck on that sample repeats it: after the
+breakpoint at the end of the clock source's falling edge, 85.5 periods in, ngspice took seven steps
+of 0 to 11 fs. The clock generator's delay chains also set most of the deck's time points, about
+400 a period.
+
+The deck (benches/model_comparators.sp) now strobes both comparators from a pulse source with the
+generator's 0.11 ns edge, whose corners are breakpoints, and drives them with a ramp of 2 mV a
+strobe in place of the staircase. The levels and decisions are read inside ngspice with ``meas``,
+1 ns either side of and half a period after each strobe, away from its breakpoints, so no time point is
+printed at all. On tt sample 1 of the 8 ohm part the deck takes 12,439 accepted and 1,545 rejected
+time points against about 35,000 accepted before, and runs at reltol 1e-4 with a 1 ns step limit
+decide all 162 strobes the same way there and at ss_hot sample 3, as does a run at reltol 1e-3
+at ss_hot. The 4 ohm part's tt sample 10 now trims to -1.36 mV.
+
+OTA gains of the model bench read at half bias
+----------------------------------------------
+
+The model bench's OTA deck had two copies of each OTA, one open-loop for the gain and one in unity
+feedback for the offset, on one bias line. Each OTA has its own diode on that line, so each copy
+ran at half its current, and the gains read 71.4 and 61.1 dB at tt where the OTAs give 74.5 and
+64.3 dB on their own line (a dummy ota1 added beside the new deck's one brings it back to 71.4 dB).
+With mismatch the open-loop copy was worse: its inputs were tied at vcm_ota, so the sample's
+offset times the gain railed it, and the trim bench took OTA1 gains of 35 to 47 dB (tt samples
+1 and 2). benches/model_ota_dc.sp now has one copy of each OTA on its own line, in unity feedback
+through 1 GH with the AC drive through 1 F, so the operating point is the offset's and the AC
+sees the open loop.
+.984 µs) that wrdata wrote four time points equal to ten digits, and the measure
 refuses a time that does not increase. Not mended yet: the deck's printed precision or a last strobe
 farther from the stop are the candidates, and signoff/pending lists the sample.
 

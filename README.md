@@ -176,21 +176,32 @@ current into vgp (positive moves the output up).
 
 The command bench `model` (model/model_bench.py) runs at each corner through the corner's
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so ota1 and int1 are their extracted netlists. It first runs
-short block decks of its own and takes every parameter from them:
+the block decks benches/model_*.sp and takes every parameter from the `name = number` lines they
+print. Each deck is a plain ngspice deck that includes its cells from cells/. The bench writes a
+copy into its run folder with the header and the netlist included after the title, the drawn
+cells taken from the netlist in place of their cells/ files:
 
-| Deck | Parameters |
-|---|---|
-| capacitors | each MIM size at 1 MHz, then Cin, Cfb, Cint1 and the summing-node load from int1's netlist with its wiring capacitance, Cs2 and Cint2 from int2, the summer's capacitors |
-| ota1_dc, ota2_dc | DC gain in p2 with the CMFB node searched, input offset in unity feedback |
-| comparators | each StrongARM's input offset from a staircase of 2 mV steps over ±80 mV at vcm_ota |
-| bridge | on-resistance of each device at 187.5 mA, body-diode drop, the threshold ladder's ratio and draw |
-| timing | strobe to the conducting gate crossing VDDH/2, and on to the other gate, leg A toggling against the load current |
-| divider | tap ratio, string resistance and tap time constant |
-| trimdac | code-0 current and each bit's steered current, summing nodes held at vcm_ota |
+| Deck | Analysis | Parameters |
+|---|---|---|
+| model_capacitors.sp | AC at 1 MHz | each MIM unit size, from which the bench sums Cin, Cfb, Cint1 and the summing-node load from int1's netlist with its wiring capacitance, Cs2 and Cint2 from int2, the summer's capacitors |
+| model_ota_dc.sp | operating point and AC at 10 Hz | each OTA in p2 in unity feedback on its own bias line: input offset, and DC gain with the loop opened for AC |
+| model_comparators.sp | transient, 82 strobes | each StrongARM's input offset from a ramp of 2 mV a strobe over ±80 mV at vcm_ota |
+| model_bridge.sp | operating points | on-resistance of each device at 1.5 V across the speaker, body-diode drop, the threshold ladder's ratio and draw, the speaker's resistance |
+| model_timing.sp | transient, 40 periods | strobe to the conducting gate crossing VDDH/2, and on to the other gate, leg A toggling against the load current |
+| model_divider.sp | operating point, 1.5 µs transient | tap ratio and string resistance, then the tap time constant from a step |
+| model_trimdac.sp | operating points | code-0 current and each bit's steered current, summing nodes held at vcm_ota |
 
-It then runs benches/loop.sp at the corner with the drawn cells from the netlist, cut to 200
-periods (the loop bench runs 300), and reads it with benches/loop_post.py, and the model over the
-same 200 periods and the same triangular 128-period window. The VDD current of that transistor run, over its window, is the model's VDD draw. It prints:
+A MIM size that a netlist uses and model_capacitors.sp does not list stops the bench. Each OTA's
+input is fed from its crossed output through 1 GH, so the operating point is the offset's while
+the 10 Hz drive through 1 F sees the open loop. An OTA with its inputs tied would rail on a mismatch
+sample's offset. The comparators are strobed by a source with the clock generator's strobe edge
+(0.11 ns from 10 to 90% at tt), whose corners are breakpoints, and the deck reads each level 1 ns
+either side of its strobe and each decision half a period after it with `meas`. The trim bench runs the
+same decks for each mismatch sample, all but the timing deck.
+
+It then runs benches/loop.sp at the corner, as the loop bench runs it and over the periods that
+loop.sp sets, reads it with benches/loop_post.py, and runs the model over the same periods with the
+same triangular 128-period window. The VDD current of that transistor run, over its window, is the model's VDD draw. It prints:
 
 | Figure | Run |
 |---|---|
@@ -256,18 +267,54 @@ The block figures of the same runs, as the model takes them:
 | 4 Ω, ff_cold | 71.4 / 60.5 dB | 0.299 Ω | 1.63 / 6.24 ns | 131.0 ns | 1.846 pF | +1 / +1 mV |
 
 The OTA offsets read under 1 µV at every corner, as they must without mismatch. The comparators'
-read ±1 mV, half a step of the 2 mV staircase: the boundary between the last low and the first high
-decision falls on either side of zero as the deck's time steps fall. A run with mismatch samples
-gives each sample its own offsets, DAC currents and capacitors.
+read ±1 mV, half a step of the 2 mV ramp, because without mismatch the threshold falls between two
+levels next to zero. A run with mismatch samples gives each sample its own offsets, DAC currents and
+capacitors.
+
+These runs predate the block decks of benches/model_*.sp. Their OTA gains are those of each OTA at
+half its bias (doc/failures.rst), and the 4 Ω part's timing deck switched an 8 Ω load. The 8 Ω
+part at tt with the present decks and loop.sp at 300 periods (`signoff sim signoff/bordrive.toml
+model --corner tt` on commit cd78603) reads:
+
+| Figure | Value |
+|---|---|
+| thdn_pct | 0.0829% |
+| Mean output, model / transistor | 1.5017 / 1.5036 V |
+| agreement_signed_pct | −0.13% |
+| psrr_db | 91.1 dB |
+| Idle current, 4,000 periods / idle window | 1.550 / 1.536 mA |
+| Switching share, 4,000 periods / idle window | 12.15 / 11.67% |
+| OTA1 / OTA2 gain | 74.5 / 64.3 dB |
+
+The other block figures read as in the table above. With the 4 Ω load at tt the timing deck reads
+2.14 / 8.19 ns for edge delay and dead time, against 2.12 / 8.32 ns with the 8 Ω load.
 
 ### Cost
 
-The loop deck dominates the bench. At its slowest corner, ff_cold, the 200-period deck took 442,635
-Newton iterations, 56,281 accepted and 18,453 rejected time points and 596 s of CPU time against
-285,019 iterations at tt (ngspice's rusage, the counts of `.options acct`; `signoff sim
+The loop deck dominates the bench. At its slowest corner, ff_cold, the deck cut to 200 periods took
+442,635 Newton iterations, 56,281 accepted and 18,453 rejected time points and 596 s of CPU time
+against 285,019 iterations at tt (ngspice's rusage, the counts of `.options acct`; `signoff sim
 signoff/bordrive.toml model` on commit 24d2007). The 4 Ω part's deck took 420,176 iterations at
-ff_cold. The block decks and the model's six runs take about 90 s of CPU together at each corner,
-about 28 s of it the model.
+ff_cold. The bench now runs loop.sp at its own length, which at 300 periods took 452,001
+iterations, 77,946 accepted and 26,642 rejected time points and 497 s at tt (commit cd78603). In
+the same run the block decks took 48 s of CPU, about 45 s of it the 40-period timing deck, and the
+model's six runs 24 s.
+
+The trim bench runs every block deck but the timing deck for each of its 44 runs a part. Per
+sample they took the CPU times below (sample 1, the 8 Ω part, /usr/bin/time on each deck, before
+on commit b5812e4 and after on commit b8c9103). The comparator deck dominates both, and it now
+takes 43,804 Newton iterations and 12,439 accepted and 1,545 rejected time points at tt. With the
+clock generator it took 180,029, 35,826 and 11,314 (the 4 Ω part's tt sample 10).
+
+| Corner | Before | After | Comparator deck, before / after |
+|---|---|---|---|
+| tt | 44.2 s | 6.4 s | 41.8 / 4.5 s |
+| ss_hot | 45.4 s | 6.0 s | 42.1 / 4.6 s |
+| ss_cold | 49.3 s | 6.4 s | 46.1 / 4.8 s |
+| ff_cold | 49.7 s | 6.5 s | 47.2 / 4.8 s |
+
+With the model's trim search a run takes about 9 s of CPU (97 s for the 11 runs of
+`signoff sim signoff/bordrive_4ohm.toml trim --corner tt --samples 10`), against about 47 s.
 
 `make model-speed` runs the model and the transistor loop deck over the same 300 periods at tt and
 prints the CPU time of each per simulated millisecond. On commit c11d785, with other runs sharing
@@ -288,7 +335,7 @@ times a quiet machine's.
 | Bench | Run | Slowest corner | Newton iterations (8 Ω / 4 Ω) | Accepted / rejected points (8 Ω) | Time at that corner; all runs of the 8 Ω part |
 |---|---|---|---|---|---|
 | loop | 300 periods, Gear, KLU | ff_cold | 697,121 / 670,719 (tt 442,551 / 485,734) | 88,081 / 29,122 | 2,735 s; 12,216 s over six runs |
-| model | block decks, the loop deck's 200 periods and six model runs | ff_cold | 442,635 / 420,176 (tt 285,019 / 308,927) | 56,281 / 18,453 | 643 s on a less loaded machine (commit 24d2007) |
+| model | block decks, the loop deck (cut to 200 periods then) and six model runs | ff_cold | 442,635 / 420,176 (tt 285,019 / 308,927) | 56,281 / 18,453 | 643 s on a less loaded machine (commit 24d2007) |
 | idle | 220 periods, Gear, default solver | ff_cold | 470,962 / 482,303 (tt 292,385 / 343,674) | 56,561 / 17,301 | 2,548 s; 7,692 s over four |
 | sequence | 26 µs, one run a supply order, default solver | ff_cold, VDD first | 141,510 / 143,009 | 27,747 / 10,165 | 966 s; 6,624 s over eight |
 | trim_loop | 180 periods, one run a code (8 Ω only) | tt, code 0 | 236,714 | 40,144 / 13,421 | 936 s; 1,878 s over two |
@@ -297,7 +344,7 @@ times a quiet machine's.
 | ota1_cm, ota2_cm | 60 clocked periods | ff_cold | 142,902 and 139,585 / 147,119 and 145,274 | 16,237 / 2,300 | 268 and 201 s |
 | int1 | input sweep | ff_cold | 47,959 / 49,078 | 16,026 / 363 | 51 s |
 | leg | one leg switched against the load each way | ff_cold | 10,236 / 10,494 | 2,518 / 615 | 11 s |
-| trim | block decks of one mismatch sample and the model's search, 44 runs a part | | | | 100 to 175 s a run |
+| trim | block decks of one mismatch sample and the model's search, 44 runs a part | ff_cold | | | about 9 s of CPU a run (commit b8c9103) |
 | ota1, ota2, noise, bridge, divider, summer, strongarm, clockgen, bias, trim_start, trim_dac | AC, noise, DC and short transients | | | | about a second to a few minutes each |
 
 The run took 112 minutes of wall time on this machine's 8 cores with both configurations signed
