@@ -1,5 +1,6 @@
 model bench: bridge on-resistance and body diode, the threshold ladder, the speaker resistance
-.include ../cells/bridge_unit.spice
+.include ../cells/bridge_leg.spice
+.include ../cells/bridge_leg_4ohm.spice
 .include ../cells/summer.spice
 
 vsupply supply 0 {vddh}
@@ -11,8 +12,8 @@ vhsa hsa 0 0
 vlsa lsa 0 0
 vhsb hsb 0 {vddh}
 vlsb lsb 0 {vddh}
-xlega hsa lsa outp vddh 0 bridge_leg
-xlegb hsb lsb outn vddh 0 bridge_leg
+xlega hsa lsa outp vddh 0 part_leg
+xlegb hsb lsb outn vddh 0 part_leg
 
 * the load current at 1.5 V across the configuration's speaker
 rload outp load_mid {speaker_ohm}

@@ -1,8 +1,11 @@
 model bench: strobe-to-edge delay and dead time of leg A toggling against the load current
 .include ../cells/clockgen.spice
 .include ../cells/strongarm.spice
+.include ../cells/clockwatch.spice
 .include ../cells/gatedrive.spice
-.include ../cells/bridge_unit.spice
+.include ../cells/gatedrive_4ohm.spice
+.include ../cells/bridge_leg.spice
+.include ../cells/bridge_leg_4ohm.spice
 .include ../cells/divider.spice
 .param period=390.625n periods=40
 
@@ -26,10 +29,11 @@ xcmpn np nn strobe qn qnb vdd 0 strongarm
 cqp qp 0 20f
 cqn qn 0 20f
 
-xdrivea qp qn clk hsa lsa outp vdd vddh 0 gatedrive
-xdriveb qn qp clk hsb lsb outn vdd vddh 0 gatedrive
-xlega hsa lsa outp vddh 0 bridge_leg
-xlegb hsb lsb outn vddh 0 bridge_leg
+xwatch clk run vdd 0 clockwatch
+xdrivea qp qn run hsa lsa outp vdd vddh 0 part_gatedrive
+xdriveb qn qp run hsb lsb outn vdd vddh 0 part_gatedrive
+xlega hsa lsa outp vddh 0 part_leg
+xlegb hsb lsb outn vddh 0 part_leg
 xdiv outp outn fbp fbn 0 divider
 lload outp speaker 20u
 rload speaker outn {speaker_ohm}
