@@ -50,8 +50,8 @@ vclk clks 0 pulse(0 {vdd} 0.2u 1n 1n 194.3n 390.6n)
 rclk clks clk 200
 
 * drivers and legs, with ammeters in the leg supplies
-xgate_a in_a in_b clk hs_a ls_a outp vdd vddh 0 gatedrive
-xgate_b in_b in_a clk hs_b ls_b outn vdd vddh 0 gatedrive
+xgate_a in_a in_b clk hs_a ls_a outp vdd vddh 0 0 gatedrive
+xgate_b in_b in_a clk hs_b ls_b outn vdd vddh 0 0 gatedrive
 vtop_a vddh top_a 0
 vbottom_a bottom_a 0 0
 vtop_b vddh top_b 0

@@ -9,6 +9,7 @@
 .include ../cells/strongarm.spice
 .include ../cells/trimdac.spice
 .include ../cells/gatedrive.spice
+.include ../cells/uvlo.spice
 .include ../cells/bridge_unit.spice
 .include ../cells/divider.spice
 .include ../cells/bordrive.spice

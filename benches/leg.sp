@@ -37,9 +37,9 @@ xlatch_downn in_down pattern_down 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xlatch_downp in_down pattern_down vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * one driver and leg a case, partner input low
-xgate_up in_up 0 clk hs_up ls_up out_up vdd vddh_up 0 gatedrive
+xgate_up in_up 0 clk hs_up ls_up out_up vdd vddh_up 0 0 gatedrive
 xleg_up hs_up ls_up out_up vddh_up 0 bridge_leg
-xgate_down in_down 0 clk hs_down ls_down out_down vdd vddh_down 0 gatedrive
+xgate_down in_down 0 clk hs_down ls_down out_down vdd vddh_down 0 0 gatedrive
 xleg_down hs_down ls_down out_down vddh_down 0 bridge_leg
 
 * speakers

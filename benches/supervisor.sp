@@ -2,25 +2,33 @@ bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up, c
 .include ../cells/clockgen.spice
 .include ../cells/strongarm.spice
 .include ../cells/gatedrive.spice
+.include ../cells/uvlo.spice
 .include ../cells/bridge_unit.spice
 .include ../cells/divider.spice
 
 .param vddh=3.3
 .param period=390.625n
 * case 0: clock stops low at +1; case 1: clock stops high at -1; case 2: VDD falls at +1;
-* case 3: no clock from power-up
+* case 3: no clock from power-up; cases 4, 5, 6: VDD sags to 0.9, 1.1 or 1.3 V in 20 us and stays
+* there, clock running, at +1; case 7: VDD ramps to zero in 200 us, clock running, at +1
 .param case=0
+.param sag={case >= 4 && case <= 6}
 .param sign={case == 1 ? -1 : 1}
 * The run ends 1.94 us after the late window opens, 1.56 us plus five L/R after the event.
-.param event=7u stop={event + 3.5u + 5*20u/speaker_ohm}
-.param pulses={case == 2 ? 100 : 17}
+.param event=7u
+.param vdd_floor={case == 4 ? 0.9 : case == 5 ? 1.1 : case == 6 ? 1.3 : 0}
+.param fall_time={case == 7 ? 200u : sag ? 20u : 0.5u}
+* Cases 4 to 7 judge the load from VDD's passing 1.3 V, below every corner's trip, plus five L/R.
+.param late_start={event + fall_time*(vdd - 1.3)/(vdd - vdd_floor) + 5*20u/speaker_ohm}
+.param stop={case == 7 ? event + fall_time + 1u : sag ? late_start + 5u : event + 3.5u + 5*20u/speaker_ohm}
+.param pulses={case >= 4 ? 1000 : case == 2 ? 100 : 17}
 .param clock_low={case == 1 ? vdd : 0} clock_high={case == 1 ? 0 : vdd}
-.param vdd_fall={case == 2 ? event : 2*stop}
+.param vdd_fall={case == 2 || case >= 4 ? event : 2*stop}
 .param clock_start={case == 3 ? 2*stop : 0.6u}
-.csparam event={event} case={case} stop={stop} speaker_ohm={speaker_ohm}
+.csparam event={event} case={case} stop={stop} speaker_ohm={speaker_ohm} late_start={late_start}
 
 * supplies from zero; case 2 removes VDD in 0.5 us
-vsupply_l supply_l 0 pwl(0 0 0.5u {vdd} {vdd_fall} {vdd} {vdd_fall+0.5u} 0)
+vsupply_l supply_l 0 pwl(0 0 0.5u {vdd} {vdd_fall} {vdd} {vdd_fall+fall_time} {vdd_floor})
 rsupply_l supply_l vdd 0.1
 vsupply_h supply_h 0 pwl(0 0 0.5u {vddh})
 rsupply_h supply_h vddh 0.05
@@ -63,9 +71,15 @@ cqn qn 0 20f
 cqpb qpb 0 100f
 cqn_extra qn 0 100f
 
+* undervoltage lockout
+* Cases 0 to 3 hold the drivers' lockout input low, so that they judge the drivers' own holds.
+xuvlo vdd vddh 0 lockout_cell uvlo
+rlockout_cell lockout_cell lockout {case >= 4 ? 1 : 1e12}
+rlockout_low lockout 0 {case >= 4 ? 1e12 : 1}
+
 * drivers, legs, divider and speaker
-xdrivea qp qn clk hsa lsa outp vdd vddh 0 gatedrive
-xdriveb qn qp clk hsb lsb outn vdd vddh 0 gatedrive
+xdrivea qp qn clk hsa lsa outp vdd vddh 0 lockout gatedrive
+xdriveb qn qp clk hsb lsb outn vdd vddh 0 lockout gatedrive
 xlega hsa lsa outp vddh 0 bridge_leg
 xlegb hsb lsb outn vddh 0 bridge_leg
 xdiv outp outn fbp fbn 0 divider
@@ -74,7 +88,7 @@ lload load_mid outn 20u
 
 .options acct klu method=gear
 .tran 1n {stop} 0 10n
-.save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(xdrivea.run) v(qp) v(qn)
+.save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(xdrivea.run) v(qp) v(qn) v(lockout)
 
 .control
 run
@@ -90,7 +104,20 @@ meas tran absent_qp find v(qp) at=$&event
 meas tran absent_qn find v(qn) at=$&event
 let absent_ma = absent_peak * 1e3
 echo "absent_peak_load_ma = $&absent_ma"
-else
+end
+
+if case >= 4
+* sag: largest load current once VDD is under every trip level, and the lockout's state then
+let load_abs = abs(i(lload))
+meas tran sag_load max load_abs from=$&late_start to=$&stop
+meas tran sag_lockout min v(lockout) from=$&late_start to=$&stop
+let sag_ma = sag_load * 1e3
+let sag_lockout_share = sag_lockout / vddh_level
+echo "sag_load_ma = $&sag_ma"
+echo "sag_lockout_share = $&sag_lockout_share"
+end
+
+if case <= 2
 * event: the last clock edge, or VDD falling through 90%
 let clock_half = vdd_level / 2
 let vdd_low = 0.9 * vdd_level

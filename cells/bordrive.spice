@@ -21,8 +21,9 @@ xcmpp cpp cpn strobe qp qpb vdd vss strongarm
 xcmpn cnp cnn strobe qn qnb vdd vss strongarm
 
 * bridge and feedback divider
-xdrivea qp qn clk hsa lsa outp vdd vddh vss gatedrive
-xdriveb qn qp clk hsb lsb outn vdd vddh vss gatedrive
+xlockout vdd vddh vss lockout uvlo
+xdrivea qp qn clk hsa lsa outp vdd vddh vss lockout gatedrive
+xdriveb qn qp clk hsb lsb outn vdd vddh vss lockout gatedrive
 xlega hsa lsa outp vddh vss bridge_leg
 xlegb hsb lsb outn vddh vss bridge_leg
 xdiv outp outn fbp fbn vss divider

@@ -1,6 +1,6 @@
 * Level-shifting gate driver with break-before-make, VDD-absent hold and clock-loss hold
 
-.subckt gatedrive in other clk hs_gate ls_gate out vdd vddh vss
+.subckt gatedrive in other clk hs_gate ls_gate out vdd vddh vss lockout
 
 * out is kept as a port for a later node sense and is not used inside
 
@@ -78,6 +78,20 @@ xls_p1 shift_b shift vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xls_p2 shift shift_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* undervoltage lockout hold
+* lockout comes from the uvlo cell. The shifter still works at these VDD levels, so besides
+* holding shift low we lift shift_b against its pull-down, which VDD may still drive high.
+* 8/0.5 as xls_hold
+xuv_hold shift lockout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xuv_inv_n lockout_b lockout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuv_inv_p lockout_b lockout vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16/0.5 beats the 16/0.5 shifter pull-down with its gate at the lockout's release level
+xuv_lift shift_b lockout_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * VDD-absent hold
 * detect follows VDDH through the resistor until VDD is above about one nfet threshold.
