@@ -636,3 +636,16 @@ comparator staircase deck, now at reltol 3e-4, took steps so short near its end 
 its 33.984 µs) that wrdata wrote four time points equal to ten digits, and the measure
 refuses a time that does not increase. Not mended yet: the deck's printed precision or a last strobe
 farther from the stop are the candidates, and signoff/pending lists the sample.
+
+Lockout trip that followed VDDH
+-------------------------------
+
+The first undervoltage lockout compared the thick sense nfet, its gate on VDD, with a 1 Mohm
+resistor from VDDH into an inverter on VDDH. The resistor's current at the inverter's threshold
+was about VDDH/2 over 1 Mohm, so the trip moved from 1.20 to 1.39 V as VDDH went from 2.7 to
+4.95 V at tt, and with the corners on top it spanned 1.195 to 1.393 V (uvlo bench). That range
+could not clear the 1.3 V sag of the supervisor bench and still release below 1.55 V. A pfet
+across the resistor now detects the switching point, so the resistor sees only that pfet's
+gate voltage and the trip current no longer scales with VDDH. The trip then spans 1.35 to
+1.47 V over the corners and VDDH from 2.7 to 4.95 V, and the release 1.39 to 1.51 V
+(``signoff sim signoff/bordrive.toml uvlo --at vddh=...``, schematic).
