@@ -10,7 +10,9 @@ rinn input inn 1k
 
 * Power-on reset and the trim logic through d_cosim. make logic-loop builds this image with
 * 32-period halves and 32 periods of settling, so that the seven windows fit in about 700 periods.
-xpor vdd 0 por_b por
+* The reset belongs to the chip and takes the lockout from inside xdut by its net name, because
+* the testbench places it beside the logic.
+xpor vdd 0 por_b xdut.lockout por
 vtrim_en trim_en 0 pwl(0 0 16u 0 16.1u {vdd})
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2})

@@ -3,7 +3,8 @@ Power-on reset: VDD ramps from zero, por_b held low and then released
 .param ramp=5u
 
 vvdd vdd 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
-xdut vdd 0 por_b por
+* no lockout from VDDH here
+xdut vdd 0 por_b 0 por
 
 * the trim logic's reset input, two synchroniser flops behind a buffer
 cload por_b 0 20f

@@ -16,7 +16,9 @@ rinn input_n inn 1k
 * 32. The bridges switch at VDD/2 with no unknown band, because an unknown clock level gives the
 * gates' flops an edge from x.
 .include ../cells/por.spice
-xpor vdd 0 por_b por
+* The reset belongs to the chip and takes the lockout from inside xdut by its net name, because
+* the testbench places it beside the logic.
+xpor vdd 0 por_b xdut.lockout por
 vtrim_en trim_en 0 0
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2})

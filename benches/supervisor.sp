@@ -3,6 +3,7 @@ bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up, c
 .include ../cells/strongarm.spice
 .include ../cells/gatedrive.spice
 .include ../cells/uvlo.spice
+.include ../cells/por.spice
 .include ../cells/bridge_unit.spice
 .include ../cells/divider.spice
 
@@ -10,25 +11,31 @@ bordrive supervision: clock stopped at +1 and at -1, VDD dropped with VDDH up, c
 .param period=390.625n
 * case 0: clock stops low at +1; case 1: clock stops high at -1; case 2: VDD falls at +1;
 * case 3: no clock from power-up; cases 4, 5, 6: VDD sags to 0.9, 1.1 or 1.3 V in 20 us and stays
-* there, clock running, at +1; case 7: VDD ramps to zero in 200 us, clock running, at +1
+* there, clock running, at +1; case 7: VDD ramps to zero in 200 us, clock running, at +1; case 8:
+* VDD sags to 1.1 V in 5 us, stays 5 us and returns in 5 us, at +1
 .param case=0
 .param sag={case >= 4 && case <= 6}
 .param sign={case == 1 ? -1 : 1}
 * The run ends 1.94 us after the late window opens, 1.56 us plus five L/R after the event.
 .param event=7u
-.param vdd_floor={case == 4 ? 0.9 : case == 5 ? 1.1 : case == 6 ? 1.3 : 0}
-.param fall_time={case == 7 ? 200u : sag ? 20u : 0.5u}
+.param vdd_floor={case == 4 ? 0.9 : case == 5 || case == 8 ? 1.1 : case == 6 ? 1.3 : 0}
+.param fall_time={case == 7 ? 200u : sag ? 20u : case == 8 ? 5u : 0.5u}
+.param vdd_back={case == 8 ? event + 10u : 1}
+.param vdd_final={case == 8 ? vdd : vdd_floor}
 * Cases 4 to 7 judge the load from VDD's passing 1.3 V, below every corner's trip, plus five L/R.
 .param late_start={event + fall_time*(vdd - 1.3)/(vdd - vdd_floor) + 5*20u/speaker_ohm}
-.param stop={case == 7 ? event + fall_time + 1u : sag ? late_start + 5u : event + 3.5u + 5*20u/speaker_ohm}
+.param stop={case == 7 ? event + fall_time + 1u : sag ? late_start + 5u : case == 8 ? vdd_back + 17u :
++ event + 3.5u + 5*20u/speaker_ohm}
 .param pulses={case >= 4 ? 1000 : case == 2 ? 100 : 17}
 .param clock_low={case == 1 ? vdd : 0} clock_high={case == 1 ? 0 : vdd}
 .param vdd_fall={case == 2 || case >= 4 ? event : 2*stop}
 .param clock_start={case == 3 ? 2*stop : 0.6u}
 .csparam event={event} case={case} stop={stop} speaker_ohm={speaker_ohm} late_start={late_start}
+.csparam vdd_back={vdd_back} fall_end={event + fall_time}
 
 * supplies from zero; case 2 removes VDD in 0.5 us
-vsupply_l supply_l 0 pwl(0 0 0.5u {vdd} {vdd_fall} {vdd} {vdd_fall+fall_time} {vdd_floor})
+vsupply_l supply_l 0 pwl(0 0 0.5u {vdd} {vdd_fall} {vdd} {vdd_fall+fall_time} {vdd_floor}
++ {vdd_back} {vdd_floor} {vdd_back+5u} {vdd_final})
 rsupply_l supply_l vdd 0.1
 vsupply_h supply_h 0 pwl(0 0 0.5u {vddh})
 rsupply_h supply_h vddh 0.05
@@ -77,6 +84,10 @@ xuvlo vdd vddh 0 lockout_cell uvlo
 rlockout_cell lockout_cell lockout {case >= 4 ? 1 : 1e12}
 rlockout_low lockout 0 {case >= 4 ? 1e12 : 1}
 
+* power-on reset of the trim logic, emptied by the lockout
+xpor vdd 0 por_b lockout por
+cpor_b por_b 0 20f
+
 * drivers, legs, divider and speaker
 xdrivea qp qn clk hsa lsa outp vdd vddh 0 lockout gatedrive
 xdriveb qn qp clk hsb lsb outn vdd vddh 0 lockout gatedrive
@@ -88,7 +99,7 @@ lload load_mid outn 20u
 
 .options acct klu method=gear
 .tran 1n {stop} 0 10n
-.save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(xdrivea.run) v(qp) v(qn) v(lockout)
+.save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(xdrivea.run) v(qp) v(qn) v(lockout) v(por_b)
 
 .control
 run
@@ -106,7 +117,25 @@ let absent_ma = absent_peak * 1e3
 echo "absent_peak_load_ma = $&absent_ma"
 end
 
+if case = 8
+* restart: the reset held while VDD is low, its release after VDD returns, and the leg back at +1
+let vdd_return = 0.9 * vdd_level
+let held_from = fall_end + 1u
+meas tran restart_reset_max max v(por_b) from=$&held_from to=$&vdd_back
+meas tran restart_vdd_up when v(vdd)=$&vdd_return rise=1 td=$&vdd_back
+let reset_half = vdd_level / 2
+meas tran restart_reset_up when v(por_b)=$&reset_half rise=1 td=$&vdd_back
+meas tran restart_load find i(lload) at=$&stop
+let restart_reset_share = restart_reset_max / vdd_level
+let restart_release_us = (restart_reset_up - restart_vdd_up) * 1e6
+let restart_load_ma = restart_load * 1e3
+echo "restart_reset_share = $&restart_reset_share"
+echo "restart_release_us = $&restart_release_us"
+echo "restart_load_ma = $&restart_load_ma"
+end
+
 if case >= 4
+if case <= 7
 * sag: largest load current once VDD is under every trip level, and the lockout's state then
 let load_abs = abs(i(lload))
 meas tran sag_load max load_abs from=$&late_start to=$&stop
@@ -115,6 +144,7 @@ let sag_ma = sag_load * 1e3
 let sag_lockout_share = sag_lockout / vddh_level
 echo "sag_load_ma = $&sag_ma"
 echo "sag_lockout_share = $&sag_lockout_share"
+end
 end
 
 if case <= 2

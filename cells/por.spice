@@ -1,5 +1,5 @@
 * Power-on reset of the trim logic: RC delay from VDD into a Schmitt trigger, por_b low until the cap is past its threshold
-.subckt por vdd vss por_b
+.subckt por vdd vss por_b lockout
 
 * Delay resistor, 15 x 130 um of res_high_po_0p35, about 2.2 Mohm at tt. With the 3.6 pF below
 * it gives about 8 us, so a 5 us ramp is over before the cap reaches the trigger's threshold.
@@ -26,6 +26,11 @@ xc2 hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Empties the cap into VDD when VDD falls, so a quick supply dip still gives a full reset.
 * The well stays on VDD: on the cap node it forward-biased the source junction during the ramp.
 xmdis hold vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Empties the cap while the undervoltage lockout holds the bridge, so the trim logic starts again
+* from reset when VDD returns. 0.42/4 still empties it within a microsecond from VDDH 2.7 V, and
+* stays nearly off at the 1 V or so that lockout reaches while VDDH ramps up under a present VDD.
+xmlock hold lockout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Schmitt trigger, long channels for little crowbar current on the slow input
 xmn1 sn hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
