@@ -294,6 +294,9 @@ times a quiet machine's.
 | trim_loop | 180 periods, one run a code (8 Ω only) | tt, code 0 | 236,714 | 40,144 / 13,421 | 936 s; 1,878 s over two |
 | gatedrive | both legs at once, Gear | ss_cold | 276,437 / 277,614 | 134,045 / 454 | 297 s; 1,228 s over four |
 | supervisor | four cases of the partial chain | ff_cold, VDD drop | 59,901 / 72,768 | 8,127 / 2,136 | 114 s; 1,029 s over 16 |
+| supervisor, sag and restart cases (commit d9af1d6, not yet in a CI run) | VDD held at 0.9, 1.1 or 1.3 V, ramped to zero, or sagging and returning, clock running | ff_cold, 1.3 V | 254,983 (tt 193,729) | 32,810 / 13,017 | 175 s; a restart run 95 to 130 s |
+| shifter_floor (same) | VDD falling from 1.45 to 0.85 V over 30 µs | ss_cold, VDDH 4.95 V | 109,750 | 17,809 / 6,223 | 28 s |
+| uvlo (same) | VDD down to 0.9 V and back at 10 mV/µs | ss_cold | 4,154 | 1,724 / 7 | under a second |
 | ota1_cm, ota2_cm | 60 clocked periods | ff_cold | 142,902 and 139,585 / 147,119 and 145,274 | 16,237 / 2,300 | 268 and 201 s |
 | int1 | input sweep | ff_cold | 47,959 / 49,078 | 16,026 / 363 | 51 s |
 | leg | one leg switched against the load each way | ff_cold | 10,236 / 10,494 | 2,518 / 615 | 11 s |
