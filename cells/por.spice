@@ -28,7 +28,7 @@ xc2 hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmdis hold vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Empties the cap while the undervoltage lockout holds the bridge, so the trim logic starts again
-* from reset when VDD returns. 0.42/4 still empties it within a microsecond from VDDH 2.7 V, and
+* from reset when VDD returns. 0.42/4 still empties it within a few microseconds at VDDH 2.7 V, and
 * stays nearly off at the 1 V or so that lockout reaches while VDDH ramps up under a present VDD.
 xmlock hold lockout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
