@@ -649,3 +649,12 @@ across the resistor now detects the switching point, so the resistor sees only t
 gate voltage and the trip current no longer scales with VDDH. The trip then spans 1.35 to
 1.47 V over the corners and VDDH from 2.7 to 4.95 V, and the release 1.39 to 1.51 V
 (``signoff sim signoff/bordrive.toml uvlo --at vddh=...``, schematic).
+
+Reset release after a sag at ss
+-------------------------------
+
+The first restart row took the power-on reset's own bound, at most 10 µs from VDD back at 90% to
+por_b high. After a sag to 1.1 V the supervisor bench read 9.9 to 10.1 µs at ss_cold, because at
+ss the lockout lets go at 1.49 to 1.51 V, above 90% of 1.62 V, and only then does the reset's
+capacitor start to charge. The restart row allows 15 µs, which still leaves the trim search its
+time.
