@@ -54,8 +54,8 @@ rclk clks clk 200
 xwatch clk run vdd 0 clockwatch
 
 * drivers and legs, with ammeters in the leg supplies
-xgate_a in_a in_b run hs_a ls_a outp vdd vddh 0 part_gatedrive
-xgate_b in_b in_a run hs_b ls_b outn vdd vddh 0 part_gatedrive
+xgate_a in_a in_b run hs_a ls_a outp vdd vddh 0 0 part_gatedrive
+xgate_b in_b in_a run hs_b ls_b outn vdd vddh 0 0 part_gatedrive
 vtop_a vddh top_a 0
 vbottom_a bottom_a 0 0
 vtop_b vddh top_b 0

@@ -13,6 +13,7 @@
 .include ../cells/gatedrive_4ohm.spice
 .include ../cells/bridge_leg.spice
 .include ../cells/bridge_leg_4ohm.spice
+.include ../cells/uvlo.spice
 .include ../cells/divider.spice
 .include ../cells/bordrive.spice
 

@@ -2,8 +2,8 @@
 .param speaker_ohm=4
 
 * gate driver and bridge leg of the top cell and the block testbenches
-.subckt part_gatedrive in other run hs_gate ls_gate out vdd vddh vss
-xpart in other run hs_gate ls_gate out vdd vddh vss gatedrive_4ohm
+.subckt part_gatedrive in other run hs_gate ls_gate out vdd vddh vss lockout
+xpart in other run hs_gate ls_gate out vdd vddh vss lockout gatedrive_4ohm
 .ends part_gatedrive
 
 .subckt part_leg hs_gate ls_gate out vddh vss

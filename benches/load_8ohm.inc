@@ -2,8 +2,8 @@
 .param speaker_ohm=8
 
 * gate driver and bridge leg of the top cell and the block testbenches
-.subckt part_gatedrive in other run hs_gate ls_gate out vdd vddh vss
-xpart in other run hs_gate ls_gate out vdd vddh vss gatedrive
+.subckt part_gatedrive in other run hs_gate ls_gate out vdd vddh vss lockout
+xpart in other run hs_gate ls_gate out vdd vddh vss lockout gatedrive
 .ends part_gatedrive
 
 .subckt part_leg hs_gate ls_gate out vddh vss

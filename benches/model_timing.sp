@@ -30,8 +30,8 @@ cqp qp 0 20f
 cqn qn 0 20f
 
 xwatch clk run vdd 0 clockwatch
-xdrivea qp qn run hsa lsa outp vdd vddh 0 part_gatedrive
-xdriveb qn qp run hsb lsb outn vdd vddh 0 part_gatedrive
+xdrivea qp qn run hsa lsa outp vdd vddh 0 0 part_gatedrive
+xdriveb qn qp run hsb lsb outn vdd vddh 0 0 part_gatedrive
 xlega hsa lsa outp vddh 0 part_leg
 xlegb hsb lsb outn vddh 0 part_leg
 xdiv outp outn fbp fbn 0 divider

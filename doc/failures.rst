@@ -696,3 +696,25 @@ diode does at these currents, so the partner's channel must already conduct when
 A turn-on of the partner started by the node's own arrival was not tried, because the node stands
 1.1 V past the rail within 0.2 ns of reaching it. Not mended yet: the row leg_gate_drain_oxide of
 the 4 ohm part stands in signoff/pending.
+
+Lockout trip that followed VDDH
+-------------------------------
+
+The first undervoltage lockout compared the thick sense nfet, its gate on VDD, with a 1 Mohm
+resistor from VDDH into an inverter on VDDH. The resistor's current at the inverter's threshold
+was about VDDH/2 over 1 Mohm, so the trip moved from 1.20 to 1.39 V as VDDH went from 2.7 to
+4.95 V at tt, and with the corners on top it spanned 1.195 to 1.393 V (uvlo bench). That range
+could not clear the 1.3 V sag of the supervisor bench and still release below 1.55 V. A pfet
+across the resistor now detects the switching point, so the resistor sees only that pfet's
+gate voltage and the trip current no longer scales with VDDH. The trip then spans 1.35 to
+1.47 V over the corners and VDDH from 2.7 to 4.95 V, and the release 1.39 to 1.51 V
+(``signoff sim signoff/bordrive.toml uvlo --at vddh=...``, schematic).
+
+Reset release after a sag at ss
+-------------------------------
+
+The first restart row took the power-on reset's own bound, at most 10 µs from VDD back at 90% to
+por_b high. After a sag to 1.1 V the supervisor bench read 9.9 to 10.1 µs at ss_cold, because at
+ss the lockout lets go at 1.49 to 1.51 V, above 90% of 1.62 V, and only then does the reset's
+capacitor start to charge. The restart row allows 15 µs, which still leaves the trim search its
+time.
