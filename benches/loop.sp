@@ -1,8 +1,8 @@
-bordrive loop: 0.5 V DC input, supplies ramped from zero, clock from 10 us, 300 periods
+bordrive loop: 0.5 V DC input, supplies ramped from zero, clock from 10 us, 180 periods
 .include harness.inc
 * The clock arrives about 5 us after both supplies are up, once the VDD-absent hold has let go, so
 * the start is also a restart from a clock absent since power-up.
-.param vin=0.5 clock_start={26*period} periods=300
+.param vin=0.5 clock_start={26*period} periods=180
 
 * 0.5 V differential DC input through 1 kohm on each side
 vinp input_p 0 {vcm+vin/2}
