@@ -387,3 +387,82 @@ configuration. The changes they record have not had the independent review of th
        0.15 mA (doc/idle_window.rst), at a third more idle-deck time; the transistor deck with
        them has not been run.
      - model_idle_window_current (pending)
+
+Review of the landing with the model, the trim logic and the 4 Ω variant
+-------------------------------------------------------------------------
+
+The landed main was signed off in a clean clone as CI does, and its cells, benches, model and
+documents were read block by block by a reviewer who had no part in them, with short benches run
+beside them at operating points no configuration held. The figures in the failing cases are those
+of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Id
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - DR36
+     - VDD that sags to 1.3, 1.1 or 0.9 V and stays there with VDDH up latches a leg at +1: 363 mA
+       in the load 40 µs later at tt and 407 mA at ss_cold with VDDH at 3.6 V. The VDD-absent
+       hold asserts only near 0.95 V.
+     - B
+     - An undervoltage lockout on VDDH (cells/uvlo.spice) trips between 1.36 and 1.47 V and
+       releases between 1.40 and 1.51 V over the corners of both parts, above the gate driver's
+       shifter floor (0.99 to 1.15 V) and the clock generator's (1.13 to 1.34 V). It holds both
+       shifters of each gate driver at the low side and empties the power-on reset, so the loop
+       restarts through the reset.
+     - uvlo_trip, uvlo_release, uvlo_hysteresis, uvlo_supply, gatedrive_shifter_floor,
+       clockgen_shifter_floor, sag_current, sag_current_top, restart_reset, restart_release,
+       restart_load, both parts
+   * - DR37
+     - THD+N at ff_cold passes or fails with the noise seed (0.091% to 0.101% over eight seeds);
+       the 4 Ω part misses the row.
+     - M
+     - Not fixed yet. int2 taking y1 after int1's transfer, chosen on the model first.
+     - thd_n (the 4 Ω row pending)
+   * - DR38
+     - The 4 Ω part exists only as bench parameters, two files define bridge_leg and the top cell
+       is not a netlist on its own.
+     - M
+     - The gate driver's sense length and scales are defaults of the cell, the 4 Ω part has
+       gatedrive_4ohm and bridge_leg_4ohm, and one clockwatch serves both drivers. A separate
+       4 Ω top cell hides the drawn cells from the sign-off, so bordrive takes the part's driver
+       and leg from the load file.
+     - bordrive_4ohm_top (pending, tool)
+   * - DR39
+     - The trim DAC's precision units are nfet_01v8 sinks, and its follower draws about 20 µA.
+     - B
+     - Not fixed yet.
+     - trimdac_polarity (pending)
+   * - DR40
+     - The whole CI run costs about ten CPU-hours, which a two-core machine can't finish in
+       120 minutes.
+     - B
+     - The trim bench's block decks cost a sixth of what they did, the loop deck runs only the
+       periods its figures read, each bridge device is one kit instance with m, and the chip has
+       one clock-loss detector. The time points a period are set by the whole chip's switching,
+       not by the clock generator alone (doc/failures.rst).
+     - run_time (pending), README
+   * - DR41
+     - The model bench writes its block decks as Python strings.
+     - m
+     - Plain decks under benches/ (model_*.sp), which the bench runs and reads. Reading them
+       found OTA gains measured at half bias and a 4 Ω timing deck with an 8 Ω load, both fixed.
+     - the model bench at every corner
+   * - DR42
+     - A clock stop mid-run leaves the loop slow to restart (1.05 V 15 µs after the clock returns,
+       against 5.3 µs from power-up), and a forced turn-off inside one 4 ns step reads a least
+       gap of −2.47 ns.
+     - M
+     - Not fixed yet.
+     - clock_restart_midrun (pending)
+   * - DR43
+     - OTA1's input common mode follows the audio input's common mode with a slope of −0.83, and
+       the datasheet states no input common-mode range.
+     - m
+     - Not done yet.
+     - input_common_mode (pending)
