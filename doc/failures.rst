@@ -718,3 +718,37 @@ por_b high. After a sag to 1.1 V the supervisor bench read 9.9 to 10.1 µs at ss
 ss the lockout lets go at 1.49 to 1.51 V, above 90% of 1.62 V, and only then does the reset's
 capacitor start to charge. The restart row allows 15 µs, which still leaves the trim search its
 time.
+
+Time points of the whole-chip decks
+-----------------------------------
+
+The loop deck takes about 260 accepted time points a period at tt, and 60% of the steps have their
+largest move on a clock generator node, most on the slow delay nodes e1, e2, e3, s1 and r1. The
+clock generator alone, with its loads, takes 260 points a period too. That does not make it the
+cause. Loop decks of 60 periods at tt (a copy of the deck of ``signoff sim signoff/bordrive.toml
+loop`` on commit b5812e4) gave:
+
+=============================================  =========  ========  ========  =========
+Run                                            Newton     Accepted  Rejected  Steady
+                                               iterations points    points    points a
+                                                                              period
+=============================================  =========  ========  ========  =========
+as built                                       56,793     10,228    3,205     258
+clock generator replaced by smooth ideal       63,143     10,527    4,068     223
+phases (experiment only)
+chgtol 1e-13                                   33,054     5,533     1,007
+chgtol 3e-13                                   23,600     4,239     407
+bypass=1                                       57,421     10,426    3,236
+=============================================  =========  ========  ========  =========
+
+With ideal phases the comparators, the gate drivers and the integrators set nearly as many points,
+so a faster clock generator would save little. A looser charge tolerance cuts the points by half,
+but the switched-capacitor loop then loses its charge balance: in the 180-period deck with chgtol
+1e-13 the mean output wandered about 0 V and never settled, against 1.504 V as built. bypass=1
+cut the CPU time by about 15% and kept the loop deck's figures (1.5034 V, 89.6%, 1.90 ns), but
+together with chgtol 1e-13 the idle deck never left state 0 (0.37 mA, 0% switching), and it was
+not checked alone on the idle and sequence decks, so it is not used. KLU in the idle deck crawled
+through the supply ramp again (about 1 ns a step near 1.5 µs), so the idle and sequence decks keep
+ngspice's default solver. What was cut instead is what no figure reads: the loop deck's last 120
+periods, the trim bench's block decks, the second clock-loss detector and the 28 bridge instances
+a leg that are identical copies.
