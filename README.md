@@ -23,6 +23,15 @@ clk ─[clockgen: strobe, p1, p1d, p2, p2d, p1dh, p2dh]     ibias ─[bias: mirr
 
 ## Results
 
+doc/results_8ohm.rst and doc/results_4ohm.rst now hold the figures of the clean-clone run of commit
+5809e92, on the part's own cells (one bridge device a side with m, one clock-loss detector, the
+undervoltage lockout), with the loop deck at 180 periods and the model's OTA gains read at full
+bias. Its verdicts were SIGNOFF FAIL for signoff/bordrive.toml and signoff/bordrive_4ohm.toml on
+rows that signoff/pending has listed since (trim samples that stopped in their block decks and the
+4 Ω model's idle window at ss_cold), so the same run now reads SIGNOFF OPEN, and SIGNOFF PASS for
+ota1 and int1. The table of main rows and the text below it are those of the earlier run of commit
+394df86 and are not yet redone.
+
 The figures come from one run: `bash .ci/run` with an empty HOME and CI=true in a fresh clone of
 commit 394df86, with shared/ copied beside it read-only. They are transistor-level ngspice
 simulations with junction areas, except the rows of the model, the trim search, the logic and its
@@ -323,6 +332,36 @@ for 117 µs), about 13,000 times as long. The model's figure is the mean of 20 r
 of 300 periods is shorter than the clock's resolution.
 
 ## Bench run times
+
+The clean-clone run of commit 5809e92 (`bash .ci/run` with an empty HOME and CI=true, shared/ copied
+beside it read-only, the machine otherwise idle) took 106 minutes of wall time on 8 cores and 13.7
+CPU-hours (48,905 s user and 253 s system under /usr/bin/time), against the aims of 30 minutes and
+3.5 CPU-hours, which signoff/pending records (run_time). The shares below are those of ngspice's
+printed analysis times in that run, which count elapsed time with 16 or more runs sharing the
+cores, so they give each bench's part of the CPU time rather than its seconds. The supervisor and
+gatedrive decks print their counts in another form and are left out of the sum; the supervisor's
+sag cases ran last and set the end of the run.
+
+| Bench | Runs (8 Ω + 4 Ω) | Share | Slowest run: Newton iterations, accepted / rejected points |
+|---|---|---|---|
+| idle | 4 + 4 | 26% | ff_cold 8 Ω: 475,241, 56,823 / 18,298 |
+| sequence | 8 + 8 | 24% | ss_cold 8 Ω, VDD first: 142,133, 26,920 / 10,560 |
+| loop (180 periods) | 6 + 6 | 21% | ff_cold 8 Ω: 391,650, 50,248 / 17,011 |
+| model (block decks and the loop deck) | 4 + 4 | 18% | ff_cold 8 Ω loop deck: 391,650, 50,248 / 17,011 |
+| trim_loop | 2 | 3% | tt, code 63: 230,759, 39,540 / 12,534 |
+| ota1_cm, ota2_cm | 8 + 8 | 4.5% | ff_cold 4 Ω ota1_cm: 147,119, 16,516 / 2,241 |
+| trim (block decks of each sample) | 42 + 44 | 1.5% | 45,162, 12,427 / 1,722 a comparator deck |
+| shifter_floor | 4 + 4 | 1.3% | ss_hot 4 Ω at 4.95 V: 164,160, 26,388 / 10,341 |
+
+What changed the cost since the run of commit c3827f8 (90 minutes, 11.0 CPU-hours): the trim bench's
+block decks take about 9 CPU-seconds a sample instead of 47, the loop deck runs 180 periods instead
+of 300 (the model bench's own loop run follows it), each bridge device is one kit instance with m,
+and the chip has one clock-loss detector. The undervoltage lockout's sag and restart cases of the
+supervisor bench and the shifter_floor bench were added, each sag case 100 to 240 CPU-seconds with
+the clock running. doc/failures.rst (Time points of the whole-chip decks) records what sets the
+time points and the attempts at them. The table that follows is from the earlier run of commit
+f7be92c.
+
 
 Each ngspice run uses one thread. The whole-chip benches print their Newton iterations and accepted
 and rejected time points (ngspice's rusage, the counts that `.options acct` gives) at the end of
