@@ -28,8 +28,8 @@ doc/results_8ohm.rst and doc/results_4ohm.rst now hold the figures of the clean-
 undervoltage lockout), with the loop deck at 180 periods and the model's OTA gains read at full
 bias. Its verdicts were SIGNOFF FAIL for signoff/bordrive.toml and signoff/bordrive_4ohm.toml on
 rows that signoff/pending has listed since (trim samples that stopped in their block decks and the
-4 Ω model's idle window at ss_cold), so the same run now reads SIGNOFF OPEN, and SIGNOFF PASS for
-ota1 and int1. The table of main rows and the text below it are those of the earlier run of commit
+4 Ω model's idle window at ss_cold); with them the same figures would read SIGNOFF OPEN, which no run has shown yet. ota1 and int1 read SIGNOFF PASS. The
+table of main rows and the text below it are those of the earlier run of commit
 394df86 and are not yet redone.
 
 The figures come from one run: `bash .ci/run` with an empty HOME and CI=true in a fresh clone of
