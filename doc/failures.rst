@@ -752,3 +752,17 @@ through the supply ramp again (about 1 ns a step near 1.5 µs), so the idle and 
 ngspice's default solver. What was cut instead is what no figure reads: the loop deck's last 120
 periods, the trim bench's block decks, the second clock-loss detector and the 28 bridge instances
 a leg that are identical copies.
+
+Least gap at the first switching after the clock arrives
+--------------------------------------------------------
+
+A 180-period loop deck at tt with the bridge devices as m=15 arrays (a copy of the deck of
+``signoff sim signoff/bordrive.toml loop`` on commit b5812e4, run outside CI) read a least gap of
+0.36 ns at 10.948 µs, against 1.90 ns with the 15 unit instances. Both legs switched together at
+almost no load current in the first periods after the clock arrived. outn was dragged to −0.56 V
+while hsb was still 0.5 V from VDDH, and lsb crossed 0.5 V 0.36 ns after hsb did. The steps there
+were about 0.05 ns, so the event is resolved, not interpolated. The pfet's |Vgs| was 0.5 V, well
+under its threshold, so no current was shared, but the row's 0.5 ns measure is missed in that
+event. The clean-clone run of commit 5809e92 read no_overlap as met at every corner. Not traced
+yet: the partner sense of the gate driver lets the low side start while the high-side gate is held
+back by the node's own fall.
