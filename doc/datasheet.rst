@@ -142,8 +142,9 @@ again from reset, as after power-up. The trip lies above the lowest VDD at which
 shifter still flips and above a 1.3 V sag, and the release below VDD's 1.62 V minimum (rows
 uvlo_trip and uvlo_release). The lockout draws 2 to 9 µA from VDDH.
 
-After power-up the power-on reset holds the trim logic until VDD is up, which leaves cal low and the
-code at 32. A rising edge on trim_en then starts one search. The logic asserts cal, which shorts the
+After power-up the power-on reset holds the trim logic until VDD is up when VDD rises within about
+5 µs, which leaves cal low and the code at 32. The cell times the ramp rather than reading VDD, so a
+slower ramp releases the reset before VDD is up (doc/trim_logic.rst). A rising edge on trim_en then starts one search. The logic asserts cal, which shorts the
 input inside the first integrator, and sets the code by successive approximation on the sign of the
 sinc²-filtered bitstream, with a last window at the neighbouring code that keeps the one with the
 smaller output. A search takes 7 × 2112 clock periods (5.8 ms), and the input is ignored while cal

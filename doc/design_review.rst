@@ -466,3 +466,9 @@ of that review.
      - m
      - Not done yet.
      - input_common_mode (pending)
+   * - DR44
+     - The power-on reset's documents held por_b near 0 V while VDD ramps and the reset until VDD
+       is up, which hold only with 20 fF on por_b and a ramp within about 5 µs.
+     - m
+     - Both conditions stated in the documents.
+     - reading

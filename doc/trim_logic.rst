@@ -89,12 +89,16 @@ The cell por (ports vdd, vss, por_b) charges 3.6 pF of MIM capacitance from VDD 
 2.2 MΩ of res_high_po. A Schmitt trigger with long channels reads the capacitor, and an inverter
 drives por_b, which stays low until the capacitor passes the trigger's upper threshold. A MIM
 capacitor from the trigger's output to VDD keeps that output with VDD while the supply is too low
-for the trigger to decide, so por_b does not float up at low VDD. A pfet with its gate on VDD
-empties the capacitor into VDD when the supply falls.
+for the trigger to decide. While VDD is below the output inverter's nfet threshold, that nfet is
+off and a lightly loaded por_b follows part of VDD through the pfet's drain capacitance (0.2 to
+0.35 V with VDD below about 0.5 V on a 5 µs ramp and no load). The nfet pulls por_b low again
+before the logic can run. A pfet with its gate on VDD empties the capacitor into VDD when the
+supply falls.
 
 The cell has no VDDH pin, so the supply order reaches it only through VDD's own ramp. It reads
-time, not level: a VDD ramp much slower than the 5 µs of the benches would release por_b before
-VDD is up.
+time, not level, so it holds the logic until VDD is up only when VDD rises within about the 5 µs
+of the benches. A slower ramp releases por_b before VDD is up: with a 100 µs ramp it lets go with
+VDD near 0.7 V at tt and 0.8 V at ss_cold, and with a 1 ms ramp near 0.6 V.
 
 Results
 -------
@@ -126,7 +130,7 @@ Results
    * - por_b release after VDD reaches 90%
      - 5.4 µs at tt, 3.7 to 7.7 µs over the corners
      - ``signoff sim signoff/bordrive.toml por --corner C`` on commit 24c8c6c, schematic
-   * - highest por_b while VDD ramps
+   * - highest por_b while VDD ramps, with 20 fF on por_b
      - 25 to 33 mV
      - same runs
    * - sequence bench, state at the end of the run: por_b, cal, code
