@@ -86,3 +86,31 @@ def switch_share_pct(states):
     if not np.all(np.isin(data, (-1, 0, 1))):
         raise AnalysisError("a state is not -1, 0 or +1")
     return 100 * float(np.mean(data[1:] != data[:-1]))
+
+
+def load_power(voltage, resistance):
+    """Mean power in a resistance from the voltage across it, one sample a clock period."""
+    data = _samples(voltage)
+    if not resistance > 0:
+        raise AnalysisError("the load resistance must be positive")
+    return float(np.mean(data ** 2)) / resistance
+
+
+def amplitude_for_power(amplitude, power, target):
+    """The tone amplitude that takes the load from `power` to `target`, the power following the
+    square of the amplitude."""
+    values = (amplitude, power, target)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise AnalysisError("amplitude, power and target must be positive numbers")
+    return amplitude * math.sqrt(target / power)
+
+
+def power_average_pct(figures):
+    """Records' THD+N in percent averaged in power, the root of their mean square. The records hold
+    the same tone power, so this is the noise and distortion of all of them over the tone."""
+    data = np.asarray(figures, dtype=float)
+    if data.ndim != 1 or len(data) < 1:
+        raise AnalysisError("need at least one record")
+    if not np.all(np.isfinite(data)) or np.any(data < 0):
+        raise AnalysisError("a record's figure is not a non-negative number")
+    return float(np.sqrt(np.mean(data ** 2)))

@@ -14,7 +14,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import idle_post  # noqa: E402
 import loop_post  # noqa: E402
-from analysis import AnalysisError, psrr_db, switch_share_pct, thdn_pct  # noqa: E402
+from analysis import (AnalysisError, amplitude_for_power, load_power, power_average_pct, psrr_db,  # noqa: E402
+                      switch_share_pct, thdn_pct)
 from measure import PERIOD, MeasureError, boxcar_mean, crossings, read_wrdata, triangular_mean  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -24,6 +25,12 @@ RATE = 1 / PERIOD
 # noise seed and a 2 mV comparator offset at tt, because the quantization noise near the band edge
 # comes in sparse tones; 64 periods halve that spread.
 TONE_PERIODS = 64
+# Records of TONE_PERIODS, each with its own noise seed. One record of 64 periods still moves by
+# about a tenth with its seed at VDDH 3.6 V, so the figure is the power average of eight.
+THD_RECORDS = 8
+# Tone periods of each record that sizes the tone for 100 mW in the speaker's resistance
+SIZING_PERIODS = 8
+TONE_POWER = 0.1
 
 
 class BenchError(Exception):
@@ -47,9 +54,9 @@ def number(text):
 # ngspice runs
 
 class Spice:
-    def __init__(self, folder):
+    def __init__(self, folder, header=None):
         self.folder = folder
-        self.header = environment("SIGNOFF_HEADER")
+        self.header = header or environment("SIGNOFF_HEADER")
         self.netlist = environment("SIGNOFF_NETLIST")
         with open(os.path.join(ROOT, "signoff", "bordrive.toml"), "rb") as stream:
             spice = tomllib.load(stream).get("spice", {})
@@ -384,7 +391,8 @@ class Model:
             raise BenchError(f"iverilog failed:\n{result.stderr}")
         self.cpu = 0.0
 
-    def run(self, name, **settings):
+    def run(self, name, keep=True, **settings):
+        """One run of the model's testbench. Without keep, its table is deleted once read."""
         path = os.path.join(self.folder, f"model_{name}.txt")
         arguments = [f"+{key}={value}" for key, value in settings.items()]
         before = os.times()
@@ -400,6 +408,8 @@ class Model:
         expected = settings.get("periods", 300) + 1
         if table.shape != (expected, 7) or not np.all(np.isfinite(table)):
             raise BenchError(f"the model's {name} run wrote {table.shape[0]} lines, not {expected}")
+        if not keep:
+            os.remove(path)
         # line k holds the means of period k - 1 and the state decided for period k
         return {"vout": table[1:, 1], "supply": table[1:, 2], "state": table[:-1, 3].astype(int), "load": table[1:, 6]}
 
@@ -451,7 +461,64 @@ def block_parameters(spice, timing=True):
     return parameters
 
 
+def header_at_vddh(spice, vddh, folder):
+    """A copy of the corner's header with VDDH at another level, for the bridge and timing decks."""
+    with open(spice.header) as stream:
+        text = stream.read()
+    text, count = re.subn(r"^\.param\s+vddh\s*=\s*\S+\s*$", f".param vddh={vddh:g}", text, flags=re.M | re.I)
+    if count != 1:
+        raise BenchError(f"{spice.header} sets vddh on {count} .param lines, not one")
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as stream:
+        stream.write(text)
+    return path
+
+
+def at_vddh(spice, parameters, vddh, folder):
+    """The model's parameters with the bridge's resistance, body diode, threshold ladder draw, edge
+    delay and dead time read again with VDDH at another level, which changes the gate drive."""
+    other = Spice(folder, header_at_vddh(spice, vddh, folder))
+    ron_hs, ron_ls, diode, ladder_current, vth_ratio, _ = bridge_figures(other)
+    edge_delay, dead_time, _ = timing_figures(other)
+    spice.cpu.update({f"{name}_vddh": cpu for name, cpu in other.cpu.items()})
+    return dict(parameters, ron=ron_hs + ron_ls, ron_ls=ron_ls, diode=diode, vddh_static_current=ladder_current,
+                vth_ratio=vth_ratio, edge_delay=edge_delay, dead_time=dead_time)
+
+
+def thdn_records(model, load_r, vddh, noise, seed, label):
+    """THD+N at 1 kHz with 100 mW in the speaker's resistance: (power average, worst record, mean
+    load power in mW) over THD_RECORDS records of TONE_PERIODS after two. The tone is first sized
+    by two short records, each scaling it by the power it gave, because the loop's gain at the
+    corner is not exactly 3. The circuit's own noise is on, as it would be in silicon."""
+    tone = 1e3
+    per_tone = int(round(RATE / tone))
+    amplitude = math.sqrt(2 * TONE_POWER * load_r) / 3
+    for step in range(2):
+        sizing = model.run(f"{label}_size{step}", amplitude=amplitude, frequency=tone, vddh=vddh, noise=noise,
+                           seed=1000 * seed + 100 + step, periods=(SIZING_PERIODS + 2) * per_tone, keep=False)
+        power = load_power(load_r * sizing["load"][-SIZING_PERIODS * per_tone:], load_r)
+        amplitude = amplitude_for_power(amplitude, power, TONE_POWER)
+    figures, powers = [], []
+    for record in range(THD_RECORDS):
+        sine = model.run(f"{label}_{record}", amplitude=amplitude, frequency=tone, vddh=vddh, noise=noise,
+                         seed=1000 * seed + record, periods=(TONE_PERIODS + 2) * per_tone, keep=False)
+        speaker_voltage = load_r * sine["load"][-TONE_PERIODS * per_tone:]
+        figures.append(thdn_pct(speaker_voltage, RATE, tone))
+        powers.append(load_power(speaker_voltage, load_r))
+    mean_power = float(np.mean(powers))
+    if abs(mean_power / TONE_POWER - 1) > 0.01:
+        raise BenchError(f"{label}: the sized tone gave {1e3 * mean_power:.2f} mW in the load, not 100 mW within 1%")
+    return power_average_pct(figures), max(figures), 1e3 * mean_power
+
+
 def main():
+    options = sys.argv[1:]
+    top_vddh = None
+    if options:
+        if len(options) != 2 or options[0] != "--top-vddh":
+            raise BenchError("usage: model_bench.py [--top-vddh VOLTS]")
+        top_vddh = float(options[1])
     folder = environment("SIGNOFF_DIR")
     vddh = float(environment("SIGNOFF_VDDH"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
@@ -472,17 +539,21 @@ def main():
     model_vout = triangular_mean(t, v, t[-1], loop_post.WINDOW)
     agreement = 100 * (model_vout - loop["vout_mean_v"]) / loop["vout_mean_v"]
 
-    # THD+N at 1 kHz and 100 mW, on the voltage across the speaker's resistance over 64 tone periods
-    # after two. The circuit's own noise is on, as it would be in silicon.
-    tone = 1e3
-    per_tone = int(round(RATE / tone))
+    # THD+N at 1 kHz and 100 mW, on the voltage across the speaker's resistance
     load_r = parameters["load_r"]
-    amplitude = math.sqrt(2 * 0.1 * load_r) / 3
-    sine = model.run("sine", amplitude=amplitude, frequency=tone, vddh=vddh, noise=noise, seed=seed,
-                     periods=(TONE_PERIODS + 2) * per_tone)
-    speaker_voltage = load_r * sine["load"][-TONE_PERIODS * per_tone:]
-    thdn = thdn_pct(speaker_voltage, RATE, tone)
-    load_mw = 1e3 * float(np.mean(speaker_voltage ** 2)) / load_r
+    thdn, thdn_worst, load_mw = thdn_records(model, load_r, vddh, noise, seed, "sine")
+
+    # the same at the top of the VDDH range, where the quantizer's step is largest
+    if top_vddh is not None:
+        if top_vddh < vddh:
+            raise BenchError(f"the top VDDH {top_vddh} V lies below the corner's {vddh} V")
+        if top_vddh == vddh:
+            top = (thdn, thdn_worst, load_mw)
+        else:
+            top_model = Model(os.path.join(folder, "vddh_top"),
+                              at_vddh(spice, parameters, top_vddh, os.path.join(folder, "vddh_top")))
+            top = thdn_records(top_model, load_r, top_vddh, noise, seed, "sine")
+            model.cpu += top_model.cpu
 
     # PSRR: 100 mV peak at 217 Hz on VDDH, zero input with the circuit's own noise, five ripple
     # periods after 2,000 clock periods. The noise sets a floor near 90 dB at tt.
@@ -501,6 +572,7 @@ def main():
 
     figures = {
         "thdn_pct": thdn,
+        "thdn_worst_record_pct": thdn_worst,
         "load_mw": load_mw,
         "psrr_db": psrr,
         "agreement_pct": abs(agreement),
@@ -530,6 +602,8 @@ def main():
         "blocks_cpu_s": sum(cpu for name, cpu in spice.cpu.items() if name != "loop"),
         "model_cpu_s": model.cpu,
     }
+    if top_vddh is not None:
+        figures.update(thdn_top_pct=top[0], thdn_top_worst_record_pct=top[1], load_top_mw=top[2])
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not a finite number")

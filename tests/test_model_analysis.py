@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
-from analysis import AnalysisError, psrr_db, switch_share_pct, thdn_pct, tone_amplitude  # noqa: E402
+from analysis import (AnalysisError, amplitude_for_power, load_power, power_average_pct, psrr_db,  # noqa: E402
+                      switch_share_pct, thdn_pct, tone_amplitude)
 
 RATE = 2.56e6
 
@@ -76,3 +77,48 @@ def test_switch_share():
         switch_share_pct([0, 2, 0])
     with pytest.raises(AnalysisError):
         switch_share_pct([1])
+
+
+def test_load_power_of_a_sine():
+    voltage = tone(20480, 1e3, amplitude=math.sqrt(2 * 0.1 * 8))
+    assert load_power(voltage, 8) == pytest.approx(0.1, rel=1e-6)
+    assert load_power(voltage, 4) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_load_power_fails_on_garbled_input():
+    with pytest.raises(AnalysisError):
+        load_power([], 8)
+    with pytest.raises(AnalysisError):
+        load_power(tone(20480, 1e3), 0)
+    voltage = tone(20480, 1e3)
+    voltage[7] = math.inf
+    with pytest.raises(AnalysisError):
+        load_power(voltage, 8)
+
+
+def test_amplitude_for_power_follows_the_square_root():
+    assert amplitude_for_power(0.4, 0.104, 0.1) == pytest.approx(0.4 * math.sqrt(0.1 / 0.104), rel=1e-12)
+    # less power than the target raises the amplitude, more lowers it
+    assert amplitude_for_power(0.4, 0.05, 0.1) == pytest.approx(0.4 * math.sqrt(2), rel=1e-12)
+    assert amplitude_for_power(0.4, 0.2, 0.1) == pytest.approx(0.4 / math.sqrt(2), rel=1e-12)
+
+
+def test_amplitude_for_power_refuses_what_is_not_positive():
+    for values in ((0.4, 0.0, 0.1), (0.0, 0.1, 0.1), (0.4, math.nan, 0.1), (0.4, 0.1, -0.1)):
+        with pytest.raises(AnalysisError):
+            amplitude_for_power(*values)
+
+
+def test_power_average_is_the_root_mean_square():
+    assert power_average_pct([0.08, 0.06]) == pytest.approx(math.sqrt((0.0064 + 0.0036) / 2), rel=1e-12)
+    # neither the order nor the worst record's place moves it
+    assert power_average_pct([0.06, 0.08]) == pytest.approx(power_average_pct([0.08, 0.06]), rel=1e-12)
+    assert power_average_pct([0.1] * 8) == pytest.approx(0.1, rel=1e-12)
+    # above the plain mean whenever the records differ
+    assert power_average_pct([0.05, 0.15]) > 0.1
+
+
+def test_power_average_fails_on_garbled_input():
+    for values in ([], [0.1, math.nan], [0.1, -0.01], [[0.1, 0.2]]):
+        with pytest.raises(AnalysisError):
+            power_average_pct(values)
