@@ -36,7 +36,7 @@ ry2pp y2s y2pp 1k
 ry2pn y2s y2pn 1k
 rxpp xs xpp 1k
 rxpn xs xpn 1k
-xsump y1pp y1pn y2pp y2pn xpp xpn cpp cpn spare_pp spare_pn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh
+xsump y1pp y1pn y2pp y2pn xpp xpn 0 0 cpp cpn spare_pp spare_pn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh
 + vdd vddh vss summer
 
 * summer of comparator N
@@ -46,7 +46,7 @@ ry2np y2s y2np 1k
 ry2nn y2s y2nn 1k
 rxnp xs xnp 1k
 rxnn xs xnn 1k
-xsumn y1np y1nn y2np y2nn xnp xnn spare_np spare_nn cnp cnn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh
+xsumn y1np y1nn y2np y2nn xnp xnn 0 0 spare_np spare_nn cnp cnn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh
 + vdd vddh vss summer
 
 xcmpp cpp cpn strobe qp qpb vdd vss strongarm

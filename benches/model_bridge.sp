@@ -29,7 +29,7 @@ vp2 p2 0 0
 vp2d p2d 0 0
 vp2dh p2dh 0 0
 vladder vddh ladder 0
-xsum y y y y y y cpp cpn cnp cnn ref ref p1 p1d p2 p2d p1dh p2dh vdd ladder 0 summer
+xsum y y y y y y 0 0 cpp cpn cnp cnn ref ref p1 p1d p2 p2d p1dh p2dh vdd ladder 0 summer
 vy y 0 0.9
 vref ref 0 0.3
 

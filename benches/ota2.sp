@@ -54,11 +54,12 @@ vinjn injn 0 dc 0 ac 0.5 180
 lcm xota.cmc cmset 1e9
 vcmset cmset 0 0.6
 
-* summer branch Ca2 in p2, 0.5 pF to the comparator input near vcm_ota
+* summer branch in p2: the two 0.33 pF Ca2 plates of each y2 node in series with the rest of
+* their comparator inputs, 0.54 pF to vcm_ota
 xsap outp p2dh sap 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsan outn p2dh san 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcap sap vcm_ota sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcan san vcm_ota sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcap sap vcm_ota sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xcan san vcm_ota sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
 
 * estimated wire loads
 cwop outp 0 20f

@@ -40,7 +40,7 @@ xint1 inp inn fbp fbn vgp vgn y1p y1n vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh 0 v
 xota1 vgp vgn y1p y1n p1 p2 p1dh p2dh ib1 vcm_in vdd vddh 0 ota1
 xint2 y1p y1n v2p v2n y2p y2n vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh vdd vddh 0 int2
 xota2 v2p v2n y2p y2n p1 p2 p1dh p2dh ib2 vcm_in vdd vddh 0 ota2
-xsum y1n y1p y2n y2p inp inn cpp cpn cnp cnn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh vdd vddh 0 summer
+xsum y1n y1p y2n y2p inp inn fbp fbn cpp cpn cnp cnn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh vdd vddh 0 summer
 xcmpp cpp cpn strobe qp qpb vdd 0 strongarm
 xcmpn cnp cnn strobe qn qnb vdd 0 strongarm
 

@@ -24,13 +24,16 @@ xclk clk strobe p1 p1d p2 p2d p1dh p2dh vdd vddh vss clockgen
 
 * Inputs as OTA outputs through 1 kohm, 0.9 V common mode. One step of y1 is VDDH/12, and
 * each input is applied alone at its ideal flip point: y1 at half a step over a1 = 0.55,
-* y2 at VDDH/(24*0.6), x at VDDH/(24*0.25). Settings, in steps of y1, one period each and
+* y2 at VDDH/(24*0.66), x at VDDH/(24*0.25). Settings, in steps of y1, one period each and
 * decided at the next strobe:
 *   1 zero   2 y1 +0.5   3 y1 -0.5   4 y2 ideal   5 x ideal
 *   6 y1 +0.45   7 y1 +0.55   8 y1 -0.55   9 y1 -0.45
 * Settings 10 to 17 put y1 and y2 at +-1.5 V and x at +-1.2 V differential, as saturated
 * integrators and a full input would, in the signs (y1 y2 x) +++ --- +-+ +-- -++ -+- ++- --+.
-* S - Vth then takes the sign of S, and P must give 1 in the even settings, N in the odd ones.
+* P must give 1 in the even settings and N in the odd ones, where S takes the sign of y1 and
+* y2. In settings 12 and 15 the y1 and y2 terms almost cancel and S is within 0.01 of Vth (in
+* 0.5 pF units times volts), so their decisions are not judged, only their input range.
+* The divider taps sit at 0 V behind their own resistance.
 vy1p y1ps 0 pwl(0 0.9 981.2n 0.9 982.2n {0.9+0.25*vddh/12/0.55} 1371.8n {0.9+0.25*vddh/12/0.55}
 + 1372.8n {0.9-0.25*vddh/12/0.55} 1762.4n {0.9-0.25*vddh/12/0.55} 1763.4n 0.9 2543.6n 0.9
 + 2544.6n {0.9+0.225*vddh/12/0.55} 2934.2n {0.9+0.225*vddh/12/0.55} 2935.2n {0.9+0.275*vddh/12/0.55}
@@ -47,11 +50,11 @@ vy1n y1ns 0 pwl(0 0.9 981.2n 0.9 982.2n {0.9-0.25*vddh/12/0.55} 1371.8n {0.9-0.2
 + 4106.0n {0.9+0.225*vddh/12/0.55} 4107.0n 0.15 4496.6n 0.15 4497.6n 1.65
 + 4887.2n 1.65 4888.2n 0.15 5277.8n 0.15 5278.8n 0.15 5668.4n 0.15 5669.4n 1.65
 + 6059.0n 1.65 6060.0n 1.65 6449.6n 1.65 6450.6n 0.15 6840.2n 0.15 6841.2n 1.65)
-vy2p y2ps 0 pwl(0 0.9 1762.4n 0.9 1763.4n {0.9+0.5*vddh/24/0.6} 2153.0n {0.9+0.5*vddh/24/0.6} 2154.0n 0.9
+vy2p y2ps 0 pwl(0 0.9 1762.4n 0.9 1763.4n {0.9+0.5*vddh/24/0.66} 2153.0n {0.9+0.5*vddh/24/0.66} 2154.0n 0.9
 + 4106.0n 0.9 4107.0n 1.65 4496.6n 1.65 4497.6n 0.15 4887.2n 0.15 4888.2n 0.15
 + 5277.8n 0.15 5278.8n 0.15 5668.4n 0.15 5669.4n 1.65 6059.0n 1.65 6060.0n 1.65
 + 6449.6n 1.65 6450.6n 1.65 6840.2n 1.65 6841.2n 0.15)
-vy2n y2ns 0 pwl(0 0.9 1762.4n 0.9 1763.4n {0.9-0.5*vddh/24/0.6} 2153.0n {0.9-0.5*vddh/24/0.6} 2154.0n 0.9
+vy2n y2ns 0 pwl(0 0.9 1762.4n 0.9 1763.4n {0.9-0.5*vddh/24/0.66} 2153.0n {0.9-0.5*vddh/24/0.66} 2154.0n 0.9
 + 4106.0n 0.9 4107.0n 0.15 4496.6n 0.15 4497.6n 1.65 4887.2n 1.65 4888.2n 1.65
 + 5277.8n 1.65 5278.8n 1.65 5668.4n 1.65 5669.4n 0.15 6059.0n 0.15 6060.0n 0.15
 + 6449.6n 0.15 6450.6n 0.15 6840.2n 0.15 6841.2n 1.65)
@@ -69,8 +72,11 @@ ry2p y2ps y2p 1k
 ry2n y2ns y2n 1k
 rxp xps xp 1k
 rxn xns xn 1k
+vtap stap 0 0
+rfbp stap fbp 5.6k
+rfbn stap fbn 5.6k
 
-xdut y1p y1n y2p y2n xp xn cpp cpn cnp cnn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh vdd vddh vss summer
+xdut y1p y1n y2p y2n xp xn fbp fbn cpp cpn cnp cnn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh vdd vddh vss summer
 
 * both comparators
 xcmpp cpp cpn strobe qp qpb vdd vss strongarm
@@ -154,6 +160,11 @@ while j < 18
   end
   if j > 9
     let pwant = 1 - (j - 2*floor(j/2))
+    let nwant = 1 - pwant
+    let judged = 1
+    if abs(j - 12) < 0.5 | abs(j - 15) < 0.5
+      let judged = 0
+    end
     let pgot = 0
     if qps > th
       let pgot = 1
@@ -162,10 +173,10 @@ while j < 18
     if qns > th
       let ngot = 1
     end
-    if abs(pgot - pwant) > 0.5
+    if judged * abs(pgot - pwant) > 0.5
       let rangeok = 0
     end
-    if abs(ngot - pwant) < 0.5
+    if judged * abs(ngot - nwant) > 0.5
       let rangeok = 0
     end
   end
@@ -176,7 +187,7 @@ end
 * vthn_step_ratio: the same for N with y1 negative (ideal 0.5)
 * weight_y2_ratio, weight_x_ratio: response of P to y2 and x applied at their ideal flip
 * points, over its response to y1 at half a step, so the ratio of the weights to their
-* ideal values 0.6/0.55 and 0.25/0.55 (ideal 1)
+* ideal values 0.66/0.55 and 0.25/0.55 (ideal 1)
 let vthp = 0.5*(-$vp1)/($vp2 - $vp1)
 let vthn = 0.5*(-$vn1)/($vn3 - $vn1)
 let wy2 = ($vp4 - $vp1)/($vp2 - $vp1)

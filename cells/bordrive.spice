@@ -17,7 +17,7 @@ xota2 v2p v2n y2p y2n p1 p2 p1dh p2dh ib_ota2 vcm_in vdd vddh vss ota2
 
 * summer and 1.5-bit quantizer
 * y1 and y2 are taken crossed: both fall as the loop states I1 and I2 rise.
-xsum y1n y1p y2n y2p inp inn cpp cpn cnp cnn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh vdd vddh vss summer
+xsum y1n y1p y2n y2p inp inn fbp fbn cpp cpn cnp cnn vcm_ota vcm_in p1 p1d p2 p2d p1dh p2dh vdd vddh vss summer
 xcmpp cpp cpn strobe qp qpb vdd vss strongarm
 xcmpn cnp cnn strobe qn qnb vdd vss strongarm
 

@@ -32,10 +32,11 @@ module bordrive_model (
 
   // summer, thresholds and comparators
   real sum_a1 = 0.275e-12;
-  real sum_a2 = 0.300e-12;
+  real sum_a2 = 0.330e-12;
   real sum_x = 0.125e-12;
   real sum_th = 0.1275e-12;
-  real sum_total = 1.59e-12;
+  real sum_tap = 0.053e-12;
+  real sum_total = 1.67e-12;
   real vth_ratio = 1.0 / 12;
   real cmp_p_vos = 0;
   real cmp_n_vos = 0;
@@ -76,7 +77,7 @@ module bordrive_model (
 
   logic strobe, p1, p2;
   logic [1:0] drive_a, drive_b;
-  real period, tap_sample, trim_current, cmp_p, cmp_n, vddh_current, ron_hs;
+  real period, tap_sample, tap_end, trim_current, cmp_p, cmp_n, vddh_current, ron_hs;
 
   assign ron_hs = ron - ron_ls;
   assign supply_current = vdd_current + vddh_static_current + vddh_current;
@@ -97,7 +98,7 @@ module bordrive_model (
 
   summer sum (
     .p2, .y1, .y2, .vin, .vddh, .ca1(sum_a1), .ca2(sum_a2), .cx(sum_x), .cth(sum_th), .ctotal(sum_total),
-    .vth_ratio, .cmp_p, .cmp_n
+    .vth_ratio, .tap(tap_end), .ctap(sum_tap), .cmp_p, .cmp_n
   );
 
   quantizer decide (.strobe, .cmp_p, .cmp_n, .vos_p(cmp_p_vos), .vos_n(cmp_n_vos), .qp, .qn);
@@ -105,8 +106,8 @@ module bordrive_model (
   gatedrive drivers (.qp, .qn, .edge_delay, .dead_time, .drive_a, .drive_b);
 
   bridge output_stage (
-    .drive_a, .drive_b, .strobe, .p1, .vddh, .ron_hs, .ron_ls, .diode, .load_r, .load_l, .div_ratio,
-    .div_r_total, .tap_tau, .cfb(cfb_plate), .tap_sample, .vout, .vddh_current, .load_mean, .load_current
+    .drive_a, .drive_b, .strobe, .p1, .p2, .vddh, .ron_hs, .ron_ls, .diode, .load_r, .load_l, .div_ratio,
+    .div_r_total, .tap_tau, .cfb(cfb_plate), .tap_sample, .tap_end, .vout, .vddh_current, .load_mean, .load_current
   );
 
   // parameter file
@@ -147,6 +148,7 @@ module bordrive_model (
     else if (name == "sum_a2") sum_a2 = value;
     else if (name == "sum_x") sum_x = value;
     else if (name == "sum_th") sum_th = value;
+    else if (name == "sum_tap") sum_tap = value;
     else if (name == "sum_total") sum_total = value;
     else if (name == "vth_ratio") vth_ratio = value;
     else if (name == "cmp_p_vos") cmp_p_vos = value;

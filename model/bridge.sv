@@ -8,6 +8,7 @@ module bridge (
   input  logic [1:0] drive_b,
   input  logic       strobe,
   input  logic       p1,
+  input  logic       p2,
   input  real        vddh,
   input  real        ron_hs,
   input  real        ron_ls,
@@ -19,6 +20,7 @@ module bridge (
   input  real        tap_tau,
   input  real        cfb,
   output real        tap_sample,
+  output real        tap_end,     // differential tap at the end of p2, for the summer's tap plates
   output real        vout,        // mean of outp - outn over the last period, V
   output real        vddh_current, // mean over the last period, A
   output real        load_mean,    // mean load current over the last period, A
@@ -109,7 +111,7 @@ module bridge (
   endtask
 
   // Every input change closes the stretch before it, which ran on the inputs held until then.
-  always @(drive_a, drive_b, strobe, p1, vddh) begin : step
+  always @(drive_a, drive_b, strobe, p1, p2, vddh) begin : step
     real now;
     now = $realtime * 1e-9;
     run(now - last_time);
@@ -118,6 +120,7 @@ module bridge (
     state_b = drive_b;
     supply = vddh;
     tap.set_p1(p1);
+    if (!p2) tap_end = tap_p - tap_n;
     if (strobe && now > period_start) begin
       vout = area / (now - period_start);
       vddh_current = charge / (now - period_start);

@@ -213,6 +213,7 @@ def capacitor_values(spice, int1_path):
         "sum_a2": between(summer, units, "la2p", "cpp"),
         "sum_x": between(summer, units, "lxp", "cpp"),
         "sum_th": between(summer, units, "tha", "cpp"),
+        "sum_tap": between(summer, units, "lfn", "cpp"),
         "sum_total": on_node(summer, units, "cpp"),
     }
     for name, value in values.items():
