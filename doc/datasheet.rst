@@ -129,7 +129,9 @@ Operation
 Each clock period both comparators decide at the strobe, and the SR latches hold qp and qn for the
 period. State +1 drives outp to VDDH and outn low, −1 the reverse, and 0 holds both legs low, so a
 zero input idles the bridge with both low-side devices on. The first integrator samples the
-filtered divider taps about 170 ns after the bridge edge. Each gate driver watches its partner's
+filtered divider taps about 170 ns after the bridge edge. The summer takes the same taps at the
+end of p2 with the opposite sign, which takes out of the next decision the part of each feedback
+step that the tap filter carries into the next period. Each gate driver watches its partner's
 decision, so the two legs are never driven high together. One clock-loss detector serves both
 drivers, and a stopped clock or a falling VDD puts the bridge in state 0 within about 1 µs.
 
@@ -181,14 +183,15 @@ efficiency plot are the loop bench at tt with the extracted first integrator, fr
 .. figure:: efficiency.png
 
    Efficiency against load power at tt, DC input from 0.03 V to 0.55 V. The model's curve takes the
-   block figures of the model bench at tt in the clean-clone CI run of commit f7be92c; the points
-   are transistors (doc/efficiency_tt.csv).
+   block figures of ``signoff sim signoff/bordrive.toml model --corner tt`` on commit f5e028e; the
+   points are transistors (doc/efficiency_tt.csv).
 
 .. figure:: thdn.png
 
    THD+N in the 20 Hz to 20 kHz band against load power at 1 kHz and tt, from the model with the
-   same block figures (64 tone periods, the circuit's input-referred noise on). Below about 30 mW
-   the noise floor of the shaped quantization noise sets the figure; 0.1% is the limit at 100 mW.
+   same block figures (one record of 64 tone periods, the circuit's input-referred noise on; the
+   load power on the axis includes that of the idle pulses). Below about 30 mW the noise floor of
+   the shaped quantization noise sets the figure; 0.1% is the limit at 100 mW.
 
 .. figure:: spectrum.png
 

@@ -422,8 +422,10 @@ of that review.
      - THD+N at ff_cold passes or fails with the noise seed (0.091% to 0.101% over eight seeds);
        the 4 Ω part misses the row.
      - M
-     - Not fixed yet. int2 taking y1 after int1's transfer, chosen on the model first.
-     - thd_n (the 4 Ω row pending)
+     - Eight seeded records at 100 mW, also at VDDH 3.6 V. int2 after int1's transfer made it
+       worse: the tap filter's lag is excess delay, so the taps also feed the summer directly and
+       a2 is 0.165 (doc/failures.rst).
+     - thd_n, thd_n_top_vddh (the 4 Ω row pending)
    * - DR38
      - The 4 Ω part exists only as bench parameters, two files define bridge_leg and the top cell
        is not a netlist on its own.

@@ -153,15 +153,34 @@ schematic). OTA1 has
 more folded thermal noise than budgeted, about 66 µVrms at the output at tt, so the stretch row is
 missed.
 
+THD+N at 100 mW
+---------------
+
+The plan gave the shaped quantization noise 0.06% of the 0.1% at VDDH 3.6 V, the dead-time residue
+0.03% and the divider's voltage coefficient 0.01%, with no OTA1 slewing. The quantization share is
+the one that matters, because the quantizer's step at the output is VDDH. It is not white: most of
+it lies in tones of the tone's odd harmonics near 17 and 19 kHz, which the circuit's own noise
+breaks up. The tap filter carries part of each feedback step into the next period, which acts as
+excess loop delay and raises the out-of-band gain of the noise transfer. Two 53 fF plates for each
+comparator take the divider taps straight into the summer with the opposite sign (0.3 of a step
+per step), which takes the delayed part out again, and the second integrator's weight a2 is
+0.165 (Ca2 0.66 units), which shapes the noise harder in band. The rows thd_n and thd_n_top_vddh take the
+power average of eight records of 64 tone periods, each with its own noise seed, with the tone
+sized for 100 mW in the speaker's resistance. The model bench reads 0.0580%
+to 0.0879% at the corners' own VDDH, and 0.0872% at tt, 0.0880% at ss_hot and 0.0903% at ss_cold
+with VDDH at 3.6 V
+(``signoff sim signoff/bordrive.toml model`` on commit f5e028e, model).
+
 Idle current
 ------------
 
 At zero input the loop idles in isolated ±1 pulses. Each pulse leaves up to 64 mA in the 20 µH load
-to decay in state 0, which costs about 1.4 mA from VDDH at the planned 14 to 20% switching. The
+to decay in state 0, which costs about 1.4 mA from VDDH at 14 to 20% switching. The
 rest is OTA1 0.15 mA, OTA2 0.04 mA, bias, references and the threshold divider 0.07 mA, clocks and
 comparators 0.05 mA, trim DAC 0.03 mA (its gate follower takes 20 µA). The total is about 1.77 mA
-against 2 mA, held by idle.supply_ma. The idle bench gives 1.52 mA and 11.7% switching at tt, with the input noise sized from the noise
-bench (clean-clone CI run on d72b162, schematic).
+against 2 mA, held by idle.supply_ma. The idle bench gives 1.71 mA and 15.8% switching at tt and 13.3% at ff_cold, with the input noise sized
+from the noise bench (``signoff sim signoff/bordrive.toml idle`` on commit f5e028e, extracted ota1
+and int1).
 
 Start-up
 --------

@@ -766,3 +766,76 @@ under its threshold, so no current was shared, but the row's 0.5 ns measure is m
 event. The clean-clone run of commit 5809e92 read no_overlap as met at every corner. Not traced
 yet: the partner sense of the gate driver lets the low side start while the high-side gate is held
 back by the node's own fall.
+
+THD+N at the top of VDDH at the slow and typical corners
+--------------------------------------------------------
+
+The model bench ran THD+N only at each corner's own VDDH, and the four corners pair VDDH 3.6 V only
+with ff, so tt and ss never ran where the quantizer's step at the output is largest. It also sized
+the tone from the nominal gain of 3 (103 to 104 mW at the slow corners) and judged one noise seed.
+With the tone sized for 100 mW, eight seeded records of 64 tone periods averaged in power, and the
+bridge and timing decks read again at 3.6 V, the design of commit 6798d3a read 0.0994% at tt,
+0.1045% at ss_hot and 0.1062% at ss_cold (``signoff sim signoff/bordrive.toml model``, row
+thd_n_top_vddh). Most of it lies in tones of the shaped quantization error near 17 and 19 kHz
+(0.070% of 0.099% in four records at ss_cold).
+
+The first suspect was the second integrator, which takes y1 in p1, before int1's transfer. Taking
+it after the transfer gives exactly the loop of a summer weight a1 raised by a2, from 0.55 to
+0.70, so it was tried on the model that way, and it made the figure worse. The in-band noise
+transfer is set by a2 and the quantizer's gain, and the tap filter does not change it, but the
+filter carries part of each feedback step into the next period. That lag is excess loop delay: it
+raises the noise transfer function's gain out of band (a linear estimate gives a peak of 2.0
+against 1.4 without the lag at ss_cold), so the quantization error is larger and more tonal, and a
+larger a2 or a lower threshold, which shape harder in band, raise that peak further and let the
+zero-input loop leave the zero state more often.
+
+The attempts, on the model with the block figures of the present design's model bench runs and
+VDDH 3.6 V at ss_cold (eight records each, about ±0.005% from the seeds; switching from 4,000
+periods at zero input):
+
+===========================================  =======================  ============================================
+Change                                       THD+N                    Zero-input switching
+===========================================  =======================  ============================================
+as built (Vth 0.5 step, a1 0.55, a2 0.15)    0.1062%                  12.2% at tt
+int2 after int1's transfer (a1 0.70)         0.1144%                  not run (tt 0.1050%)
+a1 0.44                                      0.1145%                  not run
+a2 0.18, 0.20, 0.225                         0.0962, 0.1002, 0.1043%
+tap τ × 0.7                                  0.0961%                  not taken: τ at ff_cold would fall to 0.24 T
+Vth 0.4 step                                 0.0994%                  16.4% at tt
+Vth 0.4 step and a2 0.18                     0.0868%                  18.5% at tt, 21.9% at ff_cold
+resonator, 15 to 44 fF from y2 into int1     0.153 to 0.413%          9% at tt
+direct path from the taps, 0.3 step, a2 0.2  0.0773%                  17.0% at ff_cold, 4 Ω 15.1% at tt
+direct path, 0.3 step, a2 0.18               0.0838%                  4 Ω 14.2% at tt
+direct path, 0.3 step, a2 0.165              0.0895%                  4 Ω 13.3% at tt, 8 Ω 15.0% at ff_cold
+===========================================  =======================  ============================================
+
+Vth 0.4 step with a2 0.18 was built first and met the row (0.0779% at tt, 0.0919% at ss_hot,
+0.0862% at ss_cold), but the 4 Ω part's transistor idle deck then read 27.5% at tt against its 25%
+row, so it was taken out. The resonator puts the noise-transfer zeros in the band but takes the
+loop gain at 1 kHz from about 25,000 to about 110, and the tone's harmonics come back.
+
+The direct path from the taps is what the lag calls for: two 53 fF plates in the summer for each
+comparator take the divider taps as they stand at the end of p2, with the loop's opposite sign,
+which takes the delayed part of the feedback out of the next decision (0.3 of a step per step).
+It lowers the out-of-band peak, so a2 can rise. With a2 at 0.2 it was built and met the row
+(0.0759% at tt, 0.0780% at ss_hot, 0.0757% at ss_cold), but its zero-input pattern made the idle
+deck's four-start window stand less well for the long run, which is a listed miss
+(model_idle_window_current) of both parts. Over twelve noise seeds on the model the window's
+distance from the long run averaged:
+
+=====================  ========  ============  ============  ========  ============
+Loop                   8 Ω, tt   8 Ω, ss_cold  8 Ω, ff_cold  4 Ω, tt   4 Ω, ff_cold
+=====================  ========  ============  ============  ========  ============
+as built               0.043 mA  0.089 mA      0.222 mA      0.118 mA  0.152 mA
+direct path, a2 0.165  0.182 mA  0.129 mA      0.073 mA      0.057 mA  0.149 mA
+direct path, a2 0.18   not run   not run       not run       0.264 mA  0.414 mA
+direct path, a2 0.2    not run   not run       not run       0.334 mA  0.536 mA
+=====================  ========  ============  ============  ========  ============
+
+So a2 is 0.165 (Ca2 0.66 units), where the worst corner of each part is no worse than as built.
+With it the model bench reads 0.0872% at tt, 0.0880% at ss_hot and 0.0903% at ss_cold with VDDH
+at 3.6 V, and 0.0580 to 0.0879% at the four corners' own VDDH (``signoff sim signoff/bordrive.toml
+model`` on commit f5e028e). The zero-input loop switches a little more often: the transistor idle
+deck reads 1.71 mA and 15.8% at tt against 1.54 mA and 11.7% in the clean-clone run of commit
+394df86, and the 4 Ω part's 1.72 mA and 22.5% against 1.27 mA and 13.3% in that of commit
+5809e92. The 4 Ω part's THD+N falls to 0.144 to 0.163%, which still misses the row.

@@ -101,8 +101,10 @@ signoff/pending under bordrive_4ohm.
 THD+N of the 4 Ω part
 ---------------------
 
-The model reads 0.172% to 0.189% THD+N at 1 kHz and 100 mW over the corners against 0.1%
-(clean-clone CI run of commit 394df86). 100 mW in
+The model reads 0.144% (ss_cold) to 0.163% (ff_cold) THD+N at 1 kHz and 100 mW over the corners
+against 0.1%, the power average of eight records (``signoff sim signoff/bordrive_4ohm.toml model``
+on commit f5e028e). Before the summer took the divider taps directly and a2 rose to 0.165 it read
+0.172% to 0.189% over one record (clean-clone CI run of commit 394df86). 100 mW in
 4 Ω is 0.63 V rms against 0.89 V rms in 8 Ω, while the quantizer's step at the output is VDDH,
 4.5 V against 3.3 V, so the shaped quantization noise takes about 1.9 times the share that it
 takes in the 8 Ω part. At tt the model's record splits into 0.012% of third harmonic (−78.5 dBc)
@@ -120,7 +122,8 @@ reads about half the transistor deck's four-start window (13.1% as built, DR14 a
 
 .. include:: loop_variants_4ohm_tt.rst
 
-No variant reaches 0.1% with the idle switching share of the part as built: the ones that come
+The table is from the loop before the summer's direct tap path. No variant reaches 0.1% with the
+idle switching share of the part as built: the ones that come
 near it (threshold x0.5, Cint1 x0.6, Cin and Cfb x1.7) switch in 29% to 42% of the idle periods
 on the model, against 13%. The row stays pending with its best figure. What would meet both is a
 loop of a higher order or a noise-transfer zero in the band, which changes the loop of both parts

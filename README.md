@@ -30,7 +30,8 @@ bias. Its verdicts were SIGNOFF FAIL for signoff/bordrive.toml and signoff/bordr
 rows that signoff/pending has listed since (trim samples that stopped in their block decks and the
 4 Ω model's idle window at ss_cold); with them the same figures would read SIGNOFF OPEN, which no run has shown yet. ota1 and int1 read SIGNOFF PASS. The
 table of main rows and the text below it are those of the earlier run of commit
-394df86 and are not yet redone.
+394df86, except the rows that the summer's change on commit f5e028e moves, which name their
+`signoff sim` runs.
 
 The figures come from one run: `bash .ci/run` with an empty HOME and CI=true in a fresh clone of
 commit 394df86, with shared/ copied beside it read-only. They are transistor-level ngspice
@@ -53,15 +54,16 @@ The main rows of the 8 Ω part:
 | efficiency | at least 75% | 91.0% | 84.9% (ss_hot) to 91.3% (ff_cold) | same |
 | no_overlap, least gap | at least 0.5 ns | 1.90 ns | 0.96 ns (ff_cold) | same |
 | startup, settling after 90% supplies | at most 50 µs | 5.27 µs | 5.66 µs (ss_hot) | same |
-| idle_current | at most 2 mA | 1.54 mA | tt only | same |
-| idle_state, switching share at zero input | at most 25% | 11.7% | 10.0% (ss_hot) to 11.7% (tt) | same |
+| idle_current | at most 2 mA | 1.71 mA | tt only (signoff sim on commit f5e028e) | same |
+| idle_state, switching share at zero input | at most 25% | 15.8% | 13.3% (ff_cold); ss_hot and ss_cold not rerun since the summer change (signoff sim on commit f5e028e) | same |
 | ota1_pm, ota2_pm | at least 60° | 84.8°, 85.9° | 81.5° (ff_cold) | extracted ota1 |
 | bridge_ron at 187.5 mA | at most 2.5 Ω | | 1.48 Ω (ss_hot) | schematic |
 | trim_span_pos, trim_span_neg | at least ±120 mV | 174.6, −169.1 mV | 135.6, −131.4 mV (ss_cold) | schematic |
 | noise (stretch), estimate from .noise | at most 100 µVrms | 115.0 µVrms | 122.7 µVrms (ss_hot), missed, gates nothing | extracted first integrator |
-| thd_n, 1 kHz at 100 mW | at most 0.1% | 0.0848% | 0.0629% (ss_hot) to 0.0976% (ff_cold) | model |
-| model_agreement | at most 2% | 0.25% | 0.20% (ff_cold) to 0.56% (ss_cold) | model against the bench's own loop run |
-| psrr (stretch), 217 Hz | at least 60 dB | 91.1 dB | 89.3 dB (ff_cold) | model, a bound set by the run's noise floor |
+| thd_n, 1 kHz at 100 mW, eight records | at most 0.1% | 0.0767% | 0.0580% (ss_hot) to 0.0879% (ff_cold) (signoff sim on commit f5e028e) | model |
+| thd_n_top_vddh, the same with VDDH at 3.6 V | at most 0.1% | 0.0872% | 0.0880% (ss_hot), 0.0903% (ss_cold) (same runs) | model |
+| model_agreement | at most 2% | 0.50% | 0.33% (ff_cold) to 0.69% (ss_hot) (same runs) | model against the bench's own loop run |
+| psrr (stretch), 217 Hz | at least 60 dB | 92.9 dB | 89.4 dB (ff_cold) (same runs) | model, a bound set by the run's noise floor |
 | offset_trimmed, 10 samples | within ±5 mV | −1.80 to +2.54 mV | −2.50 to +2.83 mV (ff_cold) | model with mismatch block decks |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL and synthesised gates in Icarus |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, 0.867 ns, 0.103 ns | | routed trim logic (OpenROAD) |
@@ -73,9 +75,9 @@ bridge's pattern of states moved: efficiency at tt from 88.4% to 91.0%, idle_cur
 spread to read into such figures.
 
 The 4 Ω variant (doc/variant_4ohm.rst) meets the same rows at its corners except one trim sample
-(above) and THD+N, which
-the model reads at 0.172% to 0.189% against 0.1%; three kinds of loop change tried on the model are recorded
-there, and the row stands in signoff/pending.
+(above) and THD+N, which the model reads at 0.144% to 0.163% against 0.1% (commit f5e028e); the
+loop changes tried on the model are recorded there and in doc/failures.rst, and the row stands in
+signoff/pending.
 
 The planted faults were caught: tests/faults/gatedrive_no_hold.patch fails supply_loss_current, the
 supervisor bench's VDD-drop case, tests/faults/int1_layout_cfb_on_cin.patch fails int1's LVS,
@@ -165,10 +167,10 @@ Each block follows its cell:
 | clockgen | strobe at the clock's rise, p1 in the high half and p2 in the low half, with 3 ns gaps |
 | int1 | Cin samples the input (zero with cal) and Cfb the tap at the end of p1, both go onto Cint1 in p2, with OTA1's finite gain and offset; the trim current adds its charge of one period |
 | int2 | Cs2 samples y1 in p1 and integrates it onto Cint2 in p2, with OTA2's gain and offset |
-| summer | Ca1 y1 + Ca2 y2 + Cx x less twice Cth times the VDDH/12 tap, over all the capacitance on a comparator input |
+| summer | Ca1 y1 + Ca2 y2 + Cx x less Ctap times the divider taps at the end of p2, less twice Cth times the VDDH/12 tap, over all the capacitance on a comparator input |
 | quantizer | both StrongARMs with their input offsets, at the strobe |
 | gatedrive | a leg that changes opens its conducting device edge_delay after the strobe and closes the other dead_time later |
-| bridge | both legs and the 8 Ω + 20 µH speaker; the current is an exact exponential between events, and an open leg conducts through its body diode until the current reaches zero |
+| bridge | both legs and the 8 Ω + 20 µH speaker; the current is an exact exponential between events, and an open leg conducts through its body diode until the current reaches zero; it also gives the summer the taps at the end of p2 |
 | divider | the 26:9 res_high_po string and its tap filter; Cfb's left plate shares charge with the tap when p1 connects it and leaves at the common mode of the last sample, which is the 2.8% loading that the ratio makes good |
 | trimdac | the sum of the six steered bit currents and the half-LSB unit |
 
@@ -215,7 +217,8 @@ same triangular 128-period window. The VDD current of that transistor run, over 
 | Figure | Run |
 |---|---|
 | agreement_pct | magnitude of 100 (model − transistor) / transistor on the mean output at 0.5 V (agreement_signed_pct keeps the sign) |
-| thdn_pct | 1 kHz at 100 mW, 64 tone periods after two, voltage across the speaker's resistance, 20 Hz to 20 kHz through a four-term Blackman-Harris window |
+| thdn_pct | 1 kHz at 100 mW in the speaker's resistance, voltage across it, 20 Hz to 20 kHz through a four-term Blackman-Harris window; the power average of eight records of 64 tone periods after two, each with its own noise seed (thdn_worst_record_pct, the worst record, printed beside it) |
+| thdn_top_pct | the same with VDDH at 3.6 V, with the bridge and timing decks run again at 3.6 V (8 Ω configuration, `--top-vddh 3.6`) |
 | psrr_db | 100 mV peak at 217 Hz on VDDH, zero input, five ripple periods by a weighted sine fit |
 | idle_supply_ma, idle_switch_pct | zero input for 4,000 periods after 100 |
 | idle_window_supply_ma, idle_window_switch_pct | the idle deck's 60 + 4 × 40 periods with its three quarter-step kicks, read by benches/idle_post.py |
@@ -224,90 +227,78 @@ Every zero-input and THD+N run carries the circuit's own input-referred noise of
 (benches/harness.inc), seeded. The noise matters: without it the 1.5-bit loop puts odd harmonics
 of the tone near 17 and 19 kHz that dithering breaks up, and the idle bridge never leaves state 0.
 The speaker is read from benches/harness.inc and VDDH from the corner, and SIGNOFF_LOAD_OHM and
-SIGNOFF_LOAD_UH override the speaker for another configuration. The THD+N of one record moves with the noise
-seed: six seeds of 32 tone periods with the tt parameters gave 0.075% to 0.095% (the model run by
-hand with the bench's parameter file, outside the bench).
+SIGNOFF_LOAD_UH override the speaker for another configuration. The tone is sized by two short
+records, each scaling its amplitude by the load power it gave, because the loop's gain at a corner
+is not exactly 3, and the bench stops if the eight records do not average 100 mW within 1%. One
+record of 64 tone periods moves by about a tenth with its noise seed, which is why eight are
+averaged.
 
 ### Figures
 
 Each corner below is one run of `signoff sim signoff/bordrive.toml model` and `signoff sim
-signoff/bordrive_4ohm.toml model` on commit 24d2007, with the extracted ota1 and int1, whose
-benches are those of the last CI run. The transistor figure is the loop deck's own run inside the
-bench.
+signoff/bordrive_4ohm.toml model` on commit f5e028e, with the extracted ota1 and int1. The
+transistor figure is the loop deck's own run inside the bench. THD+N is the power average of the
+eight records, with the worst record in parentheses.
 
-| Part, corner | thdn_pct | Mean output, model / transistor | agreement_signed_pct | psrr_db | Idle current, 4,000 periods / idle window | Switching share, 4,000 periods / idle window |
-|---|---|---|---|---|---|---|
-| 8 Ω, tt | 0.0848% | 1.4999 / 1.5037 V | −0.25% | 91.1 dB | 1.546 / 1.441 mA | 12.05 / 11.67% |
-| 8 Ω, ss_hot | 0.0629% | 1.5171 / 1.5256 V | −0.55% | 91.3 dB | 1.324 / 1.266 mA | 11.38 / 10.00% |
-| 8 Ω, ss_cold | 0.0706% | 1.5137 / 1.5222 V | −0.56% | 91.2 dB | 1.319 / 1.290 mA | 11.75 / 11.67% |
-| 8 Ω, ff_cold | 0.0976% | 1.4870 / 1.4900 V | −0.20% | 89.3 dB | 1.754 / 1.462 mA | 14.10 / 10.00% |
-| 4 Ω, tt | 0.1722% | 1.4999 / 1.5052 V | −0.35% | 90.3 dB | 1.347 / 1.166 mA | 12.55 / 10.00% |
-| 4 Ω, ss_hot | 0.1891% | 1.5156 / 1.5247 V | −0.59% | 95.1 dB | 1.224 / 1.159 mA | 11.60 / 10.83% |
-| 4 Ω, ss_cold | 0.1761% | 1.5122 / 1.5191 V | −0.45% | 91.4 dB | 1.236 / 1.049 mA | 12.25 / 11.67% |
-| 4 Ω, ff_cold | 0.1734% | 1.4828 / 1.4887 V | −0.39% | 92.8 dB | 1.495 / 1.414 mA | 14.35 / 12.50% |
+| Part, corner | thdn_pct (worst record) | thdn_top_pct, VDDH 3.6 V | Mean output, model / transistor | agreement_signed_pct | psrr_db | Idle current, 4,000 periods / idle window | Switching share, 4,000 periods / idle window |
+|---|---|---|---|---|---|---|---|
+| 8 Ω, tt | 0.0767% (0.0806%) | 0.0872% | 1.5000 / 1.5075 V | −0.50% | 92.9 dB | 1.591 / 1.462 mA | 13.03 / 10.83% |
+| 8 Ω, ss_hot | 0.0580% (0.0594%) | 0.0880% | 1.5154 / 1.5260 V | −0.69% | 91.4 dB | 1.344 / 1.216 mA | 12.13 / 10.00% |
+| 8 Ω, ss_cold | 0.0597% (0.0627%) | 0.0903% | 1.5122 / 1.5224 V | −0.67% | 92.6 dB | 1.357 / 1.023 mA | 12.75 / 10.00% |
+| 8 Ω, ff_cold | 0.0879% (0.0938%) | 0.0879% | 1.4843 / 1.4892 V | −0.33% | 89.4 dB | 1.761 / 1.686 mA | 14.85 / 14.17% |
+| 4 Ω, tt | 0.1527% (0.1625%) | — | 1.4970 / 1.5045 V | −0.50% | 87.6 dB | 1.334 / 1.306 mA | 13.25 / 11.67% |
+| 4 Ω, ss_hot | 0.1529% (0.1761%) | — | 1.5118 / 1.5251 V | −0.87% | 90.2 dB | 1.239 / 1.371 mA | 12.65 / 11.67% |
+| 4 Ω, ss_cold | 0.1436% (0.1540%) | — | 1.5090 / 1.5219 V | −0.85% | 91.2 dB | 1.241 / 1.044 mA | 13.05 / 11.67% |
+| 4 Ω, ff_cold | 0.1634% (0.1720%) | — | 1.4820 / 1.4875 V | −0.37% | 87.4 dB | 1.476 / 1.318 mA | 15.05 / 13.33% |
 
-THD+N of the 8 Ω part is met at every corner, with the least margin at ff_cold, where VDDH = 3.6 V
-makes the largest step; the 4 Ω part misses it (doc/variant_4ohm.rst). The figure moves by about a
-tenth between runs whose block figures differ in the fourth digit: with the same comparator
-offsets, an edge delay and a dead time about 1 ps shorter took tt from 0.0934% (clean-clone CI run of commit f7be92c) to
-0.0848%, because the quantization noise near the band edge comes in sparse tones. The second
-integrator samples y1 in p1, before int1's update in p2, so it integrates one period late. Leaving
-the tap filter aside, with a1 = 0.55 and a2 = 0.15 (in feedback steps) that puts the noise transfer
-function's poles at |z| = 0.77, where a second integrator that took the new y1 would have them at
-0.67. In the tt spectrum the quantization noise between 15 and 20 kHz makes up most of the THD+N.
+THD+N of the 8 Ω part is met at every corner, and with VDDH at 3.6 V at tt, ss_hot and ss_cold,
+where the quantizer's step at the output is largest; the 4 Ω part misses it (doc/variant_4ohm.rst).
+Most of what is left is the quantization error near 17 and 19 kHz, which comes in tones of the
+tone's odd harmonics. The tap filter carries part of each feedback step into the next period,
+which acts as excess loop delay and raises the out-of-band gain of the noise transfer, so the
+summer also takes the divider taps at the end of p2 with the opposite sign (0.3 of a step per
+step), and the second integrator's weight a2 is 0.165. doc/failures.rst records how this was chosen
+on the model. The model leaves out the tap plates' load on the divider taps, two 53 fF plates
+against about 31 pF.
+
 PSRR sits at the run's noise floor: a run with no ripple reads 2.4 µV at 217 Hz against 2.8 µV with
-it, so about 90 dB is a lower bound. The model takes its VDD draw from the loop deck at 0.5 V input
-(0.284 mA at tt), not from an idle run. Its idle current of 1.55 mA at tt is above the transistor
-idle deck's 1.45 mA (clean-clone CI run of commit f7be92c), and the difference is not traced yet.
-At ff_cold the idle window of the 8 Ω model reads 0.29 mA below its own long run, which
-signoff/pending records (model_idle_window_current); doc/idle_window.rst tries longer windows on the model.
+it, so about 90 dB is a lower bound. The model takes its VDD draw from the loop deck at 0.5 V input,
+not from an idle run. At ss_cold the idle window of the 8 Ω model reads 0.33 mA below its own long
+run, which signoff/pending records (model_idle_window_current); doc/idle_window.rst tries longer
+windows on the model.
 
 The block figures of the same runs, as the model takes them:
 
 | Part, corner | OTA1 / OTA2 gain | Path resistance | Edge delay / dead time | Tap tau | Cfb | Comparator offsets P / N |
 |---|---|---|---|---|---|---|
-| 8 Ω, tt | 71.4 / 61.1 dB | 0.984 Ω | 2.51 / 5.17 ns | 175.0 ns | 2.087 pF | −1 / −1 mV |
-| 8 Ω, ss_hot | 70.7 / 60.8 dB | 1.484 Ω | 4.10 / 6.98 ns | 226.6 ns | 2.343 pF | −1 / −1 mV |
-| 8 Ω, ss_cold | 71.8 / 61.8 dB | 1.016 Ω | 3.76 / 5.26 ns | 216.5 ns | 2.343 pF | −1 / −1 mV |
-| 8 Ω, ff_cold | 71.4 / 60.5 dB | 0.712 Ω | 1.87 / 3.98 ns | 131.0 ns | 1.846 pF | +1 / +1 mV |
-| 4 Ω, tt | 71.4 / 61.1 dB | 0.397 Ω | 2.12 / 8.32 ns | 175.0 ns | 2.087 pF | −1 / −1 mV |
-| 4 Ω, ss_hot | 70.7 / 60.8 dB | 0.515 Ω | 2.88 / 10.96 ns | 226.6 ns | 2.343 pF | −1 / −1 mV |
-| 4 Ω, ss_cold | 71.8 / 61.8 dB | 0.356 Ω | 2.60 / 7.83 ns | 216.5 ns | 2.343 pF | −1 / −1 mV |
-| 4 Ω, ff_cold | 71.4 / 60.5 dB | 0.299 Ω | 1.63 / 6.24 ns | 131.0 ns | 1.846 pF | +1 / +1 mV |
+| 8 Ω, tt | 74.5 / 64.3 dB | 0.984 Ω | 2.52 / 5.17 ns | 175.0 ns | 2.087 pF | −1 / −1 mV |
+| 8 Ω, ss_hot | 73.2 / 61.9 dB | 1.484 Ω | 4.11 / 6.98 ns | 226.6 ns | 2.343 pF | −1 / −1 mV |
+| 8 Ω, ss_cold | 74.6 / 63.4 dB | 1.016 Ω | 3.78 / 5.26 ns | 216.5 ns | 2.343 pF | −1 / −1 mV |
+| 8 Ω, ff_cold | 74.8 / 64.7 dB | 0.712 Ω | 1.87 / 3.98 ns | 131.0 ns | 1.846 pF | +1 / +1 mV |
+| 4 Ω, tt | 74.5 / 64.3 dB | 0.397 Ω | 2.16 / 8.19 ns | 175.0 ns | 2.087 pF | −1 / −1 mV |
+| 4 Ω, ss_hot | 73.2 / 61.9 dB | 0.515 Ω | 2.90 / 10.79 ns | 226.6 ns | 2.343 pF | −1 / −1 mV |
+| 4 Ω, ss_cold | 74.6 / 63.4 dB | 0.356 Ω | 2.63 / 7.72 ns | 216.5 ns | 2.343 pF | −1 / −1 mV |
+| 4 Ω, ff_cold | 74.8 / 64.7 dB | 0.299 Ω | 1.64 / 6.16 ns | 131.0 ns | 1.846 pF | +1 / +1 mV |
+
+With VDDH at 3.6 V the bridge and timing decks of the 8 Ω part read 0.918 Ω and 2.37 / 4.82 ns at
+tt, 1.126 Ω and 2.96 / 5.83 ns at ss_hot, and 0.773 Ω and 2.73 / 4.25 ns at ss_cold (the bench's
+decks at 3.6 V, run outside the bench on the netlists of commit 6798d3a, which these decks do not
+see changed).
 
 The OTA offsets read under 1 µV at every corner, as they must without mismatch. The comparators'
 read ±1 mV, half a step of the 2 mV ramp, because without mismatch the threshold falls between two
 levels next to zero. A run with mismatch samples gives each sample its own offsets, DAC currents and
 capacitors.
 
-These runs predate the block decks of benches/model_*.sp. Their OTA gains are those of each OTA at
-half its bias (doc/failures.rst), and the 4 Ω part's timing deck switched an 8 Ω load. The 8 Ω
-part at tt with the present decks and loop.sp at 300 periods (`signoff sim signoff/bordrive.toml
-model --corner tt` on commit cd78603) reads:
-
-| Figure | Value |
-|---|---|
-| thdn_pct | 0.0829% |
-| Mean output, model / transistor | 1.5017 / 1.5036 V |
-| agreement_signed_pct | −0.13% |
-| psrr_db | 91.1 dB |
-| Idle current, 4,000 periods / idle window | 1.550 / 1.536 mA |
-| Switching share, 4,000 periods / idle window | 12.15 / 11.67% |
-| OTA1 / OTA2 gain | 74.5 / 64.3 dB |
-
-The other block figures read as in the table above. With the 4 Ω load at tt the timing deck reads
-2.14 / 8.19 ns for edge delay and dead time, against 2.12 / 8.32 ns with the 8 Ω load.
-
 ### Cost
 
-The loop deck dominates the bench. At its slowest corner, ff_cold, the deck cut to 200 periods took
-442,635 Newton iterations, 56,281 accepted and 18,453 rejected time points and 596 s of CPU time
-against 285,019 iterations at tt (ngspice's rusage, the counts of `.options acct`; `signoff sim
-signoff/bordrive.toml model` on commit 24d2007). The 4 Ω part's deck took 420,176 iterations at
-ff_cold. The bench now runs loop.sp at its own length, which at 300 periods took 452,001
-iterations, 77,946 accepted and 26,642 rejected time points and 497 s at tt (commit cd78603). In
-the same run the block decks took 48 s of CPU, about 45 s of it the 40-period timing deck, and the
-model's six runs 24 s.
+The loop deck and the THD+N records set the bench's cost. At the slowest corner, ff_cold, the
+180-period loop deck took 408,083 Newton iterations, 53,831 accepted and 17,977 rejected time points
+and 430 s of CPU time, against 280,079 iterations and 320 s at tt (ngspice's rusage, the counts of
+`.options acct`; `signoff sim signoff/bordrive.toml model` on commit f5e028e, on a machine with
+other runs sharing it). The block decks took 65 to 105 s. The model's runs took 434 to 441 s at tt,
+ss_hot and ss_cold, where the eight THD+N records run at the corner's VDDH and again at 3.6 V, and
+222 s at ff_cold, whose own VDDH is the top; each record of 66 tone periods takes about 19 s.
 
 The trim bench runs every block deck but the timing deck for each of its 44 runs a part. Per
 sample they took the CPU times below (sample 1, the 8 Ω part, /usr/bin/time on each deck, before
