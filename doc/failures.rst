@@ -728,18 +728,18 @@ clock generator alone, with its loads, takes 260 points a period too. That does 
 cause. Loop decks of 60 periods at tt (a copy of the deck of ``signoff sim signoff/bordrive.toml
 loop`` on commit b5812e4) gave:
 
-=============================================  =========  ========  ========  =========
-Run                                            Newton     Accepted  Rejected  Steady
-                                               iterations points    points    points a
-                                                                              period
-=============================================  =========  ========  ========  =========
-as built                                       56,793     10,228    3,205     258
-clock generator replaced by smooth ideal       63,143     10,527    4,068     223
+=============================================  ==========  ========  ========  =========
+Run                                            Newton      Accepted  Rejected  Steady
+                                               iterations  points    points    points a
+                                                                               period
+=============================================  ==========  ========  ========  =========
+as built                                       56,793      10,228    3,205     258
+clock generator replaced by smooth ideal       63,143      10,527    4,068     223
 phases (experiment only)
-chgtol 1e-13                                   33,054     5,533     1,007
-chgtol 3e-13                                   23,600     4,239     407
-bypass=1                                       57,421     10,426    3,236
-=============================================  =========  ========  ========  =========
+chgtol 1e-13                                   33,054      5,533     1,007
+chgtol 3e-13                                   23,600      4,239     407
+bypass=1                                       57,421      10,426    3,236
+=============================================  ==========  ========  ========  =========
 
 With ideal phases the comparators, the gate drivers and the integrators set nearly as many points,
 so a faster clock generator would save little. A looser charge tolerance cuts the points by half,
@@ -761,7 +761,7 @@ A 180-period loop deck at tt with the bridge devices as m=15 arrays (a copy of t
 0.36 ns at 10.948 µs, against 1.90 ns with the 15 unit instances. Both legs switched together at
 almost no load current in the first periods after the clock arrived. outn was dragged to −0.56 V
 while hsb was still 0.5 V from VDDH, and lsb crossed 0.5 V 0.36 ns after hsb did. The steps there
-were about 0.05 ns, so the event is resolved, not interpolated. The pfet's |Vgs| was 0.5 V, well
+were about 0.05 ns, so the event is resolved, not interpolated. The pfet's Vgs magnitude was 0.5 V, well
 under its threshold, so no current was shared, but the row's 0.5 ns measure is missed in that
 event. The clean-clone run of commit 5809e92 read no_overlap as met at every corner. Not traced
 yet: the partner sense of the gate driver lets the low side start while the high-side gate is held
