@@ -324,17 +324,20 @@ of 300 periods is shorter than the clock's resolution.
 
 ## Bench run times
 
-A clean-clone run of commit f5e028e (the summer's tap path; later commits change documents only),
-started as below, was still running the supervisor's sag and restart cases of both parts after
-115 minutes, past the point where the run of commit 5809e92 had ended, and had not finished when
-this was written, so neither its wall time, its CPU time nor its verdict is recorded. Its model
-bench read the same THD+N figures as the `signoff sim` runs of the same commit (0.0872%, 0.0880%
-and 0.0903% with VDDH at 3.6 V at tt, ss_hot and ss_cold). Its ngspice analysis times, summed
-over the benches that had finished, gave idle 27%, loop 24%, model 20% (the loop deck inside it;
-the model's own records add about 440 CPU-seconds at tt, ss_hot and ss_cold and 220 s at ff_cold)
-and sequence 20%; the slowest loop deck, at ff_cold, took 409,371 Newton iterations and 53,933
-accepted and 17,897 rejected time points, and the slowest idle deck, at ff_cold, 476,358, 59,070 and
-19,176.
+The clean-clone run of commit f5e028e (the summer's tap path; later commits change documents only;
+`bash .ci/run` with an empty HOME and CI=true, shared/ copied beside it read-only, a few short
+model and trim runs beside it in its first minutes) exited 0 after 122.6 minutes of wall time on 8
+cores, 2.6 minutes past the 120 allowed, and took 15.8 CPU-hours (56,616 s user and 278 s system
+under /usr/bin/time) against 3.5, which signoff/pending records (run_time). Its verdicts were
+SIGNOFF OPEN for signoff/bordrive.toml and signoff/bordrive_4ohm.toml, with every miss on
+signoff/pending, and SIGNOFF PASS for signoff/ota1.toml and signoff/int1.toml. Its model bench
+read the same figures as the `signoff sim` runs of the same commit (THD+N 0.0872%, 0.0880% and
+0.0903% with VDDH at 3.6 V at tt, ss_hot and ss_cold). Its ngspice analysis times gave idle 27%,
+loop 24%, model 20% (the loop deck inside it; the model's own records add about 440 CPU-seconds at
+tt, ss_hot and ss_cold and 220 s at ff_cold) and sequence 20%; the slowest loop deck, at ff_cold,
+took 409,371 Newton iterations and 53,933 accepted and 17,897 rejected time points, and the slowest
+idle deck, at ff_cold, 476,358, 59,070 and 19,176. The supervisor's sag and restart cases of both
+parts ran last and set the end of the run. The results tables are not yet regenerated from it.
 
 The clean-clone run of commit 5809e92 (`bash .ci/run` with an empty HOME and CI=true, shared/ copied
 beside it read-only, the machine otherwise idle) took 106 minutes of wall time on 8 cores and 13.7
