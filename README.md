@@ -24,7 +24,9 @@ clk ─[clockgen: strobe, p1, p1d, p2, p2d, p1dh, p2dh]     ibias ─[bias: mirr
 ## Results
 
 doc/results_8ohm.rst and doc/results_4ohm.rst now hold the figures of the clean-clone run of commit
-5809e92, on the part's own cells (one bridge device a side with m, one clock-loss detector, the
+f5e028e, whose verdicts were SIGNOFF OPEN for both parts with every miss on signoff/pending (Bench
+run times, below). The paragraph that follows is about the run before it, of commit 5809e92, on
+the part's own cells (one bridge device a side with m, one clock-loss detector, the
 undervoltage lockout), with the loop deck at 180 periods and the model's OTA gains read at full
 bias. Its verdicts were SIGNOFF FAIL for signoff/bordrive.toml and signoff/bordrive_4ohm.toml on
 rows that signoff/pending has listed since (trim samples that stopped in their block decks and the
@@ -337,7 +339,8 @@ loop 24%, model 20% (the loop deck inside it; the model's own records add about 
 tt, ss_hot and ss_cold and 220 s at ff_cold) and sequence 20%; the slowest loop deck, at ff_cold,
 took 409,371 Newton iterations and 53,933 accepted and 17,897 rejected time points, and the slowest
 idle deck, at ff_cold, 476,358, 59,070 and 19,176. The supervisor's sag and restart cases of both
-parts ran last and set the end of the run. The results tables are not yet regenerated from it.
+parts ran last and set the end of the run. doc/results_8ohm.rst and doc/results_4ohm.rst are
+generated from its values.
 
 The clean-clone run of commit 5809e92 (`bash .ci/run` with an empty HOME and CI=true, shared/ copied
 beside it read-only, the machine otherwise idle) took 106 minutes of wall time on 8 cores and 13.7
