@@ -29,6 +29,7 @@ module bridge (
   localparam logic [1:0] LOW = 2'd0, HIGH = 2'd1, OFF = 2'd2;
 
   real tap_p, tap_n;
+  logic p2_last = 0;
   divider tap (
     .ratio(div_ratio), .r_total(div_r_total), .tau(tap_tau), .cfb(cfb),
     .tap_p(tap_p), .tap_n(tap_n), .tap_sample(tap_sample)
@@ -120,7 +121,8 @@ module bridge (
     state_b = drive_b;
     supply = vddh;
     tap.set_p1(p1);
-    if (!p2) tap_end = tap_p - tap_n;
+    if (p2_last && !p2) tap_end = tap_p - tap_n;
+    p2_last = p2;
     if (strobe && now > period_start) begin
       vout = area / (now - period_start);
       vddh_current = charge / (now - period_start);
