@@ -1,8 +1,13 @@
-bordrive loop: 0.5 V DC input, supplies ramped from zero, clock from 10 us, 180 periods
+bordrive loop: 0.5 V DC input, supplies ramped from zero, clock from 10 us, 132 periods
 .include harness.inc
 * The clock arrives about 5 us after both supplies are up, once the VDD-absent hold has let go, so
 * the start is also a restart from a clock absent since power-up.
-.param vin=0.5 clock_start={26*period} periods=180
+* 132 periods: 26 before the clock, 26 for the output and the speaker current to settle, and the 80
+* of the window that loop_post.py reads. A clocked period costs about 1,350 Newton iterations at tt,
+* most of them in the 25 ns after each rising clock edge and the 10 ns after each falling one, where
+* the edges of the clock generator, comparators, drivers and bridge follow one another; a period
+* before the clock costs a tenth of that, so the run's cost is its clocked periods.
+.param vin=0.5 clock_start={26*period} periods=132
 
 * 0.5 V differential DC input through 1 kohm on each side
 vinp input_p 0 {vcm+vin/2}

@@ -5,7 +5,10 @@ import numpy as np
 
 from measure import PERIOD, MeasureError, boxcar_mean, crossings, least_gap, main, read_wrdata, report, settle_time, supplies_up, triangular_mean
 
-WINDOW = 128
+# The window: the last 80 periods of the run. Over the twelve 180-period runs of both parts in the
+# clean-clone run of commit f5e028e, an 80-period window ending at period 132 read the mean output
+# within 0.3% of the 128-period window ending at 180, and a 64-period one ending at 116 within 1.1%.
+WINDOW = 80
 
 
 def figures(path):

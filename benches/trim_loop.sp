@@ -20,7 +20,8 @@ rt4 trim_source trim4 1k
 rt5 trim_source trim5 1k
 
 .options klu method=gear
-.tran 1n {180*period} 0 10n
+* 132 periods, as the loop deck runs: the mean over the last 80 (trim_loop_post.py)
+.tran 1n {132*period} 0 10n
 .save v(outp) v(outn)
 
 .control

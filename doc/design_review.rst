@@ -36,7 +36,7 @@ First review of the plan
      - A plain 128-period mean of the bridge voltage errs by up to 3% depending on where the
        window falls, which alone can fail vout_dc.
      - B
-     - Triangular weights (two 64-period boxcars in series) in the loop bench.
+     - Triangular weights (two boxcars of half the window in series) in the loop bench.
      - unit tests of the window in tests/test_measure.py; loop.vout_mean_v
    * - DR3
      - At zero input any offset or noise starts isolated ±1 pulses, each leaving up to 64 mA in
@@ -362,7 +362,7 @@ configuration. The changes they record have not had the independent review of th
        0.1% over a 64-period record, and 0.071% to 0.107% over noise seeds, records and ±2 mV of
        comparator offset). int2 samples y1 in
        p1, before int1's update, so the second integrator works one period late and the noise
-       transfer function's poles sit at |z| = 0.77 where 0.67 was planned.
+       transfer function's poles sit at \|z\| = 0.77 where 0.67 was planned.
      - M
      - Not changed yet. int2 taking y1 after int1's transfer is the next step.
      - thd_n at every corner on the model

@@ -61,12 +61,16 @@ G = Cin / (k_eff · Cfb) = 1.5 pF / (0.25 · 2.0 pF) = 3, so only ratios and res
        0.27% at tt, 0.41% at ss_hot, 0.28% at ss_cold, 0.26% at ff_cold on the extracted int1
        and ota1 (int1 bench on commit eb0302f)
    * - Averaging
-     - The triangular window over 128 periods leaves ΔI1/N² of a step.
-     - 0.2%
-     - unit test of the window on a known sequence
-     - unit tests in tests/test_measure.py pass
+     - The triangular window over the loop deck's last 80 periods leaves ΔI1/N² of a step, and
+       the loop's slow patterns at a DC input add to it.
+     - 0.3%
+     - unit test of the window on a known sequence; the window against a longer one on the same
+       runs
+     - unit tests in tests/test_measure.py pass; over the twelve 180-period loop runs of both parts
+       (clean-clone run of commit f5e028e, extracted ota1 and int1) the 80-period window ending at
+       period 132 read the mean output within 0.3% of the 128-period window ending at 180
 
-The sum is 2.35%, which leaves 0.65% against the specification's 3%. The loop bench's worst
+The sum is 2.45%, which leaves 0.55% against the specification's 3%. The loop bench's worst
 figure is 1.5206 V at ss_hot, 1.4% high (clean-clone CI run on d72b162), which is the tap loading
 residual at the high res and cap corner.
 

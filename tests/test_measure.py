@@ -11,6 +11,7 @@ BENCHES = os.path.join(HERE, "..", "benches")
 sys.path.insert(0, BENCHES)
 
 from measure import PERIOD, MeasureError, boxcar_mean, crossings, least_gap, read_wrdata, settle_time, states, supplies_up, triangular_mean  # noqa: E402
+import loop_post  # noqa: E402
 
 
 def pwm(periods, duty, high, step=1e-9):
@@ -175,8 +176,9 @@ def leg(phase, start, width, on_gap, off_gap, vddh):
 def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), first=100, clock=26, load_ohm=8):
     """Leg a high for 187 samples from 16 after the strobe (24 in odd periods), leg b high for 62
     from sample 320, both from period `first` on; gaps in samples of 0.625 ns; supplies ramp linearly
-    from zero over ramps_us. Supply power is 5 W before the last 128 periods, then 0.4 W and 0.6 W in
-    its two halves, and the load sees 0.8 and then 0.7 of the bridge voltage across load_ohm."""
+    from zero over ramps_us. Supply power is 5 W before loop_post's window (the last WINDOW periods),
+    then 0.4 W and 0.6 W in its two halves, and the load sees 0.8 and then 0.7 of the bridge voltage
+    across load_ohm."""
     vddh = 3.3
     sample = np.arange(300 * STEPS)
     t = sample * STEP
@@ -188,13 +190,14 @@ def synthetic_loop(folder, gaps_a=(8, 6), gaps_b=(7, 4), ramps_us=(4.0, 8.0), fi
     outp, outn = np.where(running, outp, 0.0), np.where(running, outn, 0.0)
     hsa, hsb = np.where(running, hsa, vddh), np.where(running, hsb, vddh)
     lsa, lsb = np.where(running, lsa, vddh), np.where(running, lsb, vddh)
-    psupply = np.where(index < 172, 5.0, np.where(index < 236, 0.4, 0.6))
+    opens, middle = 300 - loop_post.WINDOW, 300 - loop_post.WINDOW // 2
+    psupply = np.where(index < opens, 5.0, np.where(index < middle, 0.4, 0.6))
     strobe = np.where(phase < STEPS // 2, 1.8, 0.0)
     clk = np.where((index >= clock) & (phase >= 2) & (phase < STEPS // 2 + 2), 1.8, 0.0)
     vdd = 1.8 * np.clip(t / (ramps_us[0] * 1e-6), 0, 1)
     vddh_ramp = vddh * np.clip(t / (ramps_us[1] * 1e-6), 0, 1)
     constant = np.ones_like(t)
-    load_share = np.where(index < 236, 0.8, 0.7)
+    load_share = np.where(index < middle, 0.8, 0.7)
     vload = load_share * (outp - outn)
     columns = [t, outp, outn, vload, vload / load_ohm, psupply, vdd, vddh_ramp, clk, strobe, hsa, lsa, hsb, lsb,
                0.30 * constant, 0.32 * constant, 0.40 * constant, 0.44 * constant, 0.30 * constant]

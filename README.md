@@ -214,7 +214,7 @@ same decks for each mismatch sample, all but the timing deck.
 
 It then runs benches/loop.sp at the corner, as the loop bench runs it and over the periods that
 loop.sp sets, reads it with benches/loop_post.py, and runs the model over the same periods with the
-same triangular 128-period window. The VDD current of that transistor run, over its window, is the model's VDD draw. It prints:
+same triangular 80-period window. The VDD current of that transistor run, over its window, is the model's VDD draw. It prints:
 
 | Figure | Run |
 |---|---|
