@@ -27,6 +27,10 @@ rt5 trim5 vdd 10k
 * KLU is about 1.4 times faster here than the default solver. Gear integration, because the
 * trapezoidal rule rings through the comparators' regeneration and scrambles their decisions.
 .options klu method=gear
+* Device bypass: a device whose terminal voltages moved less than the convergence tolerances keeps
+* its last evaluation. It keeps this deck's figures and cuts its CPU time; in the block decks it
+* moved operating points, so it is set here and not for the whole configuration (doc/failures.rst).
+.options bypass=1
 .tran 1n {periods*period} 0 10n
 .save v(outp) v(outn) v(speaker) i(vspeaker) v(vdd) v(vddh) v(vdd_source) v(vddh_source) i(vvdd) i(vvddh) v(clk) v(xdut.strobe)
 + v(xdut.hsa) v(xdut.lsa) v(xdut.hsb) v(xdut.lsb) v(xdut.vgp) v(xdut.vgn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm_ota)

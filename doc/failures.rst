@@ -744,14 +744,50 @@ bypass=1                                       57,421      10,426    3,236
 With ideal phases the comparators, the gate drivers and the integrators set nearly as many points,
 so a faster clock generator would save little. A looser charge tolerance cuts the points by half,
 but the switched-capacitor loop then loses its charge balance: in the 180-period deck with chgtol
-1e-13 the mean output wandered about 0 V and never settled, against 1.504 V as built. bypass=1
-cut the CPU time by about 15% and kept the loop deck's figures (1.5034 V, 89.6%, 1.90 ns), but
-together with chgtol 1e-13 the idle deck never left state 0 (0.37 mA, 0% switching), and it was
-not checked alone on the idle and sequence decks, so it is not used. KLU in the idle deck crawled
-through the supply ramp again (about 1 ns a step near 1.5 µs), so the idle and sequence decks keep
-ngspice's default solver. What was cut instead is what no figure reads: the loop deck's last 120
-periods, the trim bench's block decks, the second clock-loss detector and the 28 bridge instances
-a leg that are identical copies.
+1e-13 the mean output wandered about 0 V and never settled, against 1.504 V as built. KLU in the
+idle deck crawled through the supply ramp again (about 1 ns a step near 1.5 µs), so the idle and
+sequence decks keep ngspice's default solver.
+
+A later look at the accepted points of the 180-period loop deck at tt (clean-clone run of commit
+f5e028e) placed them in time: 39 a period before the clock arrives, where the 10 ns largest step
+sets them, and about 315 a period once it runs, 180 of them in the 25 ns after each rising clock
+edge and 90 in the 10 ns after each falling one, where the edges of the clock generator, the
+comparators, the gate drivers and the bridge follow one another. About three quarters of the
+analysis time is device evaluation. The supervisor chain without the integrators, with its bridge
+held at +1, still takes about 265 points a clocked period. The cost of a run is therefore its
+clocked periods. Copies of that CI run's decks, 100-period loop at tt and supervisor case 6 at tt
+(commit f5e028e, extracted ota1 and int1), run on a machine shared by eight such runs:
+
+=========================================  ==========  ========  ========  ==========  =============
+Run                                        Newton      Accepted  Rejected  CPU         Figure
+                                           iterations  points    points
+=========================================  ==========  ========  ========  ==========  =============
+loop, as built                             138,049     24,559    8,052     547 s       1.505 V
+loop, reltol 2e-3                          95,448      16,900    4,801     444 s       1.139 V
+loop, trapezoidal                          86,134      15,100    3,932     365 s       −1.177 V
+loop, bypass=1                             137,111     24,470    8,020     518 s       1.505 V
+supervisor case 6, as built                194,066     30,318    12,088    146 s       0.365 mA
+supervisor case 6, bypass=1                193,014     30,112    11,853    117 s       0.366 mA
+supervisor case 6, reltol 2e-3             142,381     21,250    8,042     118 s       0.162 mA
+supervisor case 6, chgtol 1e-13            131,397     18,035    6,210     111 s       0.154 mA
+=========================================  ==========  ========  ========  ==========  =============
+
+CPU is user time under /usr/bin/time (the loop copies ran without ``set num_threads=1``). The loop's
+figure is its mean output over the last 64 periods, the supervisor's its sag_load_ma. In the loop,
+the looser tolerance and the trapezoidal rule lose the integrators' charge, as chgtol did. The
+supervisor chain has no integrator and its figure stays far under its 10 mA either way, but the
+[spice] options serve every bench of a part, so none of them is used. Device bypass kept the Newton iterations and the figures of the sequence (ss_cold), supervisor
+(ff_cold, cases 4 and 7) and loop (ff_cold of the 8 Ω part, ss_hot of the 4 Ω part) benches. Set
+for every bench of both parts (commit 55eaef8), its clean-clone run took 89.6 minutes and 11.6
+CPU-hours (41,415 s user and 260 s system) but read SIGNOFF FAIL: the trim DAC start deck settled in
+40 µs against 18, the OTA DC deck refused OTA1's common mode in 8 of 40 trim samples, the timing deck
+at ss_hot saw leg A not toggle cleanly, the noise deck read 149 µVrms at ff_cold against 102, and the
+4 Ω idle deck read 29.2% at tt against 22.5%. Bypass is therefore set only in the loop, supervisor
+and sequence decks, whose figures it kept; the clean-clone run of that change is not made yet. What
+was cut besides is what no figure reads: the loop deck's periods after its window (300 to 180, then
+to 132 with an 80-period window that reads the mean output within 0.3% of the 128-period one), the
+trim bench's block decks, the second clock-loss detector and the 28 bridge instances a leg that are
+identical copies.
 
 Least gap at the first switching after the clock arrives
 --------------------------------------------------------
