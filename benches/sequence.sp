@@ -49,9 +49,7 @@ xout_trim5 gate_trim5 trim5 vdd 0 logic_output
 * supply ramp near VDD 0.7 V at about 0.1 ns a step, and the default solver crosses it in a few
 * hundred points.
 .options method=gear
-* Device bypass: a device whose terminal voltages moved less than the convergence tolerances keeps
-* its last evaluation. It keeps this deck's figures and cuts its CPU time; in the block decks it
-* moved operating points, so it is set here and not for the whole configuration (doc/failures.rst).
+* Device bypass, for the reason loop.sp gives (doc/failures.rst, Time points of the whole-chip decks).
 .options bypass=1
 * With VDDH first, VDD is up at 24.5 us and the reset lets go 4 to 8 us later.
 .param tstop={26u + 12u*vddh_first}

@@ -102,9 +102,7 @@ rload outp load_mid {speaker_ohm}
 lload load_mid outn 20u
 
 .options acct klu method=gear
-* Device bypass: a device whose terminal voltages moved less than the convergence tolerances keeps
-* its last evaluation. It keeps this deck's figures and cuts its CPU time; in the block decks it
-* moved operating points, so it is set here and not for the whole configuration (doc/failures.rst).
+* Device bypass, for the reason loop.sp gives (doc/failures.rst, Time points of the whole-chip decks).
 .options bypass=1
 .tran 1n {stop} 0 10n
 .save v(clk) v(vdd) v(vddh) v(hsa) v(lsa) v(hsb) v(lsb) i(lload) v(run) v(qp) v(qn) v(lockout) v(por_b)
